@@ -1,0 +1,36 @@
+* BENCH FIXTURE
+.param vtune_v=0.3 band0_v=0 band1_v=0 band2_v=0 en_start=1 en_at=10n
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vlatch vdd_latch 0 {vdd}
+
+* PIN DRIVERS
+ven en_drive 0 pwl(0 {en_start*vdd} {en_at} {en_start*vdd} {en_at+100p} {vdd})
+ren en_drive en 1k
+vband0 band0_drive 0 {band0_v*vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band1_v*vdd}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {band2_v*vdd}
+rband2 band2_drive band2 1k
+
+* The synthesizer's loop filter ends in about 1 kohm and 10 pF.
+vtune vtune_drive 0 {vtune_v}
+rtune vtune_drive vtune 1k
+ctune vtune 0 10p
+
+* 100 uA reference from a source of 1 Mohm
+iref 0 ibias 100u
+rref ibias 0 1meg
+
+* DEVICE AND DIVIDER LOAD
+xdut vdd 0 ibias en vtune band0 band1 band2 outp outn nbias redtankvco
+xlatch1 outp outn q2n q2p q1p q1n nbias vdd_latch 0 cml_latch
+xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch
+
+* TANK NOISE
+* The tank's own thermal noise, 4kT/Rp with Rp near 250 ohm, as a seeded
+* current held for 20 ps (one-sided density 2 sigma^2 Ts). The oscillation
+* grows from it, so no run needs an initial condition.
+itank xdut.tp xdut.tn dc 0 trrandom(2 20p 0 1.3u 0)

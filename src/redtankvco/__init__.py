@@ -1,0 +1,1 @@
+"""Measurement, extraction and bench code for redtankvco."""

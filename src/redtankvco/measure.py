@@ -1,0 +1,186 @@
+"""Waveform measurements that .meas cannot make: envelopes, t90, settling."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or data file that cannot give the figure asked for."""
+
+
+# TABLES
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to array. The first column is the scale.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    scale = data[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: scale is not monotonic")
+
+    # ngspice repeats a time point at breakpoints; keep the last sample of each
+    keep = np.append(np.diff(scale) > 0, True)
+    return {name: data[keep, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name!r}; have {', '.join(table)}")
+    return table[name]
+
+
+# CROSSINGS AND CYCLES
+
+def _check(t, x):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape or t.ndim != 1 or len(t) < 2:
+        raise MeasureError("time and signal must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("non-finite sample")
+    return t, x
+
+
+def crossings(t, x, level=0.0, edge="rise"):
+    """Times at which x crosses level, linearly interpolated."""
+    t, x = _check(t, x)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    below = x < level
+    if edge == "rise":
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    x0, x1 = x[index], x[index + 1]
+    return t[index] + (level - x0) / (x1 - x0) * (t[index + 1] - t[index])
+
+
+def frequency(t, x, start, min_cycles=50):
+    """Mean frequency from rising zero crossings after start, over whole cycles."""
+    times = crossings(t, x)
+    times = times[times >= start]
+    cycles = len(times) - 1
+    if cycles < min_cycles:
+        raise MeasureError(f"{max(cycles, 0)} cycles after {start:g} s, need {min_cycles}")
+    return cycles / (times[-1] - times[0])
+
+
+def cycle_amplitude(t, x):
+    """Half the peak-to-peak value of each whole cycle, at the cycle's middle."""
+    t, x = _check(t, x)
+    edges = crossings(t, x)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising crossings")
+    middles = []
+    amplitudes = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (t >= begin) & (t <= end)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"cycle at {begin:g} s has fewer than four samples")
+        middles.append(0.5 * (begin + end))
+        amplitudes.append(0.5 * (x[inside].max() - x[inside].min()))
+    return np.array(middles), np.array(amplitudes)
+
+
+def amplitude(t, x, start, settled_within=0.02):
+    """Mean cycle amplitude after start; fails if it still drifts.
+
+    The first and second halves of the window must agree within
+    settled_within, as a share of the mean.
+    """
+    middles, amplitudes = cycle_amplitude(t, x)
+    window = amplitudes[middles >= start]
+    if len(window) < 4:
+        raise MeasureError(f"{len(window)} cycles after {start:g} s, need 4")
+    half = len(window) // 2
+    mean = window.mean()
+    drift = abs(window[half:].mean() - window[:half].mean())
+    if drift > settled_within * mean:
+        raise MeasureError(f"amplitude drifts by {drift / mean:.1%} after {start:g} s")
+    return mean
+
+
+def time_to_fraction(t, x, start, final, fraction=0.9):
+    """Time from start until the cycle amplitude reaches and keeps fraction of final."""
+    if not final > 0:
+        raise MeasureError(f"final amplitude must be positive, not {final:g}")
+    middles, amplitudes = cycle_amplitude(t, x)
+    after = middles >= start
+    middles, amplitudes = middles[after], amplitudes[after]
+    low = np.nonzero(amplitudes < fraction * final)[0]
+    if len(low) == 0:
+        if len(middles) == 0:
+            raise MeasureError(f"no cycle after {start:g} s")
+        return middles[0] - start
+    if low[-1] == len(amplitudes) - 1:
+        raise MeasureError(f"amplitude below {fraction:.0%} of {final:g} at the end of the record")
+    return middles[low[-1] + 1] - start
+
+
+def settle_time(t, x, start, tolerance=0.01, final=None, margin=0.05):
+    """Time from start until x stays within tolerance of final (default: last sample).
+
+    Settling in the last margin of the record is not trusted, because the
+    final value itself may still be moving.
+    """
+    t, x = _check(t, x)
+    if final is None:
+        final = x[-1]
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasureError("final value is zero, so a relative band is empty")
+    after = t >= start
+    times, values = t[after], x[after]
+    if len(times) < 2:
+        raise MeasureError(f"no samples after {start:g} s")
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasureError("outside the band at the end of the record")
+    settled = times[last + 1]
+    if settled > t[-1] - margin * (t[-1] - t[0]):
+        raise MeasureError("settles only in the last part of the record")
+    return settled - start
+
+
+# LIMITS
+
+def peak_difference(a, b):
+    """Largest magnitude of a - b over the record."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    if a.shape != b.shape or a.size == 0:
+        raise MeasureError("signals differ in length or are empty")
+    return float(np.max(np.abs(a - b)))
+
+
+def largest(values):
+    """The (name, value) pair with the largest value of a mapping."""
+    if not values:
+        raise MeasureError("nothing to compare")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
