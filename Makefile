@@ -2,9 +2,15 @@ XSCHEMRC := xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test signoff clean
+.PHONY: all setup netlists pytest test main signoff pending clean
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
+
+setup:
+	python3 -m pip install -q --disable-pip-version-check -e ".[test]"
 
 netlists: $(NETLISTS)
 
@@ -17,11 +23,22 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	awk '/^\.subckt $*( |$$)/ {keep = 1} keep {print} keep && /^\.ends/ {exit}' build/xschem/$*.spice > $@
 	@grep -q '^\.ends' $@
 
-test:
+pytest:
 	python3 -m pytest -q
 
+# Every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
+# SIGNOFF OPEN means every failure stands in signoff/pending.
 signoff: netlists
-	signoff run signoff/redtankvco.toml
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
+
+test: setup netlists pytest signoff pending
+
+# The whole circuit at the typical corner: frequency, amplitude and supply current
+main: setup netlists
+	signoff sim signoff/redtankvco.toml main --corner tt
 
 clean:
 	rm -rf build

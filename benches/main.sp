@@ -20,7 +20,7 @@ foreach band 0 7
   alterparam band2_v = $&bit
   alterparam vtune_v = $vt
   reset
-  tran 10p 100n 0 10p
+  tran 10p 130n 0 10p
   wrdata main_b{$band}_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply)
   destroy all
 end

@@ -14,7 +14,7 @@ foreach vt 0.3 1.5
   * settled amplitude, grown from the operating point with en high
   alterparam en_start = 1
   reset
-  tran 10p 70n 0 10p
+  tran 10p 100n 0 10p
   wrdata startup_ref_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(en)
   destroy all
 

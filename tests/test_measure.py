@@ -49,6 +49,20 @@ def test_amplitude_rejects_a_drifting_envelope():
         measure.amplitude(t, x, start=10e-9)
 
 
+def test_noise_cycles_are_left_out():
+    t = np.arange(0, 4e-9, 10e-12)
+    x = np.where(t < 1e-9, 1e-6 * (-1.0) ** np.arange(len(t)), 0.5 * np.sin(2 * np.pi * 2.4e9 * t))
+    middles, amplitudes = measure.cycle_amplitude(t, x)
+    assert middles[0] > 1e-9
+    assert amplitudes[middles > 1.5e-9] == pytest.approx(0.5, rel=0.01)
+
+
+def test_cycle_amplitude_needs_a_cycle():
+    t = np.arange(0, 1e-9, 10e-12)
+    with pytest.raises(MeasureError, match="no cycle"):
+        measure.cycle_amplitude(t, 1e-6 * (-1.0) ** np.arange(len(t)))
+
+
 # START-UP AND SETTLING
 
 def test_time_to_ninety_percent_of_a_growing_envelope():

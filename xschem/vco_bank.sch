@@ -11,8 +11,8 @@ T {Bias resistors about 55 kohm: 16 uA each from vmid while the bit is on} -380 
 T {CF fixed part of the tank, centres the bands} -380 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0
 L=0.15
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=lMP0s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lMP0b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN0
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,15 +45,15 @@ C {devices/lab_pin.sym} 20 120 0 0 {name=lMN0d sig_type=std_logic lab=sw0}
 C {devices/lab_pin.sym} -20 150 0 0 {name=lMN0g sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 20 180 0 0 {name=lMN0s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 150 0 0 {name=lMN0b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CA0 model=cap_mim_m3_1 W=11.45 L=11.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CA0 model=cap_mim_m3_1 W=12.94 L=12.94 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=lCA0t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=lCA0b sig_type=std_logic lab=a0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=CB0 model=cap_mim_m3_1 W=11.45 L=11.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=CB0 model=cap_mim_m3_1 W=12.94 L=12.94 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 270 0 0 {name=lCB0t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 100 330 0 0 {name=lCB0b sig_type=std_logic lab=b0}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MS0
 L=0.15
-W=40
+W=51
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 100 780 0 0 {name=lRB0m sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 80 750 0 0 {name=lRB0b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP1
 L=0.15
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=lMP1s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 0 {name=lMP1b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MN1
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,15 +149,15 @@ C {devices/lab_pin.sym} 320 120 0 0 {name=lMN1d sig_type=std_logic lab=sw1}
 C {devices/lab_pin.sym} 280 150 0 0 {name=lMN1g sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} 320 180 0 0 {name=lMN1s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 150 0 0 {name=lMN1b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CA1 model=cap_mim_m3_1 W=11.45 L=11.45 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CA1 model=cap_mim_m3_1 W=12.94 L=12.94 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=lCA1t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 300 330 0 0 {name=lCA1b sig_type=std_logic lab=a1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CB1 model=cap_mim_m3_1 W=11.45 L=11.45 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CB1 model=cap_mim_m3_1 W=12.94 L=12.94 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 0 {name=lCB1t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 400 330 0 0 {name=lCB1b sig_type=std_logic lab=b1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=MS1
 L=0.15
-W=80
+W=102
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -219,8 +219,8 @@ C {devices/lab_pin.sym} 400 780 0 0 {name=lRB1m sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 380 750 0 0 {name=lRB1b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2
 L=0.15
-W=2
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=lMP2s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lMP2b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MN2
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,15 +253,15 @@ C {devices/lab_pin.sym} 620 120 0 0 {name=lMN2d sig_type=std_logic lab=sw2}
 C {devices/lab_pin.sym} 580 150 0 0 {name=lMN2g sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 620 180 0 0 {name=lMN2s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 150 0 0 {name=lMN2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CA2 model=cap_mim_m3_1 W=11.45 L=11.45 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CA2 model=cap_mim_m3_1 W=12.94 L=12.94 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 270 0 0 {name=lCA2t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 600 330 0 0 {name=lCA2b sig_type=std_logic lab=a2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CB2 model=cap_mim_m3_1 W=11.45 L=11.45 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CB2 model=cap_mim_m3_1 W=12.94 L=12.94 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 0 {name=lCB2t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 700 330 0 0 {name=lCB2b sig_type=std_logic lab=b2}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MS2
 L=0.15
-W=160
+W=204
 nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -321,7 +321,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 700 750 0 0 {name=RB2 L=50 model=res_high_
 C {devices/lab_pin.sym} 700 720 0 0 {name=lRB2p sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 700 780 0 0 {name=lRB2m sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 680 750 0 0 {name=lRB2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CF model=cap_mim_m3_1 W=23.5 L=20 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CF model=cap_mim_m3_1 W=21.7 L=20 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=lCFt sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 900 330 0 0 {name=lCFb sig_type=std_logic lab=tn}
 C {devices/iopin.sym} -380 -200 0 0 {name=p1 lab=tp}

@@ -9,8 +9,8 @@ T {W 150u: gm about 50 mS at 3.5 mA, loop gain over 2 at ss_hot with Rp 190 ohm}
 T {L 0.15u: least gate load on the secondary; 5 um fingers} -200 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=150
-nf=30
+W=300
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.15
-W=150
-nf=30
+W=300
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -8,10 +8,10 @@ T {Inversion-mode varactors in an isolated p-well: body, source and drain on vtu
 T {C1 C2 3 x 30 x 30 um: about 5.6 pF, 7 times the varactor so that most of the drain swing reaches the gate} -380 200 0 0 0.3 0.3 {}
 T {R1 R2 about 22 kohm: 0.17 us with the gate node, far below the tank impedance at 2.4 GHz} -380 230 0 0 0.3 0.3 {}
 T {M1 M2 250/0.5 um: 0.25 pF differential swing after averaging over the tank swing; L 0.5 um keeps overlap small and Q above 100} -380 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lC1t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lC1b sig_type=std_logic lab=vgp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=lC2t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 300 30 0 0 {name=lC2b sig_type=std_logic lab=vgn}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 300 230 0 0 {name=lR2m sig_type=std_logic lab=vgn}
 C {devices/lab_pin.sym} 280 200 0 0 {name=lR2b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1
 L=0.5
-W=250
-nf=50
+W=315
+nf=63
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=lM1s sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 20 400 0 0 {name=lM1b sig_type=std_logic lab=vtune}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M2
 L=0.5
-W=250
-nf=50
+W=315
+nf=63
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

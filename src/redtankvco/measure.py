@@ -87,20 +87,24 @@ def frequency(t, x, start, min_cycles=50):
     return cycles / (times[-1] - times[0])
 
 
-def cycle_amplitude(t, x):
-    """Half the peak-to-peak value of each whole cycle, at the cycle's middle."""
+def cycle_amplitude(t, x, min_samples=4):
+    """Half the peak-to-peak value of each whole cycle, at the cycle's middle.
+
+    Crossings of a signal still at noise level come a few time steps apart.
+    Cycles of fewer than min_samples samples are such noise and are left out.
+    """
     t, x = _check(t, x)
     edges = crossings(t, x)
-    if len(edges) < 2:
-        raise MeasureError("fewer than two rising crossings")
     middles = []
     amplitudes = []
     for begin, end in zip(edges[:-1], edges[1:]):
         inside = (t >= begin) & (t <= end)
-        if np.count_nonzero(inside) < 4:
-            raise MeasureError(f"cycle at {begin:g} s has fewer than four samples")
+        if np.count_nonzero(inside) < min_samples:
+            continue
         middles.append(0.5 * (begin + end))
         amplitudes.append(0.5 * (x[inside].max() - x[inside].min()))
+    if not middles:
+        raise MeasureError(f"no cycle of {min_samples} or more samples")
     return np.array(middles), np.array(amplitudes)
 
 

@@ -21,8 +21,8 @@ LIN_VOLTAGES = ("0.4", "0.6", "0.8", "1.0", "1.2", "1.4")
 LIN_BANDS = (0, 7)
 
 # Frequency and amplitude are taken after the envelope has settled.
-SETTLED_FROM = 35e-9
-MAIN_SETTLED_FROM = 40e-9
+SETTLED_FROM = 60e-9
+MAIN_SETTLED_FROM = 60e-9
 
 
 def node(name):
@@ -40,8 +40,8 @@ STRESSED_DEVICES = {
         f"bank.ms{bit}": (f"xcore.xbank.sw{bit}", (f"xcore.xbank.a{bit}", f"xcore.xbank.b{bit}", "0"))
         for bit in range(3)
     },
-    "buffer.inputs": ("gp", ("outp", "outn", "0")),
-    "buffer.inputn": ("gn", ("outp", "outn", "0")),
+    "buffer.m1": ("gp", ("outn", "xbuffer.src", "0")),
+    "buffer.m2": ("gn", ("outp", "xbuffer.src", "0")),
 }
 
 

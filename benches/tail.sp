@@ -1,0 +1,29 @@
+tail: the tail mirror from en, loaded by the core, which is not kicked
+.include $ROOT/spice/redtankvco.spice
+.include $ROOT/build/netlist/vco_core.spice
+.include $ROOT/benches/fixture.inc
+
+.save v(en) v(xdut.xtail.ng)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Without the tank noise the balanced core stays at its operating point, so
+* the run can take long steps.
+alterparam tank_noise = 0
+alterparam en_start = 0
+alterparam en_at = 50n
+foreach band 0 7
+  let bit = floor($band / 4)
+  alterparam band0_v = $&bit
+  alterparam band1_v = $&bit
+  alterparam band2_v = $&bit
+  reset
+  tran 0.5n 1.5u 0 1n
+  let tailgate = v(xdut.xtail.ng)
+  wrdata tail_b{$band}.txt v(en) tailgate
+  destroy all
+end
+.endc
+.end
