@@ -1,5 +1,6 @@
 * BENCH FIXTURE
 .param vtune_v=0.3 band0_v=0 band1_v=0 band2_v=0 en_start=1 en_at=10n tank_noise=1.3u
+.param tank_step=20p divider_step=10p
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -33,7 +34,7 @@ xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch
 * The tank's own thermal noise, 4kT/Rp with Rp near 250 ohm, as a seeded
 * current held for 20 ps (one-sided density 2 sigma^2 Ts). The oscillation
 * grows from it, so no run needs an initial condition.
-itank xdut.tp xdut.tn dc 0 trrandom(2 20p 0 {tank_noise} 0)
+itank xdut.tp xdut.tn dc 0 trrandom(2 {tank_step} 0 {tank_noise} 0)
 
 * The divider has a symmetric operating point that a noiseless run never leaves.
-idivider q1p q1n dc 0 trrandom(2 10p 0 10u 0)
+idivider q1p q1n dc 0 trrandom(2 {divider_step} 0 10u 0)

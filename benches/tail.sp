@@ -9,9 +9,12 @@ tail: the tail mirror from en, loaded by the core, which is not kicked
 set wr_singlescale
 set wr_vecnames
 
-* Without the tank noise the balanced core stays at its operating point, so
-* the run can take long steps.
+* Without noise the balanced core and divider stay at their operating point.
+* The noise sources' steps are lengthened too, because each step is a
+* breakpoint.
 alterparam tank_noise = 0
+alterparam tank_step = 1n
+alterparam divider_step = 1n
 alterparam en_start = 0
 alterparam en_at = 50n
 foreach band 0 7
