@@ -2,7 +2,7 @@ XSCHEMRC := xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists pytest test main signoff pending clean
+.PHONY: all setup netlists pytest test main signoff pending review clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -39,6 +39,19 @@ test: setup netlists pytest signoff pending
 # The whole circuit at the typical corner: frequency, amplitude and supply current
 main: setup netlists
 	signoff sim signoff/redtankvco.toml main --corner tt
+
+# Single runs owed to the design review, one bench at one corner each, kept
+# under runs/review whatever their outcome
+REVIEW_RUNS := loop:ss_hot cv:ss_cold cv:ff_cold tank:ss_cold tank:ff_cold tank:tt bias:ss_cold bias:ss_hot bias:ff_cold
+
+review: setup netlists
+	@mkdir -p runs/review
+	@for run in $(REVIEW_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "$$bench at $$corner"; \
+	  signoff sim signoff/redtankvco.toml $$bench --corner $$corner --samples 0 --out build/review/$$bench.$$corner > runs/review/$$bench.$$corner.txt 2>&1; \
+	  echo "exit status $$?" >> runs/review/$$bench.$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -64,6 +64,8 @@ meas tran vbg_step_end avg v(vbg) from=3.9u to=4u
 let vbg_shift_mv = (vbg_v - vbg_step_end) * 1e3
 let vbg_overshoot_pct = (vbg_step_end - vbg_step_min) / (vbg_v - vbg_step_end) * 100
 print vbg_shift_mv vbg_overshoot_pct
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 
 .end

@@ -1,5 +1,5 @@
 cv: large-signal C-V of vco_varactor at 2.45 GHz, vtune 0.3 to 1.5 V
-.param fdrive=2.45g amp=0.05 vtune_v=0.3 vvar_v=1.40
+.param fdrive=2.45g amp=0.05 vtune_v=0.3 vvar_v=1.50
 .csparam period = {1 / fdrive}
 
 * SUPPLIES AND BIAS
@@ -86,5 +86,7 @@ echo "cswing_ff = $&swing_small"
 echo "* amplitude 0.45 V"
 echo "cswing_ff = $&swing_large"
 echo "vgate_v = $&vgate_max"
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

@@ -60,6 +60,8 @@ foreach f 2.2e9 2.45e9 2.8e9
   let swing_v = (vqmax - vqmin) / 2
   print swing_v
 end
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 
 .end

@@ -26,5 +26,7 @@ foreach band 0 7
     destroy all
   end
 end
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

@@ -6,7 +6,7 @@ loop: small-signal loop gain of the pair, band 0 at vtune 0.3 V, loop broken at 
 vsupply vdd 0 {vdd}
 vbg vbg_drive 0 1.15
 rbg vbg_drive vbg 1k
-vvar vvar_drive 0 1.40
+vvar vvar_drive 0 1.50
 rvar vvar_drive vvar 1k
 vmid vmid_drive 0 0.9
 rmid vmid_drive vmid 1k
@@ -64,5 +64,7 @@ let f_loop_ghz = f_zero / 1e9
 echo "loop_gain = $&loop_gain"
 echo "f_loop_ghz = $&f_loop_ghz"
 echo "loop_gain_at_zero_phase = $&gain_zero"
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

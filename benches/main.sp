@@ -24,5 +24,7 @@ foreach band 0 7
   wrdata main_b{$band}_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply)
   destroy all
 end
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

@@ -25,5 +25,7 @@ foreach vt 0.3 1.5
   wrdata startup_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(en)
   destroy all
 end
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

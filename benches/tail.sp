@@ -28,5 +28,7 @@ foreach band 0 7
   wrdata tail_b{$band}.txt v(en) tailgate
   destroy all
 end
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

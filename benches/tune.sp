@@ -28,5 +28,7 @@ foreach band 0 1 2 3 4 5 6 7
     destroy all
   end
 end
+
+shell sh $ROOT/benches/cpu_time.sh $$
 .endc
 .end

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -277,6 +278,9 @@ def main(argv=None):
         else:
             network = read_network(args.path)
         report(figures(network, args.ghz * 1e9))
+        if args.command == "bench":
+            used = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     except XfmrError as error:
         print(f"xfmr: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each design failure met while building the first cut, with its cause and
+the fix. Figures are from single runs at one corner while designing, unless
+a note names a recorded run.
+
+MIM multiplier ignored
+----------------------
+
+The coupling and bank capacitors came out smaller than drawn on the
+schematic. The kit's MIM symbol writes its multiplier from ``MF`` (it prints
+``MF=@MF m=@MF``), so a value typed into ``m`` alone is lost. We set ``MF``
+on every MIM instance and read the multiplier back from the netlist.
+
+Bands too high from the hand estimate
+-------------------------------------
+
+A bank sized from the hand estimate on 1.5 nH put the bands too high,
+because the secondary's gate load and the varactor's overlap capacitance
+reflect into the primary. The fixed capacitor ``CF`` in the bank cell now
+centres the bands by simulation, and the LSB stays at 0.55 of the varactor
+swing so that overlap holds at the cap corners.
+
+Loop gain short at ss_hot
+-------------------------
+
+The first pair had a small-signal loop gain under 2 in band 0 at ss_hot.
+The pair is now 150/0.15 um, about 50 mS at 3.5 mA a device with the 7 mA
+band 0 tail. The loop bench prints the gain at the zero-phase frequency.
+
+Varactor C-V upturn at high gate bias
+-------------------------------------
+
+With the varactor gates biased at 1.40 V, the large-signal C-V curve
+turned up again at one end of the tuning range, so the local KVCO changed
+sign there. Raising the gate bias (vvar) to about 1.50 V removed the
+upturn. The KVCO ratio is still about 3.3, above the specification's 2.5,
+and stands in the pending list.
+
+vbg from a pair replica left its window
+---------------------------------------
+
+The plan makes vbg from a pair replica on a poly resistor. The replica
+tracks the pair's Vgs spread over the corners (about 0.11 V) and the poly
+resistor's corner (about 15%), which together leave the 1.10 to 1.20 V
+window. vbg is now 1.40 times the Vgs of a device held at the reference
+current density, where Vgs moves about 25 mV over the corners. This departs
+from the plan and is reviewed in the design review notes.
+
+Band legs switched at their gates
+---------------------------------
+
+With the tail legs switched at their gates, each band leg had its own
+gate node and its own settling time. The legs are now switched at their
+drains. One gate node, with one RC, serves every band, so the settling time
+does not depend on the band code.
+
+Kick-back on the reference
+--------------------------
+
+The buffer and latch tails take their bias from the tail reference, and
+their switching at the clock rate reached the mirror gate. nbias now comes
+off the reference diode through 5 kohm.
+
+Divider stuck in its symmetric state
+------------------------------------
+
+The two-latch divider has a balanced operating point in which both latches
+sit at mid swing, and a noiseless run stays there. The benches inject a
+small seeded trrandom current across the first latch's outputs, as they do
+across the tank, so the divider leaves that state as a real one would.
+
+CML latch overstress and headroom
+---------------------------------
+
+At 1.98 V the latch outputs overshot vdd on clock edges and the clock pair
+lost headroom at ss, -40 C. A common resistor of about 80 ohm now lowers
+both outputs, the hold and sampling devices are low threshold, and the
+buffer drops its output common mode by 0.28 V with ``RCM`` to suit the
+latch's clock pair.
+
+Transformer extractor square root
+---------------------------------
+
+The first extractor took K from the Z-parameters without the square root
+of equation (21) of "Performance Investigation of Different Topologies of
+1-100 GHz on-chip Transformers using 130 nm SiGe BiCMOS", so K came out as
+K squared (0.56 for 0.75). The unit test with a known analytic pair now
+catches this.
+
+Nested foreach in ngspice
+-------------------------
+
+``continue`` inside nested ``foreach`` loops of a control block did not
+skip as expected in ngspice 45. The benches choose their points with
+``if`` blocks instead.
+
+Long tail bench
+---------------
+
+trrandom puts a breakpoint at every step, so the 1.5 us tail bench with a
+20 ps noise step ran far longer than the rest. The tail bench does not need the
+tank to oscillate, so it runs with the noise current off and a 1 ns step.
