@@ -23,8 +23,8 @@ xbias nbias en vbg vvar vmid vdd 0 vco_bias
 * Two pair devices with their gates on vbg and drains on vdd, which do not oscillate.
 * vcore measures the tail current.
 vcore vdd core 0
-xpairp core vbg tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xpairn core vbg tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xpairp core vbg tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xpairn core vbg tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=300 nf=60 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * LOADS
 * The bank's largest DC load on vmid at 2 us, then a 10 uA step out of vbg at 3 us.
@@ -33,7 +33,7 @@ ivbg vbg 0 pwl(0 0 3u 0 3.001u 10u)
 
 .control
 set num_threads=1
-save v(vbg) v(vvar) v(vmid) v(tail) i(vdd) i(vcore)
+save v(vbg) v(vvar) v(vmid) v(tail) v(xtail.d0) v(xtail.d1) v(xtail.d2) i(vdd) i(vcore)
 tran 0.5n 4u 0 1n
 
 * DISABLED
@@ -51,6 +51,12 @@ meas tran icore avg i(vcore) from=1.9u to=2u
 * The 100 uA reference is counted with the supply current of both cells.
 let ibias_total_ma = (100u - idd - icore) * 1e3
 print vbg_v vvar_v vmid_v tail_v ibias_total_ma
+
+* BAND LEGS
+* Drain of the widest band leg and the drop across its switch
+meas tran leg_vds_v avg v(xtail.d2) from=1.9u to=2u
+let switch_drop_mv = (tail_v - leg_vds_v) * 1e3
+print leg_vds_v switch_drop_mv
 
 * VMID UNDER LOAD
 meas tran vmid_load_v avg v(vmid) from=2.9u to=3u

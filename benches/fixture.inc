@@ -1,6 +1,6 @@
 * BENCH FIXTURE
 .param vtune_v=0.3 band0_v=0 band1_v=0 band2_v=0 en_start=1 en_at=10n tank_noise=1.3u
-.param tank_step=20p divider_step=10p
+.param tank_step=20p divider_step=10p divider_noise=10u
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -37,4 +37,4 @@ xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch
 itank xdut.tp xdut.tn dc 0 trrandom(2 {tank_step} 0 {tank_noise} 0)
 
 * The divider has a symmetric operating point that a noiseless run never leaves.
-idivider q1p q1n dc 0 trrandom(2 {divider_step} 0 10u 0)
+idivider q1p q1n dc 0 trrandom(2 {divider_step} 0 {divider_noise} 0)

@@ -9,10 +9,11 @@ tail: the tail mirror from en, loaded by the core, which is not kicked
 set wr_singlescale
 set wr_vecnames
 
-* Without noise the balanced core and divider stay at their operating point.
-* The noise sources' steps are lengthened too, because each step is a
-* breakpoint.
+* Without noise the balanced core and divider stay at their operating point,
+* so the tank does not start and kick the mirror gate. The noise sources'
+* steps are lengthened too, because each step is a breakpoint.
 alterparam tank_noise = 0
+alterparam divider_noise = 0
 alterparam tank_step = 1n
 alterparam divider_step = 1n
 alterparam en_start = 0

@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {50 uA at 12.5 uA/um} 190 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M2
 L=1
-W=20
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 120 -370 0 1 {name=l5 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l6 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {Long and wide, M3 keeps its current with 0.15 V across it} 190 -420 0 0 0.25 0.25 {}
+T {M2 and M3 long and wide, so M3 keeps its current with 0.15 V across it at 1.62 V} 190 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M3
 L=1
-W=40
-nf=4
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,14 +107,14 @@ C {devices/lab_pin.sym} 920 -570 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {70 uA at 12.5 uA/um, where Vgs moves 25 mV over the corners against 110 mV for a pair device} 990 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -400 0 0 {name=R1
-L=24.1
+L=18.8
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l21 sig_type=std_logic lab=vvar}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l22 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {12.4 kohm, vvar = 1.83 Vgs, 1.5 V} 1010 -420 0 0 0.25 0.25 {}
+T {9.7 kohm, vvar = 1.735 Vgs, 1.43 V: centres the C-V curve near vtune 0.9 V} 1010 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -250 0 0 {name=R2
 L=21.9
 model=res_high_po_0p69

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Cross-coupled pair. Each drain takes its gate from the far end of the secondary.} -200 -260 0 0 0.4 0.4 {}
-T {W 150u: gm about 50 mS at 3.5 mA, loop gain over 2 at ss_hot with Rp 190 ohm} -200 140 0 0 0.3 0.3 {}
+T {W 300u: small-signal loop gain 1.54 in band 0 at ss_hot with a 7 mA tail (loop bench)} -200 140 0 0 0.3 0.3 {}
 T {L 0.15u: least gate load on the secondary; 5 um fingers} -200 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15

@@ -170,8 +170,8 @@ C {devices/lab_pin.sym} 920 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {1.2 mA} 990 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8
 L=0.15
-W=8
-nf=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,11 +186,11 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=band0_n}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l39 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Drain switches, about 25 mV drop, scaled with their legs} 990 180 0 0 0.25 0.25 {}
+T {Drain switches, 15 to 34 mV drop over the corners (bias bench), scaled with their legs} 990 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M9
 L=0.15
-W=16
-nf=4
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,8 +207,8 @@ C {devices/lab_pin.sym} 920 430 0 1 {name=l43 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M10
 L=0.15
-W=32
-nf=8
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

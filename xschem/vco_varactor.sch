@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Inversion-mode varactors in an isolated p-well: body, source and drain on vtune, so C-V follows vvar - vtune alone} -380 -300 0 0 0.4 0.4 {}
-T {C1 C2 3 x 30 x 30 um: about 5.6 pF, 7 times the varactor so that most of the drain swing reaches the gate} -380 200 0 0 0.3 0.3 {}
-T {R1 R2 about 22 kohm: 0.17 us with the gate node, far below the tank impedance at 2.4 GHz} -380 230 0 0 0.3 0.3 {}
-T {M1 M2 250/0.5 um: 0.25 pF differential swing after averaging over the tank swing; L 0.5 um keeps overlap small and Q above 100} -380 260 0 0 0.3 0.3 {}
+T {C1 C2 4 x 30 x 30 um: about 7 pF, six times the varactor's largest capacitance so that most of the drain swing reaches the gate} -380 200 0 0 0.3 0.3 {}
+T {R1 R2 about 20 kohm: 0.17 us with the gate node, far above the tank impedance at 2.4 GHz} -380 230 0 0 0.3 0.3 {}
+T {M1 M2 315/0.5 um: 0.31 to 0.34 pF differential swing at a 0.45 V drive (cv bench); L 0.5 um keeps overlap small and Q above 100} -380 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lC1t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lC1b sig_type=std_logic lab=vgp}
