@@ -2,7 +2,7 @@ XSCHEMRC := xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists pytest test main signoff pending review clean
+.PHONY: all setup netlists pytest test main signoff pending review record clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -52,6 +52,25 @@ review: setup netlists
 	  signoff sim signoff/redtankvco.toml $$bench --corner $$corner --samples 0 --out build/review/$$bench.$$corner > runs/review/$$bench.$$corner.txt 2>&1; \
 	  echo "exit status $$?" >> runs/review/$$bench.$$corner.txt; \
 	done
+
+# Keeps the figures of the last signoff run of redtankvco under runs/$(RUN):
+# its table, every post-processing or command log and the CPU seconds of each
+# bench run
+RUN ?= latest
+RESULTS := build/signoff/redtankvco/spec
+
+record:
+	@test -f $(RESULTS)/table.md || { echo "no signoff run of redtankvco in build/signoff"; exit 1; }
+	@mkdir -p runs/$(RUN)/post
+	cp $(RESULTS)/table.md $(RESULTS)/values.csv runs/$(RUN)/
+	@for log in $(RESULTS)/*/*/post.log $(RESULTS)/*/*/command.log; do \
+	  run=$${log%/*.log}; corner=$${run##*/}; bench=$${run%/*}; bench=$${bench##*/}; \
+	  cp $$log runs/$(RUN)/post/$$bench.$$corner.txt; \
+	done
+	@for log in $(RESULTS)/*/*/run.log $(RESULTS)/*/*/command.log; do \
+	  run=$${log%/*.log}; corner=$${run##*/}; bench=$${run%/*}; bench=$${bench##*/}; \
+	  echo "$$bench $$corner $$(grep -h '^cpu_s = ' $$log | tail -1)"; \
+	done > runs/$(RUN)/cpu.txt
 
 clean:
 	rm -rf build

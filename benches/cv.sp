@@ -1,5 +1,5 @@
 cv: large-signal C-V of vco_varactor at 2.45 GHz, vtune 0.3 to 1.5 V
-.param fdrive=2.45g amp=0.05 vtune_v=0.3 vvar_v=1.50
+.param fdrive=2.45g amp=0.05 vtune_v=0.3 vvar_v=1.44
 .csparam period = {1 / fdrive}
 
 * SUPPLIES AND BIAS

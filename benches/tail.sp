@@ -3,6 +3,11 @@ tail: the tail mirror from en, loaded by the core, which is not kicked
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
 
+* A differential load across the tank holds the core at its operating point,
+* since numerical noise alone starts it at ff_cold. It carries no common-mode
+* current, so the tail keeps the load it has before the tank starts.
+rdamp xdut.tp xdut.tn 20
+
 .save v(en) v(xdut.xtail.ng)
 
 .control

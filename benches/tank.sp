@@ -8,7 +8,7 @@ tank: differential impedance of the tank, bands 0 and 7 at vtune 0.3 and 1.5 V
 vsupply vdd 0 {vdd}
 vbg vbg_drive 0 1.15
 rbg vbg_drive vbg 1k
-vvar vvar_drive 0 1.50
+vvar vvar_drive 0 1.44
 rvar vvar_drive vvar 1k
 vmid vmid_drive 0 0.9
 rmid vmid_drive vmid 1k

@@ -31,26 +31,40 @@ Findings on the plan
        gm/Id beyond weak inversion at 85 C.
      - serious
      - Tail about 7 mA in band 0, sized at ss_hot; loop gain of at least 2.
-     - FINDING1
+     - first-cut: tune.amp_v in band 0 at 0.3 V is 0.617 V at ss_hot and
+       1.070 V at ss_cold; start-up t90 is 0.24 to 0.53 us at both slow
+       corners; main.idd_ma is 9.65 mA at tt. review/loop.ss_hot: the
+       small-signal loop gain is 1.54, short of 2, so that budget is still
+       open and listed, although the amplitude row holds.
    * - 2
      - With the varactor body on the substrate, the threshold rises by about
        0.2 V across the tuning range, so inversion at vtune 1.4 V needs a
        gate above 2.1 V to body.
      - serious
      - Isolated p-well on deep n-well, body and source/drain on vtune.
-     - FINDING2
+     - review/cv.ss_cold and review/cv.ff_cold: the differential swing from
+       0.3 to 1.5 V is 316 to 331 fF and 306 to 319 fF (0.05 and 0.45 V
+       drive), and the varactor gate sees at most 1.53 V. first-cut lin:
+       the KVCO ratio is 2.55 and 1.62 at ss_cold, 3.47 and 2.90 at ss_hot
+       (bands 0 and 7), so that row is still open and listed.
    * - 3
      - A bank step of 0.7 of the varactor swing leaves 21 to 26% overlap at
        cap high, because MIM moves with its corner and the varactor does not.
      - serious
      - Bank LSB at most 0.55 of the varactor swing at tt.
-     - FINDING3
+     - first-cut: tune.overlap_pct is at least 39.7% at ss_cold and 41.9% at
+       ss_hot (46.3% at tt). The crossing of ff transistors with cap high is
+       not run yet (listed).
    * - 4
      - About 70% of the tank is MIM, so the cap corners move the frequency
        by about 4%, which bands centred on 2.22 to 2.70 GHz cannot absorb.
      - serious
      - Bands centred on 2.20 to 2.71 GHz at tt.
-     - FINDING4
+     - review/tank at the tt, cap high (ss_cold) and cap low (ff_cold)
+       corners, tail off: bands 0 to 7 span 2.139 to 2.734, 2.037 to 2.605
+       and 2.255 to 2.876 GHz. first-cut: f_low_ghz is 2.275 at ff_cold,
+       f_high_ghz 2.606 at ss_cold and 2.604 at ss_hot, so both rows hold
+       with a small margin at the top.
    * - 5
      - At ff_cold and 1.98 V with vbg at 0.90 V and Ad 0.65 V the pair's
        gate to drain peak is 2.09 V. Rp also grows about 1.5 times from
@@ -58,7 +72,11 @@ Findings on the plan
      - serious
      - vbg 1.15 V within 0.05 V; tail legs step down with the band code;
        Ad at most 0.72 V.
-     - FINDING5
+     - first-cut: tune.vgate_v at ff_cold in band 7 is 1.96 V at 1.5 V but
+       2.19 V at 0.3 V (pair gate to drain), with 1.62 V peak differential.
+       The fixed 7 mA tail gives too much swing where Rp is largest, so
+       gate_stress is still open and listed. The crossing with vbg at its
+       lower bound and the mismatch run on vbg are not run yet (listed).
    * - 6
      - The phase-noise formula was 6 dB optimistic, and a flicker corner of
        tens of MHz in Leeson's form gives about -105 dBc/Hz.
@@ -74,7 +92,13 @@ Findings on the plan
      - serious
      - pn_dbc gets its own bench; the tail bench runs without oscillation;
        decks save only the nodes they measure.
-     - FINDING7
+     - first-cut, one ``signoff run`` on 8 cores, the command CI runs:
+       1089 s of wall time and about 73 CPU-minutes. CPU per bench over its
+       corners (``runs/first-cut/cpu.txt``): startup 1614 s (two slow
+       corners), tune 1165 s, lin 885 s, main 611 s (four corners and ten
+       mismatch samples), tail 120 s, xfmr 0.2 s. The tail figure includes
+       106 s at ff_cold, where the tank started; with the tank held, that
+       run takes 4 s. The pnoise and model benches are not built yet.
    * - 8
      - A pure 3-bit successive approximation at vtune 0.9 V can end one band
        low.
@@ -110,7 +134,8 @@ Cases from the second reading
        if 90% of that is never reached.
      - Held in the startup bench and its post-processing
        (``time_to_fraction`` fails when the record ends below 90%).
-       STARTUP
+       first-cut: t90 is 0.24 and 0.53 us at ss_cold and 0.25 and 0.47 us
+       at ss_hot, each against its own settled amplitude.
    * - R2
      - A 0.6 V differential swing is only +/-0.3 V at each drain, too little
        to average the varactor's C-V curve over 1 V, so the KVCO ratio
@@ -120,7 +145,8 @@ Cases from the second reading
      - A tail current that rises with temperature so that the varactor
        gates swing at least +/-0.45 V at every corner within the stress
        limit; any slice bias below 1.55 V.
-     - Still open. KVCO
+     - Still open and listed. first-cut: tune.amp_v in band 0 is 0.62 V at
+       ss_hot and the KVCO ratio 3.47 there.
    * - R3
      - The phase-noise estimate takes the pair only as a differential
        current, whose sensitivity is zero to first order, and leaves out
@@ -135,4 +161,77 @@ Cases from the second reading
 Changes since the plan
 ----------------------
 
-CHANGES
+Two changes to the plan were reviewed by a reviewer who had no part in them
+and had the specification, the plan and the two schematics. The reviewer ran
+operating-point and DC checks of vco_bias and vco_tail alone at the four
+corners and read the stored tt runs. No transient, AC or noise run was made
+in that review.
+
+- vbg and vvar are resistor multiples of one Vgs held at the reference's
+  current density, not a pair replica on a poly resistor. A replica tracks
+  the pair's Vgs spread (about 0.11 V over the corners) and the poly's
+  corner, which leaves the 1.10 to 1.20 V window for vbg.
+- The tail's band legs are switched at their drains, so one mirror gate and
+  one RC serve every band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - The string's thermal noise reaches the varactor gates. At tt in
+       band 7 near vtune 0.9 V, 26 nV/rtHz at vvar with 0.69 passed by the
+       gate pole and a KVCO of 206 MHz/V gives -111.7 dBc/Hz at 1 MHz by
+       hand, and -110.7 with the bias resistors' own noise, against the
+       -110 limit.
+     - serious
+     - Filter vvar before the varactor bias resistors, or lower the string's
+       impedance tenfold.
+     - Still open. It must be shown by the pnoise bench, which is not built
+       yet (pending list).
+   * - C2
+     - The C-V curve was centred about 70 mV high (vvar at 1.51 V), and the
+       tt lin run gave a KVCO ratio of 3.48 in band 0 and 2.79 in band 7.
+     - serious
+     - vvar tapped at 1.735 Vgs (1.44 V at tt).
+     - lin at tt now gives 2.56 and 2.15, and at ss_hot 3.47 and 2.90
+       (``runs/kvco``). The row is still unmet and pending.
+   * - C3
+     - M3, which feeds the multiplier, was in triode at 1.62 V (0.12 V
+       across it at ss_cold against a 0.19 V saturation voltage), so the
+       multiplier's loop gain fell below 1 and vvar followed the supply.
+     - minor
+     - M2 and M3 widened twofold at the same ratio.
+     - review/bias at the four corners: vbg 1.146 to 1.183 V, vvar 1.43 to
+       1.48 V.
+   * - C4
+     - The tail bench's settling figure was not the RC's. The divider's
+       noise source kicked the tank into oscillation, and the 2f0 ripple on
+       the mirror gate decided the result (0.42 us at tt, and no value at
+       ff_cold).
+     - serious
+     - The divider's noise source is off in the tail bench as well, so the
+       core stays at its operating point.
+     - tail at tt gives 0.17 and 0.27 us in 4 s of CPU. At ff_cold the tank
+       still started from numerical noise, so the bench now also holds it
+       with a differential load across tp and tn. ff_cold then gives 0.15
+       and 0.23 us (``runs/first-cut/tail.ff_cold.rerun.txt``).
+   * - C5
+     - The sizing notes disagreed with the netlists (pair width, switch
+       drop), and the bias bench's stand-in pair was half width.
+     - minor
+     - Notes corrected, drain switches widened twofold, stand-in at full
+       width.
+     - review/bias: switch drop 15 to 34 mV over the corners.
+
+The reviewer found these sound: tail headroom at every corner, vbg inside
+1.15 +/- 0.05 V, drain switch gate stress under 1.65 V at 1.98 V, vvar below
+vdd at 1.62 V, a single operating point of the multiplier once nbias is up,
+no current with en low apart from the reference, the multiplier's phase
+margin, the vmid follower's stability, and the string's mismatch (about
+3.4 mV sigma on vbg).

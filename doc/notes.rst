@@ -102,3 +102,34 @@ Long tail bench
 trrandom puts a breakpoint at every step, so the 1.5 us tail bench with a
 20 ps noise step ran far longer than the rest. The tail bench does not need the
 tank to oscillate, so it runs with the noise current off and a 1 ns step.
+
+Tail bench kicked by the divider's noise
+----------------------------------------
+
+With the tank's noise off but the divider's still on, the divider kicked
+the core into oscillation during the tail bench. The 2f0 ripple on the
+mirror gate then decided the settling figure, and at ff_cold no value came
+out at all. Both noise sources are now off in the tail bench, so the core
+stays at its operating point and the run takes seconds.
+
+Bias mirror in triode at 1.62 V
+-------------------------------
+
+The pfet that feeds the Vgs multiplier had 0.12 V across it at ss_cold,
+under its saturation voltage, so the multiplier lost its loop gain and vvar
+moved with the supply. M2 and M3 are now twice as wide at the same ratio.
+
+C-V curve off centre
+--------------------
+
+With vvar at 1.51 V the peak of the local KVCO sat near vtune 0.97 V, and
+the low end of the range had half the KVCO of the high end. vvar is now
+1.735 Vgs (1.44 V at tt), which brought the tt KVCO ratio from 3.48 to 2.56
+in band 0 (runs/kvco). The row is still unmet.
+
+We also looked at a second varactor slice biased 0.2 to 0.3 V lower, as the
+plan allows. The cv bench at four gate biases (runs/kvco/slices.cv.tt.txt)
+shows the capacitance turning up again once vtune comes within about
+0.15 V of the gate bias, so a lower-biased slice flattens the bottom of the range and
+spoils the top. A slice biased higher would need more than the supply
+allows at 1.62 V.

@@ -38,7 +38,32 @@ takes gp, so the secondary closes the cross-coupling.
 
 ## Results
 
-RESULTS
+Every figure below is from the transistor schematic (no layout is drawn
+yet) in the `first-cut` run, one whole `signoff run` kept in
+`runs/first-cut`. The worst corner is the worst of tt, ss_cold, ss_hot and
+ff_cold (ss at 1.62 V and ff at 1.98 V, -40 and 85 C, with the matching
+resistor and capacitor corners). Rows marked open stand in
+`signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.153 GHz | 2.275 GHz (ff_cold) | met |
+| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.733 GHz | 2.604 GHz (ss_hot) | met |
+| Band overlap | at least 30% | 46.3% | 39.7% (ss_cold) | met |
+| Peak differential amplitude | at least 0.5 V | 0.925 V | 0.617 V (ss_hot) | met |
+| Gate stress of any 1.8 V device | at most 2.0 V | 1.85 V | 2.19 V (ff_cold) | open |
+| KVCO ratio, bands 0 and 7 | at most 2.5 | 2.56 | 3.47 (ss_hot) | open |
+| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.53 us (ss_cold) | met |
+| Tail gate settling | at most 0.5 us | 0.25 us | 0.25 us (tt) | met |
+| Supply current, latch excluded | at most 12 mA | 9.65 mA | tt only | met |
+| Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | met |
+| Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | met |
+| Phase noise at 1 MHz (model) | at most -110 dBc/Hz | | | not built |
+| Model agreement | at most 0.5% | | | not built |
+| Band search logic and flow | | | | not built |
+
+The tail settling figure at ff_cold comes from a rerun after the tail bench
+was mended (`runs/first-cut/README.md`).
 
 ## Ports
 
@@ -92,7 +117,8 @@ everything that failed stands in `signoff/pending`, which `make test` prints
 with the reason for each row.
 
 `make review` repeats the single runs owed to the design review and keeps
-their output in `runs/review`.
+their output in `runs/review`. `make record RUN=NAME` keeps the figures of
+the last `signoff run` under `runs/NAME`.
 
 ## Documents
 
