@@ -31,9 +31,10 @@ xlatch1 outp outn q2n q2p q1p q1n nbias vdd_latch 0 cml_latch
 xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch
 
 * TANK NOISE
-* The tank's own thermal noise, 4kT/Rp with Rp near 250 ohm, as a seeded
-* current held for 20 ps (one-sided density 2 sigma^2 Ts). The oscillation
-* grows from it, so no run needs an initial condition.
+* The idle tank's own noise, 7.2 to 9.2 pA/rtHz over bands 0 and 7 at tt in
+* the tank bench's .noise, as a seeded current held for 20 ps (one-sided
+* density 2 sigma^2 Ts). The oscillation grows from it, so no run needs an
+* initial condition.
 itank xdut.tp xdut.tn dc 0 trrandom(2 {tank_step} 0 {tank_noise} 0)
 
 * The divider has a symmetric operating point that a noiseless run never leaves.

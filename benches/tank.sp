@@ -1,4 +1,4 @@
-tank: differential impedance of the tank, bands 0 and 7 at vtune 0.3 and 1.5 V
+tank: differential impedance and idle noise of the tank, bands 0 and 7 at vtune 0.3 and 1.5 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .param vtune_v=0.3 band_v=0 itail_ma=7
@@ -54,6 +54,15 @@ foreach tail_ma 7 0
       if $tail_ma = 0
         echo "fres_off_ghz = $&fres_ghz"
         echo "rp_off_ohm = $&rp"
+
+        * noise current of the idle tank at its resonance, for the benches' seed
+        let fstop = fres * 1.001
+        save onoise_spectrum inoise_spectrum onoise_total inoise_total
+        noise v(tp, tn) iprobe lin 2 $&fres $&fstop
+        * noise leaves its integrated plot current; the spectrum is the one before
+        setplot previous
+        let noise_pa = inoise_spectrum[0] * 1e12
+        echo "tank_noise_pa_rthz = $&noise_pa"
       else
         echo "fres_ghz = $&fres_ghz"
         echo "rp_ohm = $&rp"
