@@ -38,7 +38,7 @@ test: setup netlists pytest signoff pending
 
 # The whole circuit at the typical corner: frequency, amplitude and supply current
 main: setup netlists
-	signoff sim signoff/redtankvco.toml main --corner tt
+	signoff sim signoff/redtankvco.toml main --corner tt --samples 0
 
 # Single runs owed to the design review, one bench at one corner each, kept
 # under runs/review whatever their outcome

@@ -26,17 +26,18 @@ Loop gain short at ss_hot
 -------------------------
 
 The first pair had a small-signal loop gain under 2 in band 0 at ss_hot.
-The pair is now 150/0.15 um, about 50 mS at 3.5 mA a device with the 7 mA
-band 0 tail. The loop bench prints the gain at the zero-phase frequency.
+The pair is now 300/0.15 um with a 7 mA tail in band 0. The loop bench
+still gives 1.54 at ss_hot (runs/review), short of the plan's 2, while the
+amplitude there is 0.62 V against the 0.5 V row. The budget stays open in
+the pending list.
 
-Varactor C-V upturn at high gate bias
--------------------------------------
+Varactor C-V upturn
+-------------------
 
 With the varactor gates biased at 1.40 V, the large-signal C-V curve
-turned up again at one end of the tuning range, so the local KVCO changed
-sign there. Raising the gate bias (vvar) to about 1.50 V removed the
-upturn. The KVCO ratio is still about 3.3, above the specification's 2.5,
-and stands in the pending list.
+turned up again near the top of the tuning range, so the local KVCO
+changed sign there. vvar was raised to 1.51 V, which removed the upturn
+but left the curve off centre (see below).
 
 vbg from a pair replica left its window
 ---------------------------------------
@@ -109,8 +110,11 @@ Tail bench kicked by the divider's noise
 With the tank's noise off but the divider's still on, the divider kicked
 the core into oscillation during the tail bench. The 2f0 ripple on the
 mirror gate then decided the settling figure, and at ff_cold no value came
-out at all. Both noise sources are now off in the tail bench, so the core
-stays at its operating point and the run takes seconds.
+out at all. Both noise sources are now off in the tail bench. At ff_cold the
+tank still started from numerical noise, so the bench also holds it with a
+20 ohm differential load across tp and tn, which carries no common-mode
+current. The core then stays at its operating point and the run takes
+seconds.
 
 Bias mirror in triode at 1.62 V
 -------------------------------
@@ -125,7 +129,8 @@ C-V curve off centre
 With vvar at 1.51 V the peak of the local KVCO sat near vtune 0.97 V, and
 the low end of the range had half the KVCO of the high end. vvar is now
 1.735 Vgs (1.44 V at tt), which brought the tt KVCO ratio from 3.48 to 2.56
-in band 0 (runs/kvco). The row is still unmet.
+in band 0 (runs/kvco), with every local KVCO positive at all four corners.
+The row is still unmet.
 
 We also looked at a second varactor slice biased 0.2 to 0.3 V lower, as the
 plan allows. The cv bench at four gate biases (runs/kvco/slices.cv.tt.txt)

@@ -81,7 +81,7 @@ was mended (`runs/first-cut/README.md`).
 
 | Cell | Source | Contents |
 |---|---|---|
-| vco_pair | xschem | nfet_01v8 cross-coupled pair, 150/0.15 um a side |
+| vco_pair | xschem | nfet_01v8 cross-coupled pair, 300/0.15 um a side |
 | vco_varactor | xschem | inversion-mode nfet_01v8 in an isolated p-well, MIM coupling, poly bias resistors |
 | vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, fixed centring capacitor |
 | vco_core | xschem | pair, varactors and bank on the drains tp and tn |
