@@ -11,7 +11,8 @@ Each finding below keeps its failing case, its severity, the fix, and the
 test or run that covers it. A run named ``review/BENCH.CORNER`` is one of the
 single runs of ``make review``, kept in ``runs/review``. A run named
 ``first-cut`` is the whole ``signoff run`` whose output is kept in
-``runs/first-cut``. Every figure is from the schematic.
+``runs/first-cut``, and ``ci`` the one inside CI, kept in ``runs/ci``.
+Every figure is from the schematic.
 
 Findings on the plan
 --------------------
@@ -92,13 +93,12 @@ Findings on the plan
      - serious
      - pn_dbc gets its own bench; the tail bench runs without oscillation;
        decks save only the nodes they measure.
-     - first-cut, one ``signoff run`` on 8 cores, the command CI runs:
-       1089 s of wall time and about 73 CPU-minutes. CPU per bench over its
-       corners (``runs/first-cut/cpu.txt``): startup 1614 s (two slow
-       corners), tune 1165 s, lin 885 s, main 611 s (four corners and ten
-       mismatch samples), tail 120 s, xfmr 0.2 s. The tail figure includes
-       106 s at ff_cold, where the tank started; with the tank held, that
-       run takes 4 s. The pnoise and model benches are not built yet.
+     - ci, the ``signoff run`` of CI on a clean clone with 8 cores: 1065 s
+       of wall time and about 71 CPU-minutes. CPU per bench over its
+       corners (``runs/ci/cpu.txt``): startup 1646 s (two slow corners),
+       tune 1124 s, lin 830 s, main 639 s (four corners and ten mismatch
+       samples), tail 16 s, xfmr 0.2 s. The pnoise and model benches are
+       not built yet.
    * - 8
      - A pure 3-bit successive approximation at vtune 0.9 V can end one band
        low.

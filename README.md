@@ -39,8 +39,8 @@ takes gp, so the secondary closes the cross-coupling.
 ## Results
 
 Every figure below is from the transistor schematic (no layout is drawn
-yet) in the `first-cut` run, one whole `signoff run` kept in
-`runs/first-cut`. The worst corner is the worst of tt, ss_cold, ss_hot and
+yet) in the `ci` run, the whole `signoff run` of CI on commit 587fe6f, kept
+in `runs/ci`. The worst corner is the worst of tt, ss_cold, ss_hot and
 ff_cold (ss at 1.62 V and ff at 1.98 V, -40 and 85 C, with the matching
 resistor and capacitor corners). Rows marked open stand in
 `signoff/pending`.
@@ -61,9 +61,6 @@ resistor and capacitor corners). Rows marked open stand in
 | Phase noise at 1 MHz (model) | at most -110 dBc/Hz | | | not built |
 | Model agreement | at most 0.5% | | | not built |
 | Band search logic and flow | | | | not built |
-
-The tail settling figure at ff_cold comes from a rerun after the tail bench
-was mended (`runs/first-cut/README.md`).
 
 ## Ports
 
