@@ -63,13 +63,12 @@ record:
 	@test -f $(RESULTS)/table.md || { echo "no signoff run of redtankvco in build/signoff"; exit 1; }
 	@mkdir -p runs/$(RUN)/post
 	cp $(RESULTS)/table.md $(RESULTS)/values.csv runs/$(RUN)/
-	@for log in $(RESULTS)/*/*/post.log $(RESULTS)/*/*/command.log; do \
-	  run=$${log%/*.log}; corner=$${run##*/}; bench=$${run%/*}; bench=$${bench##*/}; \
-	  cp $$log runs/$(RUN)/post/$$bench.$$corner.txt; \
-	done
-	@for log in $(RESULTS)/*/*/run.log $(RESULTS)/*/*/command.log; do \
-	  run=$${log%/*.log}; corner=$${run##*/}; bench=$${run%/*}; bench=$${bench##*/}; \
-	  echo "$$bench $$corner $$(grep -h '^cpu_s = ' $$log | tail -1)"; \
+	@for run in $(RESULTS)/*/*/; do \
+	  run=$${run%/}; corner=$${run##*/}; bench=$${run%/*}; bench=$${bench##*/}; \
+	  for log in $$run/post.log $$run/command.log; do \
+	    if [ -f $$log ]; then cp $$log runs/$(RUN)/post/$$bench.$$corner.txt; fi; \
+	  done; \
+	  echo "$$bench $$corner $$(cat $$run/run.log $$run/command.log 2>/dev/null | grep '^cpu_s = ' | tail -1)"; \
 	done > runs/$(RUN)/cpu.txt
 
 clean:

@@ -57,6 +57,7 @@ foreach tail_ma 7 0
 
         * noise current of the idle tank at its resonance, for the benches' seed
         let fstop = fres * 1.001
+        * reset forgets this save, and without it .save leaves noise nothing to keep
         save onoise_spectrum inoise_spectrum onoise_total inoise_total
         noise v(tp, tn) iprobe lin 2 $&fres $&fstop
         * noise leaves its integrated plot current; the spectrum is the one before

@@ -138,3 +138,12 @@ shows the capacitance turning up again once vtune comes within about
 0.15 V of the gate bias, so a lower-biased slice flattens the bottom of the range and
 spoils the top. A slice biased higher would need more than the supply
 allows at 1.62 V.
+
+Noise analysis under .save
+--------------------------
+
+The tank bench's first .noise run stopped with "no data saved for Noise
+analysis", because the deck's ``.save`` keeps only the tank nodes. The
+bench now saves the noise spectra and totals with a ``save`` command just
+before each noise run, since ``reset`` forgets one given earlier. The
+spectrum is then read from the plot before the integrated one.
