@@ -2,25 +2,39 @@
 .subckt redtankvco vdd vss ibias en vtune band0 band1 band2 outp outn nbias
 
 * TANK
-xcore tp tn gp gn tail vtune vvar vmid band0 band1 band2 vdd vss vco_core
-xxfmr tp tn vdd gp gn vbg vss xfmr
-xwires tp tn gp gn tail vss core_wires
+xcore tp tn gp gn tail vtune vlo vhi vmid vsw band0 band1 band2 vss vco_core
+xxfmr p1 p2 vdd s1 s2 vbg vss xfmr rsheet={rm5}
+xleads tp tn gp gn p1 p2 s1 s2 tail vss core_leads rsheet={rm5}
 
 * BIAS
-xtail ibias en band0 band1 band2 tail nbias vdd vss vco_tail
-xbias nbias en vbg vvar vmid vdd vss vco_bias
+xtail ibias en band0 band1 band2 tail nbias vsw vdd vss vco_tail
+xamp gp gn vbg nbias en tail vdd vss vco_amplitude
+xbias nbias en vbg vlo vhi vmid vsw vdd vss vco_bias
 
 * OUTPUT
 xbuffer gp gn outp outn nbias vdd vss vco_buffer
 .ends
 
-* Estimated wiring between the core and the transformer ports, about 100 um of
-* 10 um top metal on each tank line. Removed once vco_core is drawn and extracted.
-.subckt core_wires tp tn gp gn tail vss
-ctp tp vss 25f
-ctn tn vss 25f
-ctpn tp tn 5f
-cgp gp vss 15f
-cgn gn vss 15f
+* Estimated leads from the core to the transformer ports: 50 um of 20 um met5 on
+* each drain line and 50 um of 10 um on each gate line, with their resistance,
+* because the core's extraction gives capacitance only. The capacitances go once
+* vco_core is drawn and extracted; the resistances stay.
+.subckt core_leads tp tn gp gn p1 p2 s1 s2 tail vss rsheet=0.0285
+.model lead_met5 r tc1=3.5e-3 tc2=-7.5e-7 tnom=30
+
+* DRAIN LEADS
+rtp tp p1 {2.5 * rsheet} lead_met5
+rtn tn p2 {2.5 * rsheet} lead_met5
+ctp tp vss 12f
+ctn tn vss 12f
+ctpn tp tn 3f
+
+* GATE LEADS
+rgp gp s1 {5 * rsheet} lead_met5
+rgn gn s2 {5 * rsheet} lead_met5
+cgp gp vss 8f
+cgn gn vss 8f
+
+* TAIL
 ctail tail vss 10f
 .ends

@@ -2,27 +2,28 @@
 * Investigation of Different Topologies of 1-100 GHz on-chip Transformers using 130 nm
 * SiGe BiCMOS". Ideal R, L, C and K are used because the PDK has no transformer device.
 
-.subckt xfmr p1 p2 pct s1 s2 sct sub
+.subckt xfmr p1 p2 pct s1 s2 sct sub rsheet=0.0285
 
 * Winding resistance is set for Q 12 (primary) and 10 (secondary) at 2.45 GHz and 27 C. It
 * carries the met5 temperature coefficients of sky130_fd_pr__res_generic_m5, which are
-* referred to 30 C, so the values below hold at 30 C.
+* referred to 30 C, so the values below hold at 30 C. rsheet is the met5 sheet resistance
+* of the corner (the kit's rm5, 0.0285 ohm/sq typical), and the windings scale with it.
 .model xfmr_met5 r tc1=3.5e-3 tc2=-7.5e-7 tnom=30
 
 * PRIMARY WINDING
 * Single met5 turn about 450 um across, 14 um wide, 1490 um long, tapped at pct. The
 * geometry sets the capacitances and substrate elements only.
 Lpa p1 npa 0.6722n
-Rpa npa pct 0.926 xfmr_met5
-Rpb pct npb 0.926 xfmr_met5
+Rpa npa pct {0.926 * rsheet / 0.0285} xfmr_met5
+Rpb pct npb {0.926 * rsheet / 0.0285} xfmr_met5
 Lpb npb p2 0.6722n
 Cp p1 p2 13f                   $ eq. (4), 14 x 14 um met4 underpass 0.5 um below met5
 
 * SECONDARY WINDING
 * Single met5 turn inside the primary, 10 um wide, 930 um long, tapped at sct.
 Lsa s1 nsa 0.3590n
-Rsa nsa sct 0.60 xfmr_met5
-Rsb sct nsb 0.60 xfmr_met5
+Rsa nsa sct {0.60 * rsheet / 0.0285} xfmr_met5
+Rsb sct nsb {0.60 * rsheet / 0.0285} xfmr_met5
 Lsb nsb s2 0.3590n
 Cs s1 s2 7f                    $ eq. (4), 10 x 10 um underpass
 

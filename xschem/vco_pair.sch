@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Cross-coupled pair. Each drain takes its gate from the far end of the secondary.} -200 -260 0 0 0.4 0.4 {}
-T {W 300u: small-signal loop gain 1.54 in band 0 at ss_hot with a 7 mA tail (loop bench)} -200 140 0 0 0.3 0.3 {}
+T {W 330u: 10% wider than the first cut, for a loop gain of 2 at ss_hot with the boost full} -200 140 0 0 0.3 0.3 {}
 T {L 0.15u: least gate load on the secondary; 5 um fingers} -200 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=300
-nf=60
+W=330
+nf=66
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.15
-W=300
-nf=60
+W=330
+nf=66
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
