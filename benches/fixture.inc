@@ -1,13 +1,16 @@
 * BENCH FIXTURE
-.param vtune_v=0.3 band0_v=0 band1_v=0 band2_v=0 en_start=1 en_at=10n tank_noise=1.3u
+.param band0_v=0 band1_v=0 band2_v=0 en_at=20n tank_noise=1.3u
 .param tank_step=20p divider_step=10p divider_noise=10u
+.param ibias_step=0 ibias_step_at=1
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vlatch vdd_latch 0 {vdd}
 
 * PIN DRIVERS
-ven en_drive 0 pwl(0 {en_start*vdd} {en_at} {en_start*vdd} {en_at+100p} {vdd})
+* Every run starts at the operating point with en low, and en rises with a
+* real edge, so the amplitude loop starts from a discharged integrator.
+ven en_drive 0 pwl(0 0 {en_at} 0 {en_at+100p} {vdd})
 ren en_drive en 1k
 vband0 band0_drive 0 {band0_v*vdd}
 rband0 band0_drive band0 1k
@@ -16,13 +19,13 @@ rband1 band1_drive band1 1k
 vband2 band2_drive 0 {band2_v*vdd}
 rband2 band2_drive band2 1k
 
-* The synthesizer's loop filter ends in about 1 kohm and 10 pF.
-vtune vtune_drive 0 {vtune_v}
+* The synthesizer's loop filter ends in about 1 kohm and 10 pF. Each bench
+* drives vtune_drive with its own source.
 rtune vtune_drive vtune 1k
 ctune vtune 0 10p
 
-* 100 uA reference from a source of 1 Mohm
-iref 0 ibias 100u
+* 100 uA reference from a source of 1 Mohm, with an optional step
+iref 0 ibias pwl(0 100u {ibias_step_at} 100u {ibias_step_at+1n} {100u*(1+ibias_step)})
 rref ibias 0 1meg
 
 * DEVICE AND DIVIDER LOAD
