@@ -3,28 +3,31 @@ lin: bands 0 and 7 from 0.4 to 1.4 V in 0.2 V steps
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
 
-.save v(xdut.tp) v(xdut.tn) v(xdut.gp) v(xdut.gn) v(xdut.tail) v(vtune)
-+ v(xdut.xcore.xvar.vgp) v(xdut.xcore.xvar.vgn)
-+ v(xdut.xcore.xbank.a0) v(xdut.xcore.xbank.b0) v(xdut.xcore.xbank.sw0)
-+ v(xdut.xcore.xbank.a1) v(xdut.xcore.xbank.b1) v(xdut.xcore.xbank.sw1)
-+ v(xdut.xcore.xbank.a2) v(xdut.xcore.xbank.b2) v(xdut.xcore.xbank.sw2)
-+ v(outp) v(outn) v(xdut.xbuffer.src)
+* VTUNE STEPS
+* The tank settles from en at 0.4 V, then vtune steps up, each level held for
+* one point time.
+.param settle=600n point=90n
+vtune vtune_drive 0 pwl(0 0.4 {settle} 0.4 {settle+0.1n} 0.6
++ {settle+point} 0.6 {settle+point+0.1n} 0.8 {settle+2*point} 0.8 {settle+2*point+0.1n} 1.0
++ {settle+3*point} 1.0 {settle+3*point+0.1n} 1.2 {settle+4*point} 1.2 {settle+4*point+0.1n} 1.4)
+
+.save v(xdut.tp) v(xdut.tn) v(vtune_drive)
 
 .control
 set wr_singlescale
 set wr_vecnames
+let tstep = 10e-12
+let tstop = 600e-9 + 5 * 90e-9
 foreach band 0 7
-  foreach vt 0.4 0.6 0.8 1.0 1.2 1.4
-    let bit = floor($band / 4)
-    alterparam band0_v = $&bit
-    alterparam band1_v = $&bit
-    alterparam band2_v = $&bit
-    alterparam vtune_v = $vt
-    reset
-    tran 10p 100n 0 10p
-    wrdata lin_b{$band}_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(xdut.gp) v(xdut.gn) v(xdut.tail) v(vtune) v(xdut.xcore.xvar.vgp) v(xdut.xcore.xvar.vgn) v(xdut.xcore.xbank.a0) v(xdut.xcore.xbank.b0) v(xdut.xcore.xbank.sw0) v(xdut.xcore.xbank.a1) v(xdut.xcore.xbank.b1) v(xdut.xcore.xbank.sw1) v(xdut.xcore.xbank.a2) v(xdut.xcore.xbank.b2) v(xdut.xcore.xbank.sw2) v(outp) v(outn) v(xdut.xbuffer.src)
-    destroy all
-  end
+  let bit = floor($band / 4)
+  alterparam band0_v = $&bit
+  alterparam band1_v = $&bit
+  alterparam band2_v = $&bit
+  reset
+  tran $&tstep $&tstop 0 $&tstep
+  let vd = v(xdut.tp) - v(xdut.tn)
+  wrdata lin_b{$band}.txt vd v(vtune_drive)
+  destroy all
 end
 
 shell sh $ROOT/benches/cpu_time.sh $$

@@ -1,13 +1,18 @@
-main: the whole circuit clocking the two-latch divider
+main: the whole circuit clocking the two-latch divider, band 0 at 0.3 V and band 7 at 1.5 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
+
+.param vtune_v=0.3
+vtune vtune_drive 0 {vtune_v}
 
 .save v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply)
 
 .control
 set wr_singlescale
 set wr_vecnames
+let tstep = 10e-12
+let tstop = 700e-9
 foreach band 0 7
   if $band = 0
     set vt = 0.3
@@ -20,8 +25,10 @@ foreach band 0 7
   alterparam band2_v = $&bit
   alterparam vtune_v = $vt
   reset
-  tran 10p 130n 0 10p
-  wrdata main_b{$band}_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply)
+  tran $&tstep $&tstop 0 $&tstep
+  let vd = v(xdut.tp) - v(xdut.tn)
+  let vq = v(q2p) - v(q2n)
+  wrdata main_b{$band}_v{$vt}.txt vd vq i(vsupply)
   destroy all
 end
 

@@ -1,7 +1,10 @@
-startup: band 0 from en, and from the operating point for the final amplitude
+startup: band 0 from en at vtune 0.3 and 1.5 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
+
+.param vtune_v=0.3
+vtune vtune_drive 0 {vtune_v}
 
 .save v(xdut.tp) v(xdut.tn) v(en)
 
@@ -10,19 +13,10 @@ set wr_singlescale
 set wr_vecnames
 foreach vt 0.3 1.5
   alterparam vtune_v = $vt
-
-  * settled amplitude, grown from the operating point with en high
-  alterparam en_start = 1
-  reset
-  tran 10p 100n 0 10p
-  wrdata startup_ref_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(en)
-  destroy all
-
-  * the same from en
-  alterparam en_start = 0
   reset
   tran 10p 2.5u 0 10p
-  wrdata startup_v{$vt}.txt v(xdut.tp) v(xdut.tn) v(en)
+  let vd = v(xdut.tp) - v(xdut.tn)
+  wrdata startup_v{$vt}.txt vd v(en)
   destroy all
 end
 

@@ -23,15 +23,15 @@ xbuffer gp gn outp outn nbias vdd vss vco_buffer
 .model lead_met5 r tc1=3.5e-3 tc2=-7.5e-7 tnom=30
 
 * DRAIN LEADS
-rtp tp p1 {2.5 * rsheet} lead_met5
-rtn tn p2 {2.5 * rsheet} lead_met5
+rtp tp p1 lead_met5 r={2.5 * rsheet}
+rtn tn p2 lead_met5 r={2.5 * rsheet}
 ctp tp vss 12f
 ctn tn vss 12f
 ctpn tp tn 3f
 
 * GATE LEADS
-rgp gp s1 {5 * rsheet} lead_met5
-rgn gn s2 {5 * rsheet} lead_met5
+rgp gp s1 lead_met5 r={5 * rsheet}
+rgn gn s2 lead_met5 r={5 * rsheet}
 cgp gp vss 8f
 cgn gn vss 8f
 

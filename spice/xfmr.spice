@@ -14,16 +14,16 @@
 * Single met5 turn about 450 um across, 14 um wide, 1490 um long, tapped at pct. The
 * geometry sets the capacitances and substrate elements only.
 Lpa p1 npa 0.6722n
-Rpa npa pct {0.926 * rsheet / 0.0285} xfmr_met5
-Rpb pct npb {0.926 * rsheet / 0.0285} xfmr_met5
+Rpa npa pct xfmr_met5 r={0.926 * rsheet / 0.0285}
+Rpb pct npb xfmr_met5 r={0.926 * rsheet / 0.0285}
 Lpb npb p2 0.6722n
 Cp p1 p2 13f                   $ eq. (4), 14 x 14 um met4 underpass 0.5 um below met5
 
 * SECONDARY WINDING
 * Single met5 turn inside the primary, 10 um wide, 930 um long, tapped at sct.
 Lsa s1 nsa 0.3590n
-Rsa nsa sct {0.60 * rsheet / 0.0285} xfmr_met5
-Rsb sct nsb {0.60 * rsheet / 0.0285} xfmr_met5
+Rsa nsa sct xfmr_met5 r={0.60 * rsheet / 0.0285}
+Rsb sct nsb xfmr_met5 r={0.60 * rsheet / 0.0285}
 Lsb nsb s2 0.3590n
 Cs s1 s2 7f                    $ eq. (4), 10 x 10 um underpass
 

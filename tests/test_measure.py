@@ -152,3 +152,64 @@ def test_read_table_garbled(tmp_path, text):
 def test_column_missing():
     with pytest.raises(MeasureError, match="no column"):
         measure.column({"time": np.zeros(2)}, "v(tn)")
+
+
+# STEPPED RUNS
+
+def test_plateaus_of_a_stepped_source():
+    t = np.array([0, 1, 2, 2.1, 3, 4, 4.1, 6]) * 1e-9
+    x = np.array([0.3, 0.3, 0.3, 0.5, 0.5, 0.5, 0.7, 0.7])
+    found = measure.plateaus(t, x)
+    assert [level for _, _, level in found] == pytest.approx([0.3, 0.5, 0.7])
+    assert found[1][:2] == pytest.approx((2.1e-9, 4e-9))
+    assert found[2][:2] == pytest.approx((4.1e-9, 6e-9))
+
+
+def test_plateaus_of_a_falling_step_keep_time_order():
+    t = np.array([0, 1, 1.1, 2]) * 1e-9
+    found = measure.plateaus(t, np.array([1.5, 1.5, 0.3, 0.3]))
+    assert [level for _, _, level in found] == pytest.approx([1.5, 0.3])
+
+
+def test_plateaus_fail_on_a_ramp():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.plateaus(t, t * 1e9)
+
+
+def test_frequency_between_start_and_stop():
+    t = np.arange(0, 100e-9, 5e-12)
+    x = np.where(t < 50e-9, np.sin(2 * np.pi * 2.0e9 * t), np.sin(2 * np.pi * 2.5e9 * t))
+    assert measure.frequency(t, x, 5e-9, stop=45e-9) == pytest.approx(2.0e9, rel=1e-4)
+    assert measure.frequency(t, x, 55e-9) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_amplitude_between_start_and_stop():
+    t = np.arange(0, 100e-9, 5e-12)
+    x = np.where(t < 50e-9, 0.5, 1.0) * np.sin(2 * np.pi * 2.4e9 * t)
+    assert measure.amplitude(t, x, 10e-9, stop=45e-9) == pytest.approx(0.5, rel=1e-2)
+    assert measure.amplitude(t, x, 60e-9) == pytest.approx(1.0, rel=1e-2)
+
+
+def test_period_average_removes_the_ripple():
+    t = np.arange(0, 20e-9, 3e-12)
+    ripple = 0.2 * np.sin(2 * np.pi * 4.8e9 * t) + 0.1 * np.sin(2 * np.pi * 2.4e9 * t)
+    grid, averaged = measure.period_average(t, 0.7 + ripple, 1 / 2.4e9)
+    assert np.max(np.abs(averaged - 0.7)) < 2e-3
+    assert grid[0] == pytest.approx(63 / 64 / 2.4e9)
+
+
+def test_period_average_keeps_a_slow_step():
+    t = np.arange(0, 20e-9, 3e-12)
+    x = np.where(t < 10e-9, 0.5, 1.0)
+    grid, averaged = measure.period_average(t, x, 1 / 2.4e9)
+    assert averaged[grid < 9e-9] == pytest.approx(0.5)
+    assert averaged[grid > 11e-9] == pytest.approx(1.0)
+
+
+def test_period_average_needs_a_period():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.period_average(t, t, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.period_average(t, t, 0)

@@ -47,30 +47,67 @@ def test_kvco_ratio_fails_on_flat_or_falling_step(frequencies):
 
 # GATE STRESS
 
-def stress_table(peak_node, peak):
-    t = np.linspace(0, 1e-9, 11)
-    table = {"time": t, "v(vtune)": np.full_like(t, 0.9)}
-    table["v(outp)"] = np.full_like(t, 1.5)
-    table["v(outn)"] = np.full_like(t, 1.5)
-    for gate, others in post.STRESSED_DEVICES.values():
-        for name in (gate, *others):
-            if name not in ("0", "vtune", "outp", "outn"):
-                table[post.node(name)] = np.full_like(t, 1.0)
-    table[post.node(peak_node)][5] = peak
-    return table
+def test_read_stress_finds_the_worst_device_in_either_order(tmp_path):
+    path = tmp_path / "stress.txt"
+    path.write_text("pair.m1:tp 1.64\nbank.ms2:0 1.71\n")
+    assert post.read_stress(path) == ("bank.ms2:0", pytest.approx(1.71))
+    path.write_text("bank.ms2:0 1.71\npair.m1:tp 1.94\n")
+    assert post.read_stress(path) == ("pair.m1:tp", pytest.approx(1.94))
 
 
-def test_gate_stress_finds_the_worst_device_wherever_it_is():
-    name, value = post.gate_stress(stress_table("gn", 2.3))
-    assert name == "pair.m1:0" and value == pytest.approx(2.3)
-    name, value = post.gate_stress(stress_table("xcore.xbank.sw2", 2.1))
-    assert name == "bank.ms2:0" and value == pytest.approx(2.1)
+@pytest.mark.parametrize("text", ["pair.m1:tp\n", "pair.m1:tp high\n", "pair.m1:tp nan\n", ""])
+def test_read_stress_rejects_a_garbled_or_empty_file(tmp_path, text):
+    path = tmp_path / "stress.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.read_stress(path)
 
 
-def test_gate_stress_counts_a_drain_below_the_gate():
-    table = stress_table("tp", -0.5)
-    name, value = post.gate_stress(table)
-    assert name == "pair.m1:tp" and value == pytest.approx(1.5)
+def test_read_stress_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.read_stress(tmp_path / "stress.txt")
+
+
+# STEPPED RUNS
+
+def stepped_table(levels, frequencies, amplitude=0.5, settle=200e-9, point=90e-9, step=5e-12):
+    """A tank that jumps to each frequency as vtune steps, with an ideal source record."""
+    stop = settle + (len(levels) - 1) * point
+    t = np.arange(0, stop, step)
+    index = np.clip(np.floor((t - settle) / point).astype(int) + 1, 0, len(levels) - 1)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[index]) * step
+    drive = np.asarray(levels)[index]
+    return {"time": t, "vd": amplitude * np.sin(phase), "v(vtune_drive)": drive}
+
+
+def test_stepped_points_in_level_order():
+    levels = [0.4, 0.6, 0.8]
+    table = stepped_table(levels, [2.20e9, 2.23e9, 2.25e9])
+    points = post.stepped_points(table)
+    assert [level for level, _, _ in points] == pytest.approx(levels)
+    assert [f for _, f, _ in points] == pytest.approx([2.20e9, 2.23e9, 2.25e9], rel=2e-5)
+    assert [a for _, _, a in points] == pytest.approx([0.5] * 3, rel=1e-2)
+
+
+def test_stepped_points_reject_a_short_level():
+    table = stepped_table([0.4, 0.6], [2.2e9, 2.3e9], point=50e-9)
+    with pytest.raises(MeasureError, match="held"):
+        post.stepped_points(table)
+
+
+def test_lin_from_a_synthetic_run(tmp_path):
+    levels = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
+    # 100, 50, 100, 100, 100 MHz/V: ratio 2
+    frequencies = [2.200e9, 2.220e9, 2.230e9, 2.250e9, 2.270e9, 2.290e9]
+    for band in post.LIN_BANDS:
+        table = stepped_table(levels, frequencies)
+        np.savetxt(tmp_path / f"lin_b{band}.txt", np.column_stack(list(table.values())),
+                   header=" ".join(table), comments="")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("lin", tmp_path, out, err) == 0, err.getvalue()
+    ratios = [float(line.split(" = ")[1].split()[0]) for line in out.getvalue().splitlines()
+              if line.startswith("kvco_ratio")]
+    assert ratios == pytest.approx([2.0, 2.0], rel=1e-3)
 
 
 # BENCH RUNS
@@ -91,10 +128,8 @@ def test_main_figures_from_a_synthetic_run(tmp_path):
     divided = 0.3 * np.sign(np.sin(2 * np.pi * 1.2e9 * t + 0.1))
     columns = {
         "time": t,
-        "v(xdut.tp)": 1.8 + vco,
-        "v(xdut.tn)": 1.8 - vco,
-        "v(q2p)": 1.5 + divided,
-        "v(q2n)": 1.5 - divided,
+        "vd": 2 * vco,
+        "vq": 2 * divided,
         "i(vsupply)": np.full_like(t, -9.5e-3),
     }
     for band, vtune in ((0, "0.3"), (7, "1.5")):
@@ -108,3 +143,21 @@ def test_main_figures_from_a_synthetic_run(tmp_path):
     assert float(lines["idd_ma"]) == pytest.approx(9.5)
     assert float(lines["f_ghz"]) == pytest.approx(2.4, rel=1e-4)
     assert float(lines["amp_v"]) == pytest.approx(0.8, rel=1e-2)
+
+
+def test_tail_settling_through_the_ripple(tmp_path):
+    t = np.arange(0, 1e-6, 10e-12)
+    en = np.where(t < 20e-9, 0.0, 1.8)
+    # gate rises as 1 - exp(-t / 50 ns) after en, with 30 mV of ripple at 2 f0
+    gate = 0.7 * (1 - np.exp(-np.clip(t - 20e-9, 0, None) / 50e-9))
+    gate = gate + 0.015 * np.sin(2 * np.pi * 4.8e9 * t) * (t > 20e-9)
+    columns = {"time": t, "vd": np.sin(2 * np.pi * 2.4e9 * t), "v(en)": en, "tailgate": gate}
+    np.savetxt(tmp_path / "tail_b0.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("tail", tmp_path, out, err) == 0, err.getvalue()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0])
+               for line in out.getvalue().splitlines()}
+    # within 1% after ln(100) time constants
+    assert figures["settle_us"] == pytest.approx(50e-3 * np.log(100), rel=0.03)
+    assert figures["ripple_mv"] == pytest.approx(30, rel=0.02)

@@ -77,13 +77,13 @@ def crossings(t, x, level=0.0, edge="rise"):
     return t[index] + (level - x0) / (x1 - x0) * (t[index + 1] - t[index])
 
 
-def frequency(t, x, start, min_cycles=50):
-    """Mean frequency from rising zero crossings after start, over whole cycles."""
+def frequency(t, x, start, min_cycles=50, stop=np.inf):
+    """Mean frequency from rising zero crossings between start and stop, over whole cycles."""
     times = crossings(t, x)
-    times = times[times >= start]
+    times = times[(times >= start) & (times <= stop)]
     cycles = len(times) - 1
     if cycles < min_cycles:
-        raise MeasureError(f"{max(cycles, 0)} cycles after {start:g} s, need {min_cycles}")
+        raise MeasureError(f"{max(cycles, 0)} cycles from {start:g} to {stop:g} s, need {min_cycles}")
     return cycles / (times[-1] - times[0])
 
 
@@ -108,16 +108,16 @@ def cycle_amplitude(t, x, min_samples=4):
     return np.array(middles), np.array(amplitudes)
 
 
-def amplitude(t, x, start, settled_within=0.02):
-    """Mean cycle amplitude after start; fails if it still drifts.
+def amplitude(t, x, start, settled_within=0.02, stop=np.inf):
+    """Mean cycle amplitude between start and stop; fails if it still drifts.
 
     The first and second halves of the window must agree within
     settled_within, as a share of the mean.
     """
     middles, amplitudes = cycle_amplitude(t, x)
-    window = amplitudes[middles >= start]
+    window = amplitudes[(middles >= start) & (middles <= stop)]
     if len(window) < 4:
-        raise MeasureError(f"{len(window)} cycles after {start:g} s, need 4")
+        raise MeasureError(f"{len(window)} cycles from {start:g} to {stop:g} s, need 4")
     half = len(window) // 2
     mean = window.mean()
     drift = abs(window[half:].mean() - window[:half].mean())
@@ -169,6 +169,50 @@ def settle_time(t, x, start, tolerance=0.01, final=None, margin=0.05):
     if settled > t[-1] - margin * (t[-1] - t[0]):
         raise MeasureError("settles only in the last part of the record")
     return settled - start
+
+
+# STEPPED RUNS
+
+def plateaus(t, x, tolerance=1e-6):
+    """(start, stop, level) of each flat stretch of a stepped source, in time order.
+
+    Samples that move by more than tolerance from the one before belong to an
+    edge, whatever its slope. A stretch must span two or more samples.
+    """
+    t, x = _check(t, x)
+    flat = np.abs(np.diff(x)) <= tolerance
+    result = []
+    index = 0
+    while index < len(flat):
+        if not flat[index]:
+            index += 1
+            continue
+        begin = index
+        while index < len(flat) and flat[index]:
+            index += 1
+        result.append((t[begin], t[index], x[begin]))
+    if not result:
+        raise MeasureError("no flat stretch in the source")
+    return result
+
+
+def period_average(t, x, period, points=64):
+    """x averaged over one period ending at each point of a uniform grid.
+
+    A boxcar of exactly one period removes the fundamental and every
+    harmonic of that period, so a node that ripples at 2 f0 reads as its mean.
+    """
+    t, x = _check(t, x)
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period:g}")
+    step = period / points
+    grid = np.arange(t[0], t[-1], step)
+    if len(grid) <= points:
+        raise MeasureError("record shorter than one period")
+    resampled = np.interp(grid, t, x)
+    sums = np.cumsum(np.insert(resampled, 0, 0.0))
+    averaged = (sums[points:] - sums[:-points]) / points
+    return grid[points - 1:], averaged
 
 
 # LIMITS

@@ -16,55 +16,23 @@ from . import measure
 from .measure import MeasureError
 
 BANDS = range(8)
-TUNE_VOLTAGES = ("0.3", "1.5")
-LIN_VOLTAGES = ("0.4", "0.6", "0.8", "1.0", "1.2", "1.4")
 LIN_BANDS = (0, 7)
 
-# Frequency and amplitude are taken after the envelope has settled.
-SETTLED_FROM = 60e-9
-MAIN_SETTLED_FROM = 60e-9
+# Each point is judged over the last stretch of its vtune level, once the
+# tank has settled again after the step.
+WINDOW = 30e-9
+MIN_SETTLING = 40e-9
+
+# main and startup judge the end of the record.
+MAIN_WINDOW = 60e-9
+STARTUP_FINAL_WINDOW = 200e-9
+
+# The tail bench's final mirror gate is its mean over this last stretch.
+TAIL_FINAL_WINDOW = 100e-9
 
 
-def node(name):
-    return f"v(xdut.{name})"
-
-
-# Every 1.8 V device that sees the tank swing: its gate and the nodes of its
-# drain, source and body. "0" is vss, the body of every device listed.
-STRESSED_DEVICES = {
-    "pair.m1": ("gn", ("tp", "tail", "0")),
-    "pair.m2": ("gp", ("tn", "tail", "0")),
-    "varactor.m1": ("xcore.xvar.vgp", ("vtune",)),
-    "varactor.m2": ("xcore.xvar.vgn", ("vtune",)),
-    **{
-        f"bank.ms{bit}": (f"xcore.xbank.sw{bit}", (f"xcore.xbank.a{bit}", f"xcore.xbank.b{bit}", "0"))
-        for bit in range(3)
-    },
-    "buffer.m1": ("gp", ("outn", "xbuffer.src", "0")),
-    "buffer.m2": ("gn", ("outp", "xbuffer.src", "0")),
-}
-
-
-def voltage(table, name):
-    if name == "0":
-        return np.zeros_like(table["time"])
-    if name in ("vtune", "outp", "outn"):
-        return measure.column(table, f"v({name})")
-    return measure.column(table, node(name))
-
-
-def tank(table):
-    return table["time"], voltage(table, "tp") - voltage(table, "tn")
-
-
-def gate_stress(table):
-    """Largest gate to drain, source or body voltage over every listed device."""
-    stress = {}
-    for device, (gate, others) in STRESSED_DEVICES.items():
-        gate_voltage = voltage(table, gate)
-        for other in others:
-            stress[f"{device}:{other}"] = measure.peak_difference(gate_voltage, voltage(table, other))
-    return measure.largest(stress)
+def level_label(level):
+    return f"{level:.1f}"
 
 
 class Figures:
@@ -84,20 +52,49 @@ class Figures:
         print(f"error: {what}: {error}", file=self.err)
 
 
-def tank_run(folder, figures, name):
-    """Frequency, amplitude and gate stress of one settled run, or None."""
-    try:
-        table = measure.read_table(folder / name)
-        t, vd = tank(table)
-        result = {
-            "f_ghz": measure.frequency(t, vd, SETTLED_FROM) / 1e9,
-            "amp_v": measure.amplitude(t, vd, SETTLED_FROM),
-            "stress": gate_stress(table),
-        }
-    except MeasureError as error:
-        figures.fail(name, error)
-        return None
-    return result
+# STEPPED RUNS
+
+def stepped_points(table):
+    """Frequency and amplitude at each vtune level of a stepped run.
+
+    Returns a list of (vtune, f_hz, amp_v) in the order the levels were set.
+    """
+    t = table["time"]
+    vd = measure.column(table, "vd")
+    points = []
+    for begin, end, level in measure.plateaus(t, measure.column(table, "v(vtune_drive)")):
+        if end - begin < WINDOW + MIN_SETTLING:
+            raise MeasureError(f"vtune {level:.3g} V held {(end - begin) * 1e9:.0f} ns, "
+                               f"need {(WINDOW + MIN_SETTLING) * 1e9:.0f} ns")
+        start = end - WINDOW
+        points.append((level, measure.frequency(t, vd, start, stop=end),
+                       measure.amplitude(t, vd, start, stop=end)))
+    return points
+
+
+def read_stress(path):
+    """Largest gate voltage of each device from a bench's stress file.
+
+    Each line is "device:terminal value". Returns the (name, value) of the worst.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected a name and a value")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        values[fields[0]] = value
+    return measure.largest(values)
 
 
 def overlap_percent(lower, upper):
@@ -113,29 +110,39 @@ def overlap_percent(lower, upper):
 def tune(folder, figures):
     frequency = {}
     for band in BANDS:
-        for vtune in TUNE_VOLTAGES:
-            run = tank_run(folder, figures, f"tune_b{band}_v{vtune}.txt")
-            if run is None:
-                continue
-            frequency[band, vtune] = run["f_ghz"]
-            label = f"band {band}, vtune {vtune} V"
-            figures.put("f_ghz", run["f_ghz"], label)
-            figures.put("amp_v", run["amp_v"], label)
-            figures.put("vgate_v", run["stress"][1], f"{label}, {run['stress'][0]}")
+        label = f"band {band}"
+        try:
+            points = stepped_points(measure.read_table(folder / f"tune_b{band}.txt"))
+            stress = read_stress(folder / f"stress_b{band}.txt")
+        except MeasureError as error:
+            figures.fail(f"tune run of {label}", error)
+            continue
+        levels = [level_label(level) for level, _, _ in points]
+        if levels[0] != "0.3" or levels[-1] != "1.5":
+            figures.fail(f"tune run of {label}", f"levels {levels} do not run from 0.3 to 1.5 V")
+            continue
+        for level, f_hz, amp in points:
+            point = f"{label}, vtune {level_label(level)} V"
+            figures.put("f_ghz", f_hz / 1e9, point)
+            figures.put("amp_v", amp, point)
+        frequency[band] = (points[0][1] / 1e9, points[-1][1] / 1e9)
+        figures.put("vgate_v", stress[1], f"{label}, whole record, {stress[0]}")
 
-    if (0, "0.3") in frequency:
-        figures.put("f_low_ghz", frequency[0, "0.3"])
-    if (7, "1.5") in frequency:
-        figures.put("f_high_ghz", frequency[7, "1.5"])
+    if 0 in frequency:
+        figures.put("f_low_ghz", frequency[0][0])
+    else:
+        figures.fail("f_low_ghz", "band 0 is missing")
+    if 7 in frequency:
+        figures.put("f_high_ghz", frequency[7][1])
+    else:
+        figures.fail("f_high_ghz", "band 7 is missing")
     for band in BANDS[:-1]:
-        keys = [(band, "0.3"), (band, "1.5"), (band + 1, "0.3"), (band + 1, "1.5")]
-        if not all(key in frequency for key in keys):
+        if band not in frequency or band + 1 not in frequency:
             figures.fail(f"overlap of bands {band} and {band + 1}", "a run is missing")
             continue
-        lower = (frequency[keys[0]], frequency[keys[1]])
-        upper = (frequency[keys[2]], frequency[keys[3]])
         try:
-            figures.put("overlap_pct", overlap_percent(lower, upper), f"bands {band} and {band + 1}")
+            figures.put("overlap_pct", overlap_percent(frequency[band], frequency[band + 1]),
+                        f"bands {band} and {band + 1}")
         except MeasureError as error:
             figures.fail(f"overlap of bands {band} and {band + 1}", error)
 
@@ -152,32 +159,31 @@ def kvco_ratio(voltages, frequencies):
 
 def lin(folder, figures):
     for band in LIN_BANDS:
-        frequencies = []
-        for vtune in LIN_VOLTAGES:
-            run = tank_run(folder, figures, f"lin_b{band}_v{vtune}.txt")
-            if run is None:
-                break
-            frequencies.append(run["f_ghz"] * 1e3)
-        else:
-            try:
-                ratio, slopes = kvco_ratio([float(v) for v in LIN_VOLTAGES], frequencies)
-            except MeasureError as error:
-                figures.fail(f"kvco of band {band}", error)
-                continue
-            for start, slope in zip(LIN_VOLTAGES, slopes):
-                figures.put("kvco_mhz_per_v", slope, f"band {band} from {start} V")
-            figures.put("kvco_ratio", ratio, f"band {band}")
+        try:
+            points = stepped_points(measure.read_table(folder / f"lin_b{band}.txt"))
+            levels = [level_label(level) for level, _, _ in points]
+            if levels != ["0.4", "0.6", "0.8", "1.0", "1.2", "1.4"]:
+                raise MeasureError(f"levels {levels} are not 0.4 to 1.4 V in 0.2 V steps")
+            voltages = [level for level, _, _ in points]
+            ratio, slopes = kvco_ratio(voltages, [f_hz / 1e6 for _, f_hz, _ in points])
+        except MeasureError as error:
+            figures.fail(f"kvco of band {band}", error)
+            continue
+        for (level, _, amp), slope in zip(points, slopes):
+            figures.put("kvco_mhz_per_v", slope, f"band {band} from {level_label(level)} V")
+        figures.put("kvco_ratio", ratio, f"band {band}")
 
 
 def startup(folder, figures):
-    for vtune in TUNE_VOLTAGES:
+    for vtune in ("0.3", "1.5"):
         label = f"band 0, vtune {vtune} V"
         try:
-            reference = measure.read_table(folder / f"startup_ref_v{vtune}.txt")
-            final = measure.amplitude(*tank(reference), SETTLED_FROM)
             table = measure.read_table(folder / f"startup_v{vtune}.txt")
-            t, vd = tank(table)
-            enable = measure.crossings(t, measure.column(table, "v(en)") - 0.5 * table["v(en)"].max())
+            t = table["time"]
+            vd = measure.column(table, "vd")
+            final = measure.amplitude(t, vd, t[-1] - STARTUP_FINAL_WINDOW)
+            en = measure.column(table, "v(en)")
+            enable = measure.crossings(t, en - 0.5 * en.max())
             if len(enable) != 1:
                 raise MeasureError(f"en crosses half supply {len(enable)} times")
             t90 = measure.time_to_fraction(t, vd, enable[0], final)
@@ -185,24 +191,32 @@ def startup(folder, figures):
             figures.fail(f"start-up at {label}", error)
             continue
         figures.put("t90_us", t90 * 1e6, label)
-        figures.put("final_amp_v", final, f"{label}, from the run started at the operating point")
+        figures.put("final_amp_v", final, f"{label}, over the last {STARTUP_FINAL_WINDOW * 1e9:.0f} ns")
 
 
 def tail(folder, figures):
-    for band in (0, 7):
-        label = f"band {band}"
-        try:
-            table = measure.read_table(folder / f"tail_b{band}.txt")
-            t = table["time"]
-            en = measure.column(table, "v(en)")
-            enable = measure.crossings(t, en - 0.5 * en.max())
-            if len(enable) != 1:
-                raise MeasureError(f"en crosses half supply {len(enable)} times")
-            settle = measure.settle_time(t, measure.column(table, "tailgate"), enable[0])
-        except MeasureError as error:
-            figures.fail(f"tail settling in {label}", error)
-            continue
-        figures.put("settle_us", settle * 1e6, label)
+    label = "band 0, vtune 0.3 V"
+    try:
+        table = measure.read_table(folder / "tail_b0.txt")
+        t = table["time"]
+        vd = measure.column(table, "vd")
+        gate = measure.column(table, "tailgate")
+        en = measure.column(table, "v(en)")
+        enable = measure.crossings(t, en - 0.5 * en.max())
+        if len(enable) != 1:
+            raise MeasureError(f"en crosses half supply {len(enable)} times")
+        period = 1 / measure.frequency(t, vd, t[-1] - TAIL_FINAL_WINDOW)
+        grid, averaged = measure.period_average(t, gate, period)
+        final = averaged[grid >= grid[-1] - TAIL_FINAL_WINDOW].mean()
+        settle = measure.settle_time(grid, averaged, enable[0], final=final)
+        late = t >= t[-1] - TAIL_FINAL_WINDOW
+        ripple = gate[late].max() - gate[late].min()
+    except MeasureError as error:
+        figures.fail(f"tail settling in {label}", error)
+        return
+    figures.put("settle_us", settle * 1e6, f"{label}, mirror gate averaged over whole tank cycles")
+    figures.put("ripple_mv", ripple * 1e3, f"{label}, peak to peak on the mirror gate, settled")
+    figures.put("gate_v", final, label)
 
 
 def main(folder, figures):
@@ -211,13 +225,15 @@ def main(folder, figures):
         name = f"main_b{band}_v{vtune}.txt"
         try:
             table = measure.read_table(folder / name)
-            t, vd = tank(table)
-            vco = measure.frequency(t, vd, MAIN_SETTLED_FROM)
-            divided = measure.column(table, "v(q2p)") - measure.column(table, "v(q2n)")
-            divider = measure.frequency(t, divided, MAIN_SETTLED_FROM, min_cycles=25)
-            amp = measure.amplitude(t, vd, MAIN_SETTLED_FROM)
-            window = t >= MAIN_SETTLED_FROM
-            current = -np.trapezoid(table["i(vsupply)"][window], t[window]) / (t[window][-1] - t[window][0])
+            t = table["time"]
+            start = t[-1] - MAIN_WINDOW
+            vd = measure.column(table, "vd")
+            vco = measure.frequency(t, vd, start)
+            divider = measure.frequency(t, measure.column(table, "vq"), start, min_cycles=25)
+            amp = measure.amplitude(t, vd, start)
+            window = t >= start
+            supply = measure.column(table, "i(vsupply)")
+            current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
         except MeasureError as error:
             figures.fail(name, error)
             continue
