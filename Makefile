@@ -1,10 +1,14 @@
 XSCHEMRC := xschem/xschemrc
+COMMA := ,
+SPACE := $(subst ,, )
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists pytest test main signoff pending review record clean
+.PHONY: all setup netlists pytest test main signoff pending review record modes mismatch crossings timestep clean
 
 CONFIGS := $(wildcard signoff/*.toml)
+# Extra corners and sample rows for the sweeps outside CI
+SWEEPS := benches/sweeps.toml
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
@@ -70,6 +74,33 @@ record:
 	  done; \
 	  echo "$$bench $$corner $$(cat $$run/run.log $$run/command.log 2>/dev/null | grep '^cpu_s = ' | tail -1)"; \
 	done > runs/$(RUN)/cpu.txt
+
+# SWEEPS OUTSIDE CI
+# Each keeps the bench output and its figure tables under runs/NAME, with the
+# exit status, whatever the outcome.
+define sweep
+	@mkdir -p runs/$(1)
+	-signoff sim $(SWEEPS) $(2) --out build/sweeps/$(1) > runs/$(1)/signoff-sim.txt 2>&1; \
+	  echo "exit status $$?" >> runs/$(1)/signoff-sim.txt
+	-cp build/sweeps/$(1)/spec/table.md build/sweeps/$(1)/spec/values.csv runs/$(1)/
+endef
+
+# en off and on, and the band code changed while running
+modes: setup netlists
+	$(call sweep,modes,modes --corner tt$(COMMA)ff_cold --samples 0)
+
+# 100 mismatch samples of the whole circuit and of the amplitude loop's step at tt
+mismatch: setup netlists
+	$(call sweep,mismatch,main aac --corner tt --samples 100)
+
+# Each block's shortest bench at the crossings that the ranges allow
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high vbg_floor
+crossings: setup netlists
+	$(call sweep,crossings,bias tank cv divider tail aac main --corner $(subst $(SPACE),$(COMMA),$(CROSSINGS)) --samples 0)
+
+# Frequency against the time step, once
+timestep: setup netlists
+	$(call sweep,timestep,timestep --corner tt --samples 0)
 
 clean:
 	rm -rf build
