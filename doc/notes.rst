@@ -147,3 +147,23 @@ analysis", because the deck's ``.save`` keeps only the tank nodes. The
 bench now saves the noise spectra and totals with a ``save`` command just
 before each noise run, since ``reset`` forgets one given earlier. The
 spectrum is then read from the plot before the integrated one.
+
+Resistor value as an expression before its model
+------------------------------------------------
+
+Once the transformer's winding resistance followed the corner's met5 sheet
+resistance, the line ``Rpa npa pct {0.926 * rsheet / 0.0285} xfmr_met5``
+stopped ngspice with "unknown parameter (xfmr_met5)". After the expression is
+substituted, ngspice no longer reads the token that follows as the model
+name. The windings and the leads now name the model first and give the value
+as ``r={...}``, which keeps the model's temperature coefficients.
+
+Control scripts shared between benches
+--------------------------------------
+
+We tried to keep the gate-stress list in one file read by ``source`` from
+each bench's control block. ngspice reads such a file as a new circuit and
+makes it the current one, so the next ``reset`` reloaded an empty circuit
+and the bench's own vectors were gone. The stress list now sits in the tune
+bench itself, as three word lists (device, gate, other terminal) walked by a
+``while`` loop.
