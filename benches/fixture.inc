@@ -1,6 +1,6 @@
 * BENCH FIXTURE
-.param band0_v=0 band1_v=0 band2_v=0 en_at=20n tank_noise=1.3u
-.param tank_step=20p divider_step=10p divider_noise=10u
+.param band0_v=0 band1_v=0 band2_v=0 en_at=20n tank_noise=0.82u
+.param tank_step=50p divider_step=100p divider_noise=3.2u
 .param ibias_step=0 ibias_step_at=1
 
 * SUPPLIES
@@ -35,9 +35,10 @@ xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch
 
 * TANK NOISE
 * The idle tank's own noise, 7.2 to 9.2 pA/rtHz over bands 0 and 7 at tt in
-* the tank bench's .noise, as a seeded current held for 20 ps (one-sided
-* density 2 sigma^2 Ts). The oscillation grows from it, so no run needs an
-* initial condition.
+* the tank bench's .noise, as a seeded current held for 50 ps (one-sided
+* density 2 sigma^2 Ts, 8.2 pA/rtHz). The oscillation grows from it, so no
+* run needs an initial condition. Each step is a breakpoint, so a shorter
+* hold costs time steps for the whole run.
 itank xdut.tp xdut.tn dc 0 trrandom(2 {tank_step} 0 {tank_noise} 0)
 
 * The divider has a symmetric operating point that a noiseless run never leaves.
