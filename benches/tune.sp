@@ -21,7 +21,9 @@ vtune vtune_drive 0 pwl(0 {v0} {settle} {v0} {settle+0.1n} {v1}
 .control
 set wr_singlescale
 set wr_vecnames
-let tstep = 10e-12
+* The trapezoidal rule lowers the frequency by (2 pi f h)^2 / 12, so 4 ps
+* keeps it within 0.05% (runs/timestep).
+let tstep = 4e-12
 
 * STRESS LIST
 set stress_labels = ( pair.m1:tp pair.m1:tail pair.m1:0 pair.m2:tn pair.m2:tail pair.m2:0
