@@ -1,0 +1,840 @@
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+BOLTZMANN = 1.380649e-23
+OFFSET_HZ = 1e6
+BANDS = (0, 3, 7)
+VTUNE_V = 0.9
+ROOT = Path(__file__).resolve().parents[2]
+CORE_NETLIST = ROOT / "build" / "netlist" / "vco_core.spice"
+
+# A hard-switched pair mixes tail noise near 2f0 down to the carrier's sidebands, after
+# "Physical processes of phase noise in differential LC oscillators" (Rael and Abidi,
+# CICC 2000). A quarter of the tail's density, referred to the tank loss, enters F, which
+# is gamma gm Rp / 4 for a tail device's channel noise.
+TAIL_CONVERSION = 0.25
+
+# Legendre order of the frequency drift taken out of the step windows
+DRIFT_DEGREE = 4
+
+# A fitted step smaller than this many standard errors is replaced by a bound
+SIGNIFICANT = 3.0
+
+
+CPU_SECONDS = {}                        # (deck, folder): user and system seconds
+
+
+class PnoiseError(RuntimeError):
+    pass
+
+
+# ESTIMATOR
+
+def _positive(**values):
+    for name, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise PnoiseError(f"{name} must be a positive finite number, not {value!r}")
+
+
+def tank_power(amplitude_v, rp_ohm):
+    """Power in the tank loss at a peak differential amplitude."""
+    _positive(amplitude_v=amplitude_v, rp_ohm=rp_ohm)
+    return amplitude_v ** 2 / (2 * rp_ohm)
+
+
+def noise_factor(density_a2_hz, rp_ohm, temp_k):
+    """Tank-referred noise current density over the tank loss's own, 4kT/Rp."""
+    _positive(density_a2_hz=density_a2_hz, rp_ohm=rp_ohm, temp_k=temp_k)
+    return density_a2_hz * rp_ohm / (4 * BOLTZMANN * temp_k)
+
+
+def leeson_dbc(factor, power_w, q, f0_hz, offset_hz, temp_k):
+    """Leeson's white term, L = (2 F k T / Ps) (f0 / (2 Q df))^2."""
+    _positive(factor=factor, power_w=power_w, q=q, f0_hz=f0_hz, offset_hz=offset_hz, temp_k=temp_k)
+    return 10 * math.log10(2 * factor * BOLTZMANN * temp_k / power_w * (f0_hz / (2 * q * offset_hz)) ** 2)
+
+
+def source_dbc(kx, density, offset_hz):
+    """One slow source's frequency noise as phase noise, Kx^2 Sx / (2 df^2)."""
+    _positive(offset_hz=offset_hz)
+    if not (math.isfinite(kx) and math.isfinite(density) and density >= 0):
+        raise PnoiseError(f"sensitivity {kx!r} and density {density!r} must be finite, density not negative")
+    linear = kx ** 2 * density / (2 * offset_hz ** 2)
+    return 10 * math.log10(linear) if linear > 0 else -math.inf
+
+
+def low_frequency_dbc(terms, offset_hz):
+    """Sum of Kx^2 Sx / (2 df^2) over (Kx, Sx) pairs, in dBc/Hz."""
+    terms = list(terms)
+    if not terms:
+        raise PnoiseError("no low-frequency source to sum")
+    return power_sum_dbc([source_dbc(kx, density, offset_hz) for kx, density in terms])
+
+
+def power_sum_dbc(values_dbc):
+    values_dbc = list(values_dbc)
+    if not values_dbc or any(math.isnan(value) for value in values_dbc):
+        raise PnoiseError(f"cannot add {values_dbc!r}")
+    total = sum(10 ** (value / 10) for value in values_dbc)
+    if total <= 0:
+        raise PnoiseError("every term is zero")
+    return 10 * math.log10(total)
+
+
+# SOURCES
+
+@dataclass(frozen=True)
+class Source:
+    """A slow noise source: how the transient steps it and where .noise reads it.
+
+    kind "current" injects a current into the nodes of target, "series" puts a voltage
+    step in series with the net target[1] at the instance target[0] of the top level (the
+    instance's port moves, or the rest of the net with a third element "net"), and
+    "charge" pumps charge into the nodes of target and takes their measured mean voltage
+    as the source, for nodes behind a large RC. density is ("sensor", instance, net) for
+    the current that instance drives into net, ("node", nodes...) for the mean voltage of
+    nodes, or ("gate", net) for the gate-referred noise of the pair device on that gate.
+    """
+    name: str
+    unit: str
+    kind: str
+    target: tuple
+    step: float
+    density: tuple
+    needs: str = ""
+
+
+# Node names of the new top level. Inner nodes of vco_varactor and vco_amplitude are
+# to be confirmed once those cells land.
+SOURCES = (
+    Source("mirror current", "A", "current", ("xdut.tail",), 0.5e-3, ("sensor", "xtail", "tail")),
+    Source("boost current", "A", "current", ("xdut.tail",), 0.5e-3, ("sensor", "xamp", "tail"),
+           needs="vco_amplitude"),
+    Source("vbg", "V", "series", ("xbias", "vbg", "net"), 30e-3, ("node", "xdut.vbg")),
+    Source("vlo at the lower varactor gates", "V", "charge",
+           ("xdut.xcore.xvar.glp", "xdut.xcore.xvar.gln"), 10e-6,
+           ("node", "xdut.xcore.xvar.glp", "xdut.xcore.xvar.gln")),
+    Source("vhi at the upper varactor gates", "V", "charge",
+           ("xdut.xcore.xvar.ghp", "xdut.xcore.xvar.ghn"), 10e-6,
+           ("node", "xdut.xcore.xvar.ghp", "xdut.xcore.xvar.ghn")),
+    Source("pair gate gp", "V", "series", ("xcore", "gp"), 30e-3, ("gate", "gp")),
+    Source("pair gate gn", "V", "series", ("xcore", "gn"), 30e-3, ("gate", "gn")),
+    Source("amplitude reference", "V", "charge", ("xdut.xamp.vref",), 2e-6, ("node", "xdut.xamp.vref"),
+           needs="vco_amplitude"),
+    Source("amplitude control", "V", "charge", ("xdut.xamp.vctl",), 2e-6, ("node", "xdut.xamp.vctl"),
+           needs="vco_amplitude"),
+)
+
+
+@dataclass(frozen=True)
+class Circuit:
+    top: Path
+    sources: tuple
+    settle_s: float = 600e-9          # from t = 0, with the amplitude loop
+    window_s: float = 25e-9           # 50 cycles at 2.0 GHz
+    gap_s: float = 12e-9              # after each step, before its window
+    charge_s: float = 8e-9            # charge pumping time of a charge source
+    step_s: float = 10e-12
+    holds: tuple = ()                 # nodes the noise run holds at their mean, at DC only
+
+
+def load_circuit(path=None):
+    """The top level and source table, from a TOML file that overrides the defaults."""
+    circuit = Circuit(top=ROOT / "spice" / "redtankvco.spice", sources=SOURCES)
+    if not path:
+        return circuit
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PnoiseError(f"{path}: unreadable circuit file ({error})") from error
+    settings = {}
+    for key in ("settle_s", "window_s", "gap_s", "charge_s", "step_s"):
+        if key in data:
+            settings[key] = float(data.pop(key))
+    if "holds" in data:
+        settings["holds"] = tuple(str(node) for node in data.pop("holds"))
+    if "top" in data:
+        top = Path(data.pop("top"))
+        settings["top"] = top if top.is_absolute() else ROOT / top
+    if "source" in data:
+        try:
+            settings["sources"] = tuple(
+                Source(row["name"], row["unit"], row["kind"], tuple(row["target"]), float(row["step"]),
+                       tuple(row["density"]), row.get("needs", ""))
+                for row in data.pop("source"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise PnoiseError(f"{path}: bad source row ({error})") from error
+    if data:
+        raise PnoiseError(f"{path}: unknown keys {', '.join(data)}")
+    circuit = Circuit(**{**circuit.__dict__, **settings})
+    for source in circuit.sources:
+        check_source(source)
+    return circuit
+
+
+def check_source(source):
+    kinds = {"current": "A", "charge": "V", "series": "V"}
+    if source.kind not in kinds or source.unit != kinds[source.kind] and source.kind != "current":
+        raise PnoiseError(f"source {source.name}: kind {source.kind!r} with unit {source.unit!r}")
+    if source.kind == "series" and (len(source.target) not in (2, 3) or source.target[2:] not in ((), ("net",))):
+        raise PnoiseError(f"source {source.name}: a series step needs (instance, net) or (instance, net, \"net\")")
+    if source.density[0] not in ("sensor", "node", "gate"):
+        raise PnoiseError(f"source {source.name}: unknown density {source.density[0]!r}")
+
+
+# TOP-LEVEL COPIES
+
+def top_subckt(text):
+    match = re.search(r"(?ims)^\.subckt\s+redtankvco\b.*?^\.ends\b", text)
+    if not match:
+        raise PnoiseError("the top level has no subcircuit redtankvco")
+    return match
+
+
+def instances(text):
+    """Instance names of the top level, by subcircuit."""
+    found = {}
+    for line in top_subckt(text)[0].splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            cell = [word for word in words[1:] if "=" not in word][-1].lower()
+            found.setdefault(cell, []).append(words[0].lower())
+    return found
+
+
+def reroute(text, instance, net, new_net, extra):
+    """The top level with one net of one instance renamed and lines added inside."""
+    match = top_subckt(text)
+    lines = match[0].splitlines()
+    done = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            nodes = [i for i, word in enumerate(words) if i > 0 and "=" not in word][:-1]
+            hits = [i for i in nodes if words[i].lower() == net.lower()]
+            if len(hits) != 1:
+                raise PnoiseError(f"instance {instance} of the top level has {len(hits)} nets named {net}")
+            words[hits[0]] = new_net
+            lines[index] = " ".join(words)
+            done = True
+    if not done:
+        raise PnoiseError(f"the top level has no instance {instance}")
+    lines[-1:-1] = extra
+    return text[:match.start()] + "\n".join(lines) + text[match.end():]
+
+
+# SCHEDULE
+
+@dataclass(frozen=True)
+class Window:
+    label: str
+    index: int           # source, or -1 for the baseline
+    sign: int
+    start: float
+    stop: float
+
+
+def schedule(circuit, sources):
+    """Measurement windows and the PWL points of each source's stimulus.
+
+    Each source steps positive, then negative, then back to zero, with a window after each
+    of its two steps. The first and last windows hold every source at zero.
+    """
+    edge = 100e-12
+    time = circuit.settle_s
+    windows = [Window("baseline", -1, 0, time, time + circuit.window_s)]
+    time += circuit.window_s
+    waves = []
+    for index, source in enumerate(sources):
+        points = [(0.0, 0.0)]
+        changes = []
+        for sign in (1, -1):
+            windows.append(Window(source.name, index, sign, time + circuit.gap_s,
+                                  time + circuit.gap_s + circuit.window_s))
+            changes.append(time)
+            time += circuit.gap_s + circuit.window_s
+        changes.append(time)
+        if source.kind == "charge":
+            # pump +q, then -2q, then +q back to where it started
+            for at, amount in zip(changes, (1, -2, 1)):
+                points += [(at, 0.0), (at + edge, amount * source.step),
+                           (at + circuit.charge_s, amount * source.step),
+                           (at + circuit.charge_s + edge, 0.0)]
+        else:
+            for at, level_before, level in zip(changes, (0, 1, -1), (1, -1, 0)):
+                points += [(at, level_before * source.step), (at + edge, level * source.step)]
+        waves.append(points)
+    windows.append(Window("baseline", -1, 0, time + circuit.gap_s, time + circuit.gap_s + circuit.window_s))
+    stop = time + circuit.gap_s + circuit.window_s + 1e-9
+    return windows, waves, stop
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {value:.6g}" for t, value in points) + ")"
+
+
+# DECKS
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def includes(cells, top, *more):
+    """The header, then the top level, then the cells: ngspice keeps the first definition
+    of a subcircuit, so a top-level file can carry its own copy of a cell."""
+    header, *rest = cells
+    return [f'.include "{path}"' for path in (header, top, *rest, *more)]
+
+
+def tran_deck(circuit, sources, band, cells, top_copy):
+    windows, waves, stop = schedule(circuit, sources)
+    lines = [f"pnoise: oscillating circuit in band {band}, small steps of each slow source"]
+    lines += includes(cells, top_copy, ROOT / "benches" / "fixture.inc")
+    bits = band_bits(band)
+    lines += [f".param band0_v={bits[0]} band1_v={bits[1]} band2_v={bits[2]}",
+              f"vtune_source vtune_drive 0 {VTUNE_V}", "", "* STEPS"]
+    probes = {"tp": "v(xdut.tp)", "tn": "v(xdut.tn)", "gp": "v(xdut.gp)", "gn": "v(xdut.gn)",
+              "tail": "v(xdut.tail)"}
+    for index, (source, points) in enumerate(zip(sources, waves)):
+        if source.kind == "series":
+            lines.append(f"* {source.name}: step inside the top-level copy")
+            continue
+        for number, node in enumerate(source.target):
+            lines.append(f"ipnoise{index}_{number} {node} 0 {pwl(points)}")
+        if source.kind == "charge":
+            probes[f"x{index}"] = "(" + " + ".join(f"v({node})" for node in source.target) + f") / {len(source.target)}"
+    for number, node in enumerate(circuit.holds):
+        probes[f"h{number}"] = f"v({node})"
+    lines += ["", ".save " + " ".join(sorted({f"v({node})" for source in sources if source.kind == 'charge'
+                                              for node in source.target} |
+                                             {f"v({node})" for node in circuit.holds} |
+                                             {"v(xdut.tp)", "v(xdut.tn)", "v(xdut.gp)", "v(xdut.gn)",
+                                              "v(xdut.tail)"})),
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {circuit.step_s:g} {stop:.6g} 0 {circuit.step_s:g}"]
+    lines += [f"let {name} = {expression}" for name, expression in probes.items()]
+    lines += ["wrdata pnoise_tran.txt " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines), windows
+
+
+def series_copy(text, sources, waves):
+    """Top level with a PWL voltage in series with each series source's net."""
+    for index, (source, points) in enumerate(zip(sources, waves)):
+        if source.kind != "series":
+            continue
+        instance, net, *side = source.target
+        inner = f"pnoise_{instance}_{net}"
+        # the instance's port moves by the step, or with side "net" the rest of the net does
+        plus, minus = (net, inner) if side == ["net"] else (inner, net)
+        text = reroute(text, instance, net, inner, [f"vpnoise{index} {plus} {minus} {pwl(points)}"])
+    return text
+
+
+def noise_deck(bias, band, cells, top_copy, sources, f0_hz):
+    """Tank impedance and densities at the oscillation's DC bias."""
+    bits = band_bits(band)
+    lines = [f"pnoise: tank loss and noise densities at the oscillation's DC bias, band {band}"]
+    lines += includes(cells, top_copy)
+    # KLU gives wrong .noise results
+    lines += [".options sparse", f".param pnoise_tail_v={bias['tail']:.6g}", "",
+              "* PINS",
+              "vsupply vdd 0 {vdd}", "vlatch vdd_latch 0 {vdd}",
+              "ven en_drive 0 {vdd}", "ren en_drive en 1k"]
+    for bit, level in enumerate(bits):
+        lines += [f"vband{bit} band{bit}_drive 0 {{{level}*vdd}}", f"rband{bit} band{bit}_drive band{bit} 1k"]
+    lines += [f"vtune_source vtune_drive 0 {VTUNE_V}", "rtune vtune_drive vtune 1k", "ctune vtune 0 10p",
+              "iref 0 ibias 100u", "rref ibias 0 1meg",
+              "xdut vdd 0 ibias en vtune band0 band1 band2 outp outn nbias redtankvco",
+              "xlatch1 outp outn q2n q2p q1p q1n nbias vdd_latch 0 cml_latch",
+              "xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch",
+              "",
+              "* MEASUREMENT DEVICES",
+              "* Ideal sources: the tail is held at its mean in the oscillation (inside the",
+              "* top-level copy), a 1 A probe reads the tank, E sources take node means and",
+              "* a copy of the pair at the same bias gives each device's gate-referred noise.",
+              "iprobe xdut.tn xdut.tp dc 0 ac 1"]
+    for number, (node, level) in enumerate(bias.get("holds", ())):
+        # 1 kH leaves the node free at 1 MHz and above
+        lines += [f"vpnoise_dchold{number} pnoise_dchold{number} 0 {level:.6g}",
+                  f"lpnoise_dchold{number} pnoise_dchold{number} {node} 1k"]
+    outputs = {}
+    for index, source in enumerate(sources):
+        kind, *args = source.density
+        if kind == "node" and len(args) == 1:
+            outputs[index] = f"v({args[0]})"
+        elif kind == "node":
+            gains = " ".join([f"{1 / len(args):.6g}"] * len(args))
+            controls = " ".join(f"{node} 0" for node in args)
+            lines.append(f"epnoise{index} pnoise_mean{index} 0 poly({len(args)}) {controls} 0 {gains}")
+            outputs[index] = f"v(pnoise_mean{index})"
+        elif kind == "sensor":
+            outputs[index] = f"v(xdut.pnoise_i_{args[0]})"
+    lines += [f"vprobe_drain probe_vdd 0 {bias['drain']:.6g}",
+              "vprobe_sense_tp probe_vdd probe_tp 0", "vprobe_sense_tn probe_vdd probe_tn 0",
+              "hprobe_tp probe_itp 0 vprobe_sense_tp 1", "hprobe_tn probe_itn 0 vprobe_sense_tn 1",
+              f"vprobe_gp probe_gp 0 dc {bias['gate']:.6g} ac 1",
+              f"vprobe_gn probe_gn 0 dc {bias['gate']:.6g} ac 1",
+              f"vprobe_tail probe_tail 0 {bias['tail']:.6g}",
+              "xprobe probe_tp probe_tn probe_gp probe_gn probe_tail 0 vco_pair", ""]
+
+    def noise(name, output, source, freq, spectrum):
+        span = "$tank_f $tank_f_high" if freq == "tank" else f"{freq:.9g} {freq * 1.001:.9g}"
+        return [f"noise {output} {source} lin 2 {span}", "setplot previous",
+                f"let value = {spectrum}_spectrum[0]", f'echo "pnoise_density {name} $&value"',
+                "destroy all"]
+
+    # the device on tn takes gp
+    sensed = {"gp": ("v(probe_itn)", "vprobe_gp"), "gn": ("v(probe_itp)", "vprobe_gn")}
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               "* pair off, tank alone",
+               "alterparam pnoise_tail_v = {:.6g}".format(bias["off"]), "reset",
+               f"ac lin 901 {0.7 * f0_hz:.6g} {1.3 * f0_hz:.6g}",
+               "let zr = real(v(xdut.tp) - v(xdut.tn))", "let zi = imag(v(xdut.tp) - v(xdut.tn))",
+               "wrdata pnoise_z.txt zr zi",
+               "* tank densities at its own resonance, where Rp and Q are taken",
+               "meas ac tank_res when zi = 0 fall = 1", "let tank_res_high = tank_res * 1.001",
+               "set tank_f = $&tank_res", "set tank_f_high = $&tank_res_high", "destroy all"]
+    control += noise("tank", "v(xdut.tp, xdut.tn)", "iprobe", "tank", "inoise")
+    control += ["* pair on at the oscillation's mean tail voltage",
+                "alterparam pnoise_tail_v = {:.6g}".format(bias["tail"]), "reset", "op"]
+    for instance in sorted({source.density[1] for source in sources if source.density[0] == "sensor"}):
+        control += [f"let value = abs(v(xdut.pnoise_i_{instance}))", f'echo "pnoise_bias tail_{instance} $&value"']
+    control += ["destroy all"]
+    control += noise("core", "v(xdut.tp, xdut.tn)", "iprobe", "tank", "inoise")
+    sensors = sorted({source.density[1] for source in sources if source.density[0] == "sensor"})
+    for instance in sensors:
+        control += noise(f"tail2f0_{instance}", f"v(xdut.pnoise_i_{instance})", "iprobe", 2 * f0_hz, "onoise")
+    for index, source in enumerate(sources):
+        kind, *args = source.density
+        if kind == "gate":
+            output, driver = sensed[args[0]]
+            control += noise(f"source{index}", output, driver, OFFSET_HZ, "inoise")[:-1]
+            control += ["let value = onoise_spectrum[0] / inoise_spectrum[0]",
+                        f'echo "pnoise_bias gm_{args[0]} $&value"', "destroy all"]
+        else:
+            control += noise(f"source{index}", outputs[index], "iprobe", OFFSET_HZ, "onoise")
+    lines += control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sensor_copy(text, sources):
+    """Top level with the tail held at pnoise_tail_v and a current sensor on each sensed instance."""
+    extra = ["vpnoise_hold tail vss {pnoise_tail_v}"]
+    for instance, net in sorted({source.density[1:] for source in sources if source.density[0] == "sensor"}):
+        inner = f"pnoise_{instance}_{net}"
+        text = reroute(text, instance, net, inner, [])
+        extra += [f"vpnoise_sense_{instance} {inner} {net} 0",
+                  f"hpnoise_{instance} pnoise_i_{instance} vss vpnoise_sense_{instance} 1"]
+    match = top_subckt(text)
+    lines = match[0].splitlines()
+    lines[-1:-1] = extra
+    return text[:match.start()] + "\n".join(lines) + text[match.end():]
+
+
+# RUNNING
+
+def run_ngspice(deck_text, workdir, name, outputs):
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    for output in outputs:
+        (workdir / output).unlink(missing_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    log = workdir / f"{name}.log"
+    try:
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+            # wait4 keeps this run's CPU time apart from the other bands'
+            _, status, usage = os.wait4(process.pid, 0)
+    except FileNotFoundError as error:
+        raise PnoiseError("ngspice is not installed or not on PATH") from error
+    process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name, str(workdir)] = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+
+    # ngspice in batch mode can return 0 after a parse error, so the log is checked too
+    failed = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
+              or "simulation(s) aborted" in line or "no such vector" in line or "failed!" in line]
+    if returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit status {returncode}"
+        raise PnoiseError(f"ngspice failed on {deck}: {detail}")
+    for output in outputs:
+        if not (workdir / output).is_file():
+            raise PnoiseError(f"ngspice wrote no {workdir / output}")
+    return text
+
+
+def read_densities(text, count, kind="density"):
+    values = {}
+    for name, value in re.findall(rf"(?m)^pnoise_{kind} (\S+) (\S+)\s*$", text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise PnoiseError(f"{kind} {name} is not a number: {value!r}") from None
+    for name, value in values.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise PnoiseError(f"{kind} {name} is {value!r}")
+    if len(values) < count:
+        raise PnoiseError(f"the noise run printed {len(values)} figures of kind {kind}, expected {count}")
+    return values
+
+
+# WAVEFORMS
+
+def cycles(t, x):
+    """Rising zero crossings, and each whole cycle's frequency."""
+    edges = measure.crossings(t, x)
+    if len(edges) < 2:
+        raise MeasureError("the tank does not oscillate")
+    return edges, 1.0 / np.diff(edges)
+
+
+def cycle_means(t, y, edges):
+    """Mean of y over each cycle between successive edges."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    at_edges = np.interp(edges, t, area)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def fit_steps(edges, values, windows, count, degree=DRIFT_DEGREE, min_cycles=50):
+    """Half the difference between each source's positive and negative windows, and its
+    standard error.
+
+    values holds one figure per cycle between successive edges. Only whole cycles inside
+    a window are used. A polynomial in time takes out the slow settling of the bias
+    network, which would otherwise read as a step.
+    """
+    starts, stops = np.asarray(edges[:-1]), np.asarray(edges[1:])
+    values = np.asarray(values, dtype=float)
+    if len(values) != len(starts):
+        raise MeasureError("one value per cycle is needed")
+    rows, signs = [], []
+    for window in windows:
+        inside = np.nonzero((starts >= window.start) & (stops <= window.stop))[0]
+        if len(inside) < min_cycles:
+            raise MeasureError(f"{len(inside)} cycles in the window of {window.label} from "
+                               f"{window.start:g} to {window.stop:g} s, need {min_cycles}")
+        rows.append(inside)
+        signs.append(np.full(len(inside), float(window.sign)))
+        if window.index >= count:
+            raise MeasureError(f"window {window.label} names source {window.index} of {count}")
+    rows, signs = np.concatenate(rows), np.concatenate(signs)
+    indices = np.concatenate([np.full(len(np.nonzero((starts >= w.start) & (stops <= w.stop))[0]), w.index)
+                              for w in windows])
+    middle = 0.5 * (starts[rows] + stops[rows])
+    scaled = 2 * (middle - middle.min()) / (middle.max() - middle.min()) - 1
+    drift = np.polynomial.legendre.legvander(scaled, degree)
+    steps = np.zeros((len(rows), count))
+    steps[np.arange(len(rows)), np.maximum(indices, 0)] = np.where(indices >= 0, signs, 0.0)
+    design = np.hstack([drift, steps])
+    if np.linalg.matrix_rank(design) < design.shape[1] or len(rows) <= design.shape[1]:
+        raise MeasureError("the windows cannot separate the steps from the drift")
+    solution, *_ = np.linalg.lstsq(design, values[rows], rcond=None)
+    residual = values[rows] - design @ solution
+    variance = residual @ residual / (len(rows) - design.shape[1])
+    errors = np.sqrt(variance * np.diag(np.linalg.inv(design.T @ design)))
+    return solution[degree + 1:], errors[degree + 1:]
+
+
+def window_mean(t, x, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples from {start:g} to {stop:g} s")
+    return float(np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def window_amplitude(t, x, start, stop, settled_within=0.03):
+    middles, amplitudes = measure.cycle_amplitude(t, x)
+    window = amplitudes[(middles >= start) & (middles <= stop)]
+    if len(window) < 8:
+        raise MeasureError(f"{len(window)} cycles from {start:g} to {stop:g} s, need 8")
+    half = len(window) // 2
+    mean = window.mean()
+    if abs(window[half:].mean() - window[:half].mean()) > settled_within * mean:
+        raise MeasureError(f"amplitude still drifts from {start:g} to {stop:g} s")
+    return float(mean)
+
+
+def sensitivity(frequency_step, source_step):
+    """Frequency shift per unit of a source from its fitted steps."""
+    if not (math.isfinite(frequency_step) and math.isfinite(source_step)):
+        raise MeasureError(f"non-finite step result {frequency_step!r}, {source_step!r}")
+    if source_step == 0:
+        raise MeasureError("the source did not move between its steps")
+    return frequency_step / source_step
+
+
+def analyse_tran(table, windows, sources):
+    t = measure.column(table, "time")
+    tank = measure.column(table, "tp") - measure.column(table, "tn")
+    base = windows[0]
+    edges, frequencies = cycles(t, tank)
+    inside = (edges[:-1] >= base.start) & (edges[1:] <= base.stop)
+    if np.count_nonzero(inside) < 50:
+        raise MeasureError(f"{np.count_nonzero(inside)} cycles in the first window, need 50")
+    result = {
+        "f0": float(np.count_nonzero(inside) / (edges[1:][inside][-1] - edges[:-1][inside][0])),
+        "amplitude": window_amplitude(t, tank, base.start, base.stop),
+        "tail": window_mean(t, measure.column(table, "tail"), base.start, base.stop),
+        "drain": window_mean(t, 0.5 * (measure.column(table, "tp") + measure.column(table, "tn")),
+                             base.start, base.stop),
+        "gate": window_mean(t, 0.5 * (measure.column(table, "gp") + measure.column(table, "gn")),
+                            base.start, base.stop),
+    }
+    result["holds"] = [window_mean(t, measure.column(table, f"h{number}"), base.start, base.stop)
+                       for number in range(sum(name.startswith("h") and name[1:].isdigit() for name in table))]
+    frequency_steps, frequency_errors = fit_steps(edges, frequencies, windows, len(sources))
+    result["kx"], result["kx_error"], result["moved"] = [], [], []
+    for index, source in enumerate(sources):
+        if source.kind == "charge":
+            level = cycle_means(t, measure.column(table, f"x{index}"), edges)
+            mine = [Window(w.label, 0 if w.index == index else -1, w.sign, w.start, w.stop)
+                    for w in windows if w.index in (-1, index)]
+            moved = float(fit_steps(edges, level, mine, 1)[0][0])
+            if not 0.5e-3 < abs(moved) < 0.1:
+                raise MeasureError(f"{source.name} moved by {moved:.3g} V in its windows, outside 0.5 mV "
+                                   "to 0.1 V; check its nodes and pump current")
+        else:
+            moved = source.step
+        result["kx"].append(sensitivity(frequency_steps[index], moved))
+        result["kx_error"].append(abs(sensitivity(frequency_errors[index], moved)))
+        result["moved"].append(moved)
+    return result
+
+
+def bounded(kx, error):
+    """Kx itself where it stands out of the fit's noise, else its magnitude plus two
+    standard errors, which can only overstate the term."""
+    if abs(kx) >= SIGNIFICANT * error:
+        return kx, False
+    return abs(kx) + 2 * error, True
+
+
+def analyse_ac(table):
+    freq = measure.column(table, "frequency")
+    z = measure.column(table, "zr") + 1j * measure.column(table, "zi")
+    falling = np.nonzero((z.imag[:-1] > 0) & (z.imag[1:] <= 0))[0]
+    if len(falling) != 1:
+        raise MeasureError(f"{len(falling)} parallel resonances in the tank's impedance, expected 1")
+    i = falling[0]
+    share = z.imag[i] / (z.imag[i] - z.imag[i + 1])
+    f_res = freq[i] + share * (freq[i + 1] - freq[i])
+    rp = z.real[i] + share * (z.real[i + 1] - z.real[i])
+    phase = np.unwrap(np.angle(z))
+    slope = np.gradient(phase, freq)
+    q = 0.5 * f_res * abs(slope[i] + share * (slope[i + 1] - slope[i]))
+    if not (rp > 0 and q > 0):
+        raise MeasureError(f"tank resonance at {f_res:g} Hz has Rp {rp:g} and Q {q:g}")
+    return {"f_res": float(f_res), "rp": float(rp), "q": float(q)}
+
+
+def read_ac_table(path):
+    """wrdata of complex vectors: frequency, then a real and an imaginary column per vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    if data.ndim != 2 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected frequency, zr and zi columns")
+    # with wr_singlescale a real vector is one column, so zr and zi come as the last two
+    return {"frequency": data[:, 0], "zr": data[:, -2], "zi": data[:, -1]}
+
+
+# ONE BAND
+
+def stimulus_key(source):
+    return source.kind, tuple(source.target), source.step
+
+
+def stimuli(sources):
+    """One stimulus for the sources that step the same node the same way."""
+    unique = {}
+    for source in sources:
+        unique.setdefault(stimulus_key(source), source)
+    return list(unique.values())
+
+
+def active_sources(circuit, top_text):
+    cells = instances(top_text)
+    used, skipped = [], []
+    for source in circuit.sources:
+        check_source(source)
+        (used if not source.needs or source.needs.lower() in cells else skipped).append(source)
+    return tuple(used), tuple(skipped)
+
+
+def run_band(circuit, band, cells, workdir, temp_k):
+    workdir = Path(workdir) / f"band{band}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    top_text = circuit.top.read_text()
+    sources, skipped = active_sources(circuit, top_text)
+
+    steps = stimuli(sources)
+    windows, waves, _ = schedule(circuit, steps)
+    tran_top = workdir / "top_steps.spice"
+    tran_top.write_text(series_copy(top_text, steps, waves))
+    deck, windows = tran_deck(circuit, steps, band, cells, tran_top)
+    run_ngspice(deck, workdir, "pnoise_tran", ["pnoise_tran.txt"])
+    tran = analyse_tran(measure.read_table(workdir / "pnoise_tran.txt"), windows, steps)
+    measured = {stimulus_key(step): index for index, step in enumerate(steps)}
+    for key in ("kx", "kx_error", "moved"):
+        tran[key] = [tran[key][measured[stimulus_key(source)]] for source in sources]
+
+    # pair off with its sources at vdd
+    bias = {"tail": tran["tail"], "drain": tran["drain"], "gate": tran["gate"],
+            "off": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+            "holds": list(zip(circuit.holds, tran["holds"]))}
+    if len(bias["holds"]) != len(circuit.holds):
+        raise PnoiseError("the transient did not record every held node")
+    noise_top = workdir / "top_sensors.spice"
+    noise_top.write_text(sensor_copy(top_text, sources))
+    text = run_ngspice(noise_deck(bias, band, cells, noise_top, sources, tran["f0"]), workdir,
+                       "pnoise_noise", ["pnoise_z.txt"])
+    sensors = {source.density[1] for source in sources if source.density[0] == "sensor"}
+    densities = read_densities(text, 2 + len(sensors) + len(sources))
+    gates = sum(source.density[0] == "gate" for source in sources)
+    densities["bias"] = read_densities(text, len(sensors) + gates, "bias")
+    tank = analyse_ac(read_ac_table(workdir / "pnoise_z.txt"))
+    result = estimate(band, tran, tank, densities, sources, skipped, temp_k)
+    result["cpu"] = {deck: seconds for (deck, folder), seconds in CPU_SECONDS.items() if folder == str(workdir)}
+    return result
+
+
+def estimate(band, tran, tank, densities, sources, skipped, temp_k):
+    f0, amplitude, rp, q = tran["f0"], tran["amplitude"], tank["rp"], tank["q"]
+    power = tank_power(amplitude, rp)
+    f_tank = noise_factor(densities["tank"] ** 2, rp, temp_k)
+    f_core = noise_factor(densities["core"] ** 2, rp, temp_k)
+    tail_2f0 = sum(value ** 2 for name, value in densities.items() if name.startswith("tail2f0_"))
+    f_tail = TAIL_CONVERSION * noise_factor(tail_2f0, rp, temp_k) if tail_2f0 > 0 else 0.0
+    factor = f_core + f_tail
+    white = leeson_dbc(factor, power, q, f0, OFFSET_HZ, temp_k)
+
+    # For comparison only: the pair's share if it switched hard, which scales its noise at
+    # balance by 4 I / (pi V gm)
+    bias = densities.get("bias", {})
+    current = sum(value for name, value in bias.items() if name.startswith("tail_"))
+    gains = [value for name, value in bias.items() if name.startswith("gm_")]
+    switched = ((f_core - f_tank) * 4 * current / (math.pi * amplitude * float(np.mean(gains)))
+                if current > 0 and gains and min(gains) > 0 else math.nan)
+
+    rows = []
+    for index, (source, measured, error) in enumerate(zip(sources, tran["kx"], tran["kx_error"])):
+        density = densities[f"source{index}"] ** 2
+        kx, bound = bounded(measured, error)
+        rows.append((source, kx, error, bound, density, source_dbc(kx, density, OFFSET_HZ)))
+    slow = power_sum_dbc([row[-1] for row in rows])
+    total = power_sum_dbc([white, slow])
+    return {"band": band, "f0": f0, "amplitude": amplitude, "tank": tank, "power": power,
+            "f_tank": f_tank, "f_pair": f_core - f_tank, "f_tail": f_tail, "factor": factor,
+            "f_switched": switched, "current": current,
+            "white": white, "rows": rows, "slow": slow, "total": total, "skipped": skipped,
+            "bias": {key: tran[key] for key in ("tail", "drain", "gate")}}
+
+
+# REPORT
+
+def share(value_dbc, total_dbc):
+    return 100 * 10 ** ((value_dbc - total_dbc) / 10)
+
+
+def report(result):
+    band, total = result["band"], result["total"]
+    tank = result["tank"]
+    lines = [
+        f"band {band}, vtune {VTUNE_V} V: f0 {result['f0'] / 1e9:.4f} GHz, amplitude {result['amplitude']:.3f} V "
+        f"peak differential, tank at {tank['f_res'] / 1e9:.4f} GHz with Rp {tank['rp']:.1f} ohm and Q {tank['q']:.2f}, "
+        f"Ps {result['power'] * 1e3:.3f} mW",
+        f"  bias in the oscillation: tail {result['bias']['tail']:.3f} V, drains {result['bias']['drain']:.3f} V, "
+        f"gates {result['bias']['gate']:.3f} V",
+        f"  white term {result['white']:.1f} dBc/Hz ({share(result['white'], total):.0f}%), F {result['factor']:.2f}: "
+        f"tank {result['f_tank']:.2f}, pair at balance {result['f_pair']:.2f}, tail near 2f0 {result['f_tail']:.2f} "
+        f"(a hard-switched pair at {result['current'] * 1e3:.2f} mA would give about {result['f_switched']:.2f})",
+        f"  low-frequency term {result['slow']:.1f} dBc/Hz ({share(result['slow'], total):.0f}%):",
+    ]
+    for source, kx, error, bound, density, dbc in result["rows"]:
+        unit = "MHz/mA" if source.unit == "A" else "MHz/V"
+        scale = 1e-9 if source.unit == "A" else 1e-6
+        rt_unit, rt_scale = ("pA/rtHz", 1e12) if source.unit == "A" else ("nV/rtHz", 1e9)
+        kind = "bound" if bound else "Kx"
+        lines.append(f"    {source.name:34s} {kind:5s} {kx * scale:9.3f} +/- {error * scale:7.3f} {unit:6s}  "
+                     f"Sx {math.sqrt(density) * rt_scale:9.3f} {rt_unit}  {dbc:7.1f} dBc/Hz ({share(dbc, total):.0f}%)")
+    for source in result["skipped"]:
+        lines.append(f"    {source.name:34s} not in this circuit (no {source.needs})")
+    if "cpu" in result:
+        lines.append("  ngspice CPU " + ", ".join(f"{deck} {seconds:.1f} s" for deck, seconds in result["cpu"].items()))
+    lines.append(f"pn_dbc = {total:.2f}  * band {band}, estimate from .noise and tank loss")
+    return "\n".join(lines)
+
+
+# COMMAND LINE
+
+def cell_files():
+    names = [os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")]
+    if not all(names):
+        raise PnoiseError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    paths = [Path(name).resolve() for name in names] + [CORE_NETLIST]
+    for path in paths:
+        if not path.is_file():
+            raise PnoiseError(f"{path} does not exist")
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m redtankvco.pnoise")
+    commands = parser.add_subparsers(dest="command", required=True)
+    bench = commands.add_parser("bench", help="simulate bands 0, 3 and 7 and print pn_dbc")
+    bench.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/pnoise)")
+    bench.add_argument("--circuit", default=os.environ.get("REDTANKVCO_PNOISE_CIRCUIT"),
+                       help="TOML file with another top level and source table")
+    bench.add_argument("--jobs", type=int, default=int(os.environ.get("REDTANKVCO_PNOISE_JOBS", len(BANDS))))
+    bench.add_argument("--bands", default=",".join(map(str, BANDS)))
+    args = parser.parse_args(argv)
+
+    try:
+        circuit = load_circuit(args.circuit)
+        cells = cell_files()
+        workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/pnoise").resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+        bands = [int(band) for band in args.bands.split(",")]
+        print(f"pnoise: estimate from .noise and tank loss at {temp_k - 273.15:g} C, top level {circuit.top}")
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            jobs = [pool.submit(run_band, circuit, band, cells, workdir, temp_k) for band in bands]
+            results = [job.result() for job in jobs]
+        for result in results:
+            print(report(result))
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    except (PnoiseError, MeasureError, OSError) as error:
+        print(f"pnoise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

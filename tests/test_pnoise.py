@@ -1,0 +1,274 @@
+import math
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from redtankvco import pnoise
+from redtankvco.measure import MeasureError
+
+KT300 = pnoise.BOLTZMANN * 300.0
+
+
+# ESTIMATOR
+
+def test_leeson_known_answer():
+    assert pnoise.leeson_dbc(1.0, 1e-3, 10.0, 2.4e9, 1e6, 300.0) == pytest.approx(-129.24, abs=0.05)
+
+
+def test_leeson_catches_power_off_by_two():
+    # 1.0 V peak across 500 ohm is 1 mW; V^2 / Rp without the 2 would read 3 dB low
+    power = pnoise.tank_power(1.0, 500.0)
+    assert power == pytest.approx(1e-3, rel=1e-9)
+    assert pnoise.leeson_dbc(1.0, power, 10.0, 2.4e9, 1e6, 300.0) == pytest.approx(-129.24, abs=0.05)
+    for wrong in (0.5e-3, 2e-3):
+        assert pnoise.leeson_dbc(1.0, wrong, 10.0, 2.4e9, 1e6, 300.0) != pytest.approx(-129.24, abs=0.05)
+
+
+def test_leeson_scales_with_factor_and_q():
+    base = pnoise.leeson_dbc(1.0, 1e-3, 10.0, 2.4e9, 1e6, 300.0)
+    assert pnoise.leeson_dbc(2.0, 1e-3, 10.0, 2.4e9, 1e6, 300.0) - base == pytest.approx(3.01, abs=0.01)
+    assert pnoise.leeson_dbc(1.0, 1e-3, 20.0, 2.4e9, 1e6, 300.0) - base == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-3, math.nan, math.inf, "1e-3"])
+def test_leeson_rejects_bad_power(bad):
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.leeson_dbc(1.0, bad, 10.0, 2.4e9, 1e6, 300.0)
+
+
+def test_noise_factor_of_tank_loss_is_one():
+    assert pnoise.noise_factor(4 * KT300 / 200.0, 200.0, 300.0) == pytest.approx(1.0)
+    assert pnoise.noise_factor(3 * 4 * KT300 / 200.0, 200.0, 300.0) == pytest.approx(3.0)
+
+
+def test_low_frequency_known_answer():
+    # 10 MHz/V on 10 nV/rtHz: 1e-2 Hz^2/Hz over 2e12 Hz^2 is -143.0 dBc/Hz
+    assert pnoise.low_frequency_dbc([(1e7, 1e-16)], 1e6) == pytest.approx(-143.01, abs=0.01)
+    # plus 3 MHz/mA on 200 pA/rtHz: 3e9 Hz/A, 4e-20 A^2/Hz, 0.36 Hz^2/Hz; the sum is 0.37
+    total = pnoise.low_frequency_dbc([(1e7, 1e-16), (3e9, 4e-20)], 1e6)
+    assert total == pytest.approx(10 * math.log10(0.37 / 2e12), abs=0.01)
+    assert pnoise.low_frequency_dbc([(3e9, 4e-20), (1e7, 1e-16)], 1e6) == pytest.approx(total, abs=1e-9)
+    # a negative sensitivity counts the same
+    assert pnoise.low_frequency_dbc([(-1e7, 1e-16)], 1e6) == pytest.approx(-143.01, abs=0.01)
+
+
+def test_low_frequency_rejects_nothing_and_bad_density():
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.low_frequency_dbc([], 1e6)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.low_frequency_dbc([(1e7, -1e-16)], 1e6)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.low_frequency_dbc([(math.nan, 1e-16)], 1e6)
+
+
+def test_power_sum():
+    assert pnoise.power_sum_dbc([-130.0, -130.0]) == pytest.approx(-126.99, abs=0.01)
+    assert pnoise.power_sum_dbc([-120.0, -140.0]) == pytest.approx(-119.96, abs=0.01)
+
+
+# WAVEFORMS
+
+def drifting_cycles(steps, windows, f0=2.4e9, drift=3e6, seed=1):
+    """Cycle edges of a tank whose frequency settles slowly and steps in the windows."""
+    rng = np.random.default_rng(seed)
+    time, edges = windows[0].start - 5e-9, []
+    stop = windows[-1].stop + 5e-9
+    while time < stop:
+        frequency = f0 + drift * (1 - math.exp(-time / 300e-9)) - drift * (time / 1e-6) ** 2
+        for window in windows:
+            if window.index >= 0 and window.start - 2e-9 <= time <= window.stop:
+                frequency += window.sign * steps[window.index]
+        edges.append(time)
+        time += 1 / frequency * (1 + 1e-7 * rng.standard_normal())
+    edges = np.array(edges)
+    return edges, 1 / np.diff(edges)
+
+
+def test_fit_steps_recovers_steps_under_drift():
+    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9)
+    sources = [pnoise.Source(f"s{n}", "V", "series", ("x", "n"), 1e-2, ("node", "n")) for n in range(3)]
+    windows, _, _ = pnoise.schedule(circuit, sources)
+    steps = [0.5e6, -2.0e6, 0.1e6]
+    edges, frequencies = drifting_cycles(steps, windows)
+    fitted, errors = pnoise.fit_steps(edges, frequencies, windows, 3)
+    assert fitted == pytest.approx(steps, rel=0.02, abs=5e3)
+
+
+def test_fit_steps_needs_fifty_cycles():
+    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9, window_s=15e-9)
+    sources = [pnoise.Source("s", "V", "series", ("x", "n"), 1e-2, ("node", "n"))]
+    windows, _, _ = pnoise.schedule(circuit, sources)
+    edges, frequencies = drifting_cycles([1e6], windows)
+    with pytest.raises(MeasureError):
+        pnoise.fit_steps(edges, frequencies, windows, 1)
+
+
+def test_schedule_windows_follow_steps():
+    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9)
+    sources = [pnoise.Source("a", "A", "current", ("n",), 1e-4, ("node", "n")),
+               pnoise.Source("b", "V", "charge", ("n",), 1e-5, ("node", "n"))]
+    windows, waves, stop = pnoise.schedule(circuit, sources)
+    assert [(w.index, w.sign) for w in windows] == [(-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 0)]
+    assert all(w.stop - w.start == pytest.approx(circuit.window_s) for w in windows)
+    assert all(a.stop <= b.start for a, b in zip(windows, windows[1:]))
+    assert windows[-1].stop < stop
+
+    # the current steps +, -, then 0 over its own windows
+    times, levels = zip(*waves[0])
+    level_at = lambda t: np.interp(t, times, levels)
+    assert level_at(windows[1].start) == pytest.approx(1e-4)
+    assert level_at(windows[2].start) == pytest.approx(-1e-4)
+    assert level_at(windows[5].start) == pytest.approx(0.0)
+
+    # the charge pump's net charge is zero
+    times, levels = zip(*waves[1])
+    assert np.trapezoid(levels, times) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_sensitivity_sign_and_zero():
+    assert pnoise.sensitivity(-1e6, 1e-2) == pytest.approx(-1e8)
+    assert pnoise.sensitivity(1e6, -1e-2) == pytest.approx(-1e8)
+    with pytest.raises(MeasureError):
+        pnoise.sensitivity(1e6, 0.0)
+
+
+def test_cycle_means():
+    t = np.linspace(0, 1e-9, 1001)
+    y = 0.5 + t * 1e9
+    assert pnoise.cycle_means(t, y, np.array([0.0, 0.5e-9, 1e-9])) == pytest.approx([0.75, 1.25])
+
+
+# TANK
+
+def rlc_table(rp=180.0, l=1.5e-9, c=2.9e-12):
+    freq = np.linspace(1.5e9, 3.5e9, 901)
+    omega = 2 * np.pi * freq
+    z = 1 / (1 / rp + 1j * omega * c + 1 / (1j * omega * l))
+    return {"frequency": freq, "zr": z.real, "zi": z.imag}
+
+
+def test_analyse_ac_parallel_rlc():
+    rp, l, c = 180.0, 1.5e-9, 2.9e-12
+    tank = pnoise.analyse_ac(rlc_table(rp, l, c))
+    f_res = 1 / (2 * math.pi * math.sqrt(l * c))
+    assert tank["f_res"] == pytest.approx(f_res, rel=1e-3)
+    assert tank["rp"] == pytest.approx(rp, rel=2e-3)
+    assert tank["q"] == pytest.approx(rp / (2 * math.pi * f_res * l), rel=5e-3)
+
+
+def test_analyse_ac_rejects_no_resonance():
+    table = rlc_table()
+    table["zi"] = np.abs(table["zi"]) + 1.0
+    with pytest.raises(MeasureError):
+        pnoise.analyse_ac(table)
+
+
+def test_read_ac_table(tmp_path):
+    path = tmp_path / "z.txt"
+    path.write_text("frequency zr zi\n1e9 1 2\n2e9 3 -4\n3e9 5 -6\n")
+    table = pnoise.read_ac_table(path)
+    assert list(table["zi"]) == [2, -4, -6]
+    path.write_text("frequency zr zi\n1e9 1 2\n2e9 x -4\n")
+    with pytest.raises(MeasureError):
+        pnoise.read_ac_table(path)
+    with pytest.raises(MeasureError):
+        pnoise.read_ac_table(tmp_path / "missing.txt")
+
+
+# SIMULATOR OUTPUT
+
+def test_read_densities():
+    text = "pnoise_density tank 1.5e-11\npnoise_density core 2.5e-11\n"
+    assert pnoise.read_densities(text, 2) == {"tank": 1.5e-11, "core": 2.5e-11}
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.read_densities(text, 3)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.read_densities("pnoise_density tank 1.5e-1x\npnoise_density core 2e-11\n", 2)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.read_densities("pnoise_density tank nan\npnoise_density core 2e-11\n", 2)
+
+
+# TOP-LEVEL COPIES
+
+def test_reroute_one_net_of_one_instance():
+    text = (pnoise.ROOT / "spice" / "redtankvco.spice").read_text()
+    copy = pnoise.reroute(text, "xcore", "gp", "moved_gp", ["vstep moved_gp gp 0"])
+    core = [line for line in copy.splitlines() if line.startswith("xcore")][0]
+    assert core.split()[3] == "moved_gp" and core.split()[4] == "gn"
+    assert "vstep moved_gp gp 0" in copy
+    assert [line for line in copy.splitlines() if line.startswith("xleads")][0].split()[3] == "gp"
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.reroute(text, "xnothing", "gp", "x", [])
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.reroute(text, "xcore", "nonet", "x", [])
+
+
+def test_default_sources_match_the_top_level():
+    text = (pnoise.ROOT / "spice" / "redtankvco.spice").read_text()
+    cells = pnoise.instances(text)
+    assert cells["vco_amplitude"] == ["xamp"]
+    for source in pnoise.SOURCES:
+        pnoise.check_source(source)
+        if source.kind == "series":
+            pnoise.reroute(text, source.target[0], source.target[1], "moved", [])
+        if source.density[0] == "sensor":
+            pnoise.reroute(text, source.density[1], source.density[2], "moved", [])
+
+
+# COMMAND LINE
+
+def fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("script", [
+    "exit 0\n",                                                   # writes nothing
+    "echo 'Error: unknown subckt: vco_amplitude'\nexit 0\n",      # fails in its log
+    "printf 'time tp tn\\n0 1 x\\n1e-9 2 3\\n' > pnoise_tran.txt\nexit 0\n",   # garbled
+    "exit 1\n",
+])
+def test_failed_simulation_fails_the_bench(tmp_path, monkeypatch, capsys, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, script)
+    header, cells, core = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "core.spice"
+    for path in (header, cells, core):
+        path.write_text("* empty\n")
+    monkeypatch.setattr(pnoise, "CORE_NETLIST", core)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.delenv("REDTANKVCO_PNOISE_CIRCUIT", raising=False)
+    status = pnoise.main(["bench", "--dir", str(tmp_path / "run"), "--circuit", ""])
+    out = capsys.readouterr()
+    assert status != 0
+    assert "pn_dbc" not in out.out
+    assert "pnoise:" in out.err
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    assert pnoise.main(["bench", "--dir", str(tmp_path), "--circuit", ""]) != 0
+    assert "pn_dbc" not in capsys.readouterr().out
+
+
+def test_garbled_circuit_file_fails(tmp_path):
+    path = tmp_path / "circuit.toml"
+    path.write_text("top = \n")
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.load_circuit(path)
+    path.write_text('[[source]]\nname = "x"\n')
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.load_circuit(path)
+
+
+def test_sources_on_one_node_share_a_stimulus():
+    steps = pnoise.stimuli(pnoise.SOURCES)
+    names = [step.name for step in steps]
+    assert "mirror current" in names and "boost current" not in names
+    assert len(steps) == len(pnoise.SOURCES) - 1
