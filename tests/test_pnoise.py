@@ -272,3 +272,30 @@ def test_sources_on_one_node_share_a_stimulus():
     names = [step.name for step in steps]
     assert "mirror current" in names and "boost current" not in names
     assert len(steps) == len(pnoise.SOURCES) - 1
+
+
+def test_estimate_adds_white_and_slow_terms():
+    rp, temp = 200.0, 300.0
+    tank_density = math.sqrt(4 * KT300 / rp)
+    densities = {"tank": tank_density, "core": math.sqrt(2) * tank_density, "tail2f0_xtail": 0.0,
+                 "source0": 1e-9}
+    source = pnoise.Source("tail", "A", "current", ("n",), 1e-4, ("sensor", "xtail", "tail"))
+    tran = {"f0": 2.4e9, "amplitude": 0.4472135955, "kx": [2e9], "kx_error": [1e6],
+            "tail": 0.4, "drain": 1.8, "gate": 1.15}
+    result = pnoise.estimate(0, tran, {"f_res": 2.4e9, "rp": rp, "q": 10.0}, densities, [source], [], temp)
+    assert result["power"] == pytest.approx(0.5e-3, rel=1e-6)
+    assert result["f_tank"] == pytest.approx(1.0) and result["f_pair"] == pytest.approx(1.0)
+    # F 2 and Ps 0.5 mW are 6 dB above the known answer
+    assert result["white"] == pytest.approx(-129.24 + 6.02, abs=0.05)
+    # 2 MHz/mA on 1 nA/rtHz: 4 Hz^2/Hz over 2e12 Hz^2
+    assert result["slow"] == pytest.approx(10 * math.log10(2e-12), abs=0.01)
+    assert result["total"] == pytest.approx(pnoise.power_sum_dbc([result["white"], result["slow"]]))
+    assert "pn_dbc = " in pnoise.report(result)
+    assert pnoise.report(result).count(" = ") == 1
+
+
+def test_insignificant_step_becomes_a_bound():
+    assert pnoise.bounded(5e6, 1e6) == (5e6, False)
+    assert pnoise.bounded(-5e6, 1e6) == (-5e6, False)
+    assert pnoise.bounded(1e6, 1e6) == (3e6, True)
+    assert pnoise.bounded(-1e6, 1e6) == (3e6, True)

@@ -145,8 +145,8 @@ class Circuit:
     top: Path
     sources: tuple
     settle_s: float = 600e-9          # from t = 0, with the amplitude loop
-    window_s: float = 25e-9           # 50 cycles at 2.0 GHz
-    gap_s: float = 12e-9              # after each step, before its window
+    window_s: float = 26e-9           # 50 whole cycles down to 2.0 GHz
+    gap_s: float = 10e-9              # after each step, before its window
     charge_s: float = 8e-9            # charge pumping time of a charge source
     step_s: float = 10e-12
     holds: tuple = ()                 # nodes the noise run holds at their mean, at DC only
@@ -189,7 +189,7 @@ def load_circuit(path=None):
 
 def check_source(source):
     kinds = {"current": "A", "charge": "V", "series": "V"}
-    if source.kind not in kinds or source.unit != kinds[source.kind] and source.kind != "current":
+    if kinds.get(source.kind) != source.unit:
         raise PnoiseError(f"source {source.name}: kind {source.kind!r} with unit {source.unit!r}")
     if source.kind == "series" and (len(source.target) not in (2, 3) or source.target[2:] not in ((), ("net",))):
         raise PnoiseError(f"source {source.name}: a series step needs (instance, net) or (instance, net, \"net\")")
