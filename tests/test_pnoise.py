@@ -228,6 +228,7 @@ def fake_ngspice(folder, script):
 @pytest.mark.parametrize("script", [
     "exit 0\n",                                                   # writes nothing
     "echo 'Error: unknown subckt: vco_amplitude'\nexit 0\n",      # fails in its log
+    "echo 'Too many parameters for subcircuit type \"vco_core\"'\nexit 0\n",
     "printf 'time tp tn\\n0 1 x\\n1e-9 2 3\\n' > pnoise_tran.txt\nexit 0\n",   # garbled
     "exit 1\n",
 ])

@@ -35,6 +35,9 @@ DRIFT_DEGREE = 4
 SIGNIFICANT = 3.0
 
 
+SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                           r"no such vector|failed!|^Too (few|many) parameters|unknown subckt|Unable to open|"
+                           r"is not a valid|^Undefined parameter", re.I)
 CPU_SECONDS = {}                        # (deck, folder): user and system seconds
 
 
@@ -469,9 +472,7 @@ def run_ngspice(deck_text, workdir, name, outputs):
     text = log.read_text(errors="replace")
 
     # ngspice in batch mode can return 0 after a parse error, so the log is checked too
-    failed = [line.strip() for line in text.splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line
-              or "simulation(s) aborted" in line or "no such vector" in line or "failed!" in line]
+    failed = [line.strip() for line in text.splitlines() if SPICE_FAILURE.search(line)]
     if returncode != 0 or failed:
         detail = failed[0] if failed else f"exit status {returncode}"
         raise PnoiseError(f"ngspice failed on {deck}: {detail}")
