@@ -300,3 +300,23 @@ def test_insignificant_step_becomes_a_bound():
     assert pnoise.bounded(-5e6, 1e6) == (-5e6, False)
     assert pnoise.bounded(1e6, 1e6) == (3e6, True)
     assert pnoise.bounded(-1e6, 1e6) == (3e6, True)
+
+
+def test_seed_keeps_tank_density():
+    line = pnoise.seed_params(".param tank_step=20p divider_step=10p divider_noise=10u tank_noise=1.3u\n")
+    values = dict(word.split("=") for word in line.split()[1:])
+    step, noise = float(values["tank_step"]), float(values["tank_noise"])
+    assert step == pytest.approx(pnoise.SEED_HOLD_S)
+    assert 2 * noise ** 2 * step == pytest.approx(2 * 1.3e-6 ** 2 * 20e-12, rel=1e-5)
+    assert float(values["divider_step"]) == pytest.approx(pnoise.DIVIDER_HOLD_S)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.seed_params(".param tank_step=20p\n")
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.seed_params(".param tank_step=20x tank_noise=1.3u\n")
+
+
+def test_spice_number():
+    assert pnoise.spice_number("20p") == pytest.approx(20e-12)
+    assert pnoise.spice_number("1.3u") == pytest.approx(1.3e-6)
+    assert pnoise.spice_number("2meg") == pytest.approx(2e6)
+    assert pnoise.spice_number("1e-9") == pytest.approx(1e-9)

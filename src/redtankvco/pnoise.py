@@ -34,6 +34,10 @@ DRIFT_DEGREE = 4
 # A fitted step smaller than this many standard errors is replaced by a bound
 SIGNIFICANT = 3.0
 
+# Holds of the fixture's seed currents in the transient
+SEED_HOLD_S = 50e-12
+DIVIDER_HOLD_S = 1e-9
+
 
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|"
                            r"no such vector|failed!|^Too (few|many) parameters|unknown subckt|Unable to open|"
@@ -304,12 +308,34 @@ def includes(cells, top, *more):
     return [f'.include "{path}"' for path in (header, top, *rest, *more)]
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise PnoiseError(f"{text!r} is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def seed_params(fixture_text):
+    """The fixture's seed currents with longer holds, the tank's at the same density."""
+    values = dict(re.findall(r"(?m)\b(tank_step|tank_noise)=(\S+)", fixture_text))
+    if len(values) != 2:
+        raise PnoiseError("the fixture has no tank_step and tank_noise parameters")
+    step, noise = spice_number(values["tank_step"]), spice_number(values["tank_noise"])
+    noise *= math.sqrt(step / SEED_HOLD_S)            # one-sided density 2 sigma^2 Ts kept
+    return f".param tank_step={SEED_HOLD_S:g} tank_noise={noise:.6g} divider_step={DIVIDER_HOLD_S:g}"
+
+
 def tran_deck(circuit, sources, band, cells, top_copy):
     windows, waves, stop = schedule(circuit, sources)
+    fixture = ROOT / "benches" / "fixture.inc"
     lines = [f"pnoise: oscillating circuit in band {band}, small steps of each slow source"]
-    lines += includes(cells, top_copy, ROOT / "benches" / "fixture.inc")
+    lines += includes(cells, top_copy, fixture)
     bits = band_bits(band)
-    lines += [f".param band0_v={bits[0]} band1_v={bits[1]} band2_v={bits[2]}",
+    lines += ["* Each change of a seed current is a breakpoint, and at 10 and 20 ps they set the",
+              "* time step, so the seeds are held longer. This costs about 0.1% of frequency.",
+              seed_params(fixture.read_text()),
+              f".param band0_v={bits[0]} band1_v={bits[1]} band2_v={bits[2]}",
               f"vtune_source vtune_drive 0 {VTUNE_V}", "", "* STEPS"]
     probes = {"tp": "v(xdut.tp)", "tn": "v(xdut.tn)", "gp": "v(xdut.gp)", "gn": "v(xdut.gn)",
               "tail": "v(xdut.tail)"}
