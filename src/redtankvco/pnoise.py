@@ -852,7 +852,13 @@ def main(argv=None):
         print(f"pnoise: estimate from .noise and tank loss at {temp_k - 273.15:g} C, top level {circuit.top}")
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = [pool.submit(run_band, circuit, band, cells, workdir, temp_k) for band in bands]
-            results = [job.result() for job in jobs]
+            try:
+                results = [job.result() for job in jobs]
+            except BaseException:
+                # bands not started yet are dropped; running ones finish
+                for job in jobs:
+                    job.cancel()
+                raise
         for result in results:
             print(report(result))
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
