@@ -26,9 +26,9 @@ T {band2} -55 84 0 0 0.2 0.2 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=vmid dir=inout}
 L 7 -80 110 -60 110 {}
 T {vmid} -55 104 0 0 0.2 0.2 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=vdd dir=inout}
+B 5 -82.5 127.5 -77.5 132.5 {name=vsw dir=inout}
 L 7 -80 130 -60 130 {}
-T {vdd} -55 124 0 0 0.2 0.2 {}
+T {vsw} -55 124 0 0 0.2 0.2 {}
 B 5 -82.5 147.5 -77.5 152.5 {name=vss dir=inout}
 L 7 -80 150 -60 150 {}
 T {vss} -55 144 0 0 0.2 0.2 {}

@@ -4,13 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=nbias}
-C {devices/ipin.sym} -300 -560 0 0 {name=p2 lab=en}
-C {devices/opin.sym} -300 -520 0 0 {name=p3 lab=vbg}
-C {devices/opin.sym} -300 -480 0 0 {name=p4 lab=vvar}
-C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=vmid}
-C {devices/iopin.sym} -300 -400 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -300 -360 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -300 -580 0 0 {name=p1 lab=nbias}
+C {devices/ipin.sym} -300 -540 0 0 {name=p2 lab=en}
+C {devices/opin.sym} -300 -500 0 0 {name=p3 lab=vbg}
+C {devices/opin.sym} -300 -460 0 0 {name=p4 lab=vlo}
+C {devices/opin.sym} -300 -420 0 0 {name=p5 lab=vhi}
+C {devices/opin.sym} -300 -380 0 0 {name=p6 lab=vmid}
+C {devices/opin.sym} -300 -340 0 0 {name=p7 lab=vsw}
+C {devices/iopin.sym} -300 -300 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 -260 0 0 {name=p9 lab=vss}
+T {vbg, vlo and vhi are resistor multiples of one Vgs at the reference density, not a pair replica on a resistor} -300 -800 0 0 0.25 0.25 {}
+T {A replica tracks the pair's 0.11 V Vgs spread and the poly's 15% corner, which leaves the 1.10 to 1.20 V window} -300 -770 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=M1
 L=0.5
 W=4
@@ -25,10 +29,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -630 0 1 {name=l1 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=l2 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 120 -570 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -630 0 1 {name=lM1t sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 80 -600 0 0 {name=lM1g sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 120 -570 0 1 {name=lM1s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -600 0 1 {name=lM1b sig_type=std_logic lab=vss}
 T {50 uA at 12.5 uA/um} 190 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M2
 L=1
@@ -44,11 +48,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -370 0 1 {name=l5 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 80 -400 0 0 {name=l6 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 120 -430 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 -400 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {M2 and M3 long and wide, so M3 keeps its current with 0.15 V across it at 1.62 V} 190 -420 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 120 -430 0 1 {name=lM2t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -400 0 0 {name=lM2g sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 120 -370 0 1 {name=lM2s sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 120 -400 0 1 {name=lM2b sig_type=std_logic lab=vdd}
+T {M2 and M3 long and wide, so M3 keeps its current with 0.1 V across it at 1.62 V} 190 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M3
 L=1
 W=80
@@ -63,10 +67,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -170 0 1 {name=l9 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 80 -200 0 0 {name=l10 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 120 -230 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=lM3t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=lM3g sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 120 -170 0 1 {name=lM3s sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=lM3b sig_type=std_logic lab=vdd}
 T {100 uA into the multiplier} 190 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M4
 L=0.15
@@ -82,10 +86,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 30 0 1 {name=l13 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l14 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=lM4t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 0 0 0 {name=lM4g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 120 30 0 1 {name=lM4s sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 120 0 0 1 {name=lM4b sig_type=std_logic lab=vdd}
 T {Turns the mirror off while disabled} 190 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M5
 L=0.5
@@ -101,68 +105,86 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -630 0 1 {name=l17 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l18 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 920 -570 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 -600 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {70 uA at 12.5 uA/um, where Vgs moves 25 mV over the corners against 110 mV for a pair device} 990 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -400 0 0 {name=R1
-L=18.8
+C {devices/lab_pin.sym} 920 -630 0 1 {name=lM5t sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=lM5g sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 920 -570 0 1 {name=lM5s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -600 0 1 {name=lM5b sig_type=std_logic lab=vss}
+T {70 uA at 12.5 uA/um, where Vgs moves about 25 mV over the corners against 110 mV for a pair device} 990 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 920 -450 0 0 {name=R1
+L=23.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l21 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l22 sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 900 -400 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {9.7 kohm, vvar = 1.735 Vgs, 1.43 V: centres the C-V curve near vtune 0.9 V} 1010 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -250 0 0 {name=R2
-L=21.9
+C {devices/lab_pin.sym} 920 -480 0 1 {name=lR1p sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 920 -420 0 1 {name=lR1m sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 900 -450 0 0 {name=lR1b sig_type=std_logic lab=vss}
+T {top = 1.82 Vgs, about 1.5 V} 1010 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 920 -330 0 0 {name=R2
+L=6.7
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 920 -280 0 1 {name=l24 sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 920 -220 0 1 {name=l25 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 900 -250 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {11.2 kohm, vbg = 1.40 Vgs} 1010 -270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -100 0 0 {name=R3
+C {devices/lab_pin.sym} 920 -360 0 1 {name=lR2p sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=lR2m sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 900 -330 0 0 {name=lR2b sig_type=std_logic lab=vss}
+T {vbg = 1.40 Vgs, 1.15 V} 1010 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 920 -210 0 0 {name=R3
+L=15.2
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 920 -240 0 1 {name=lR3p sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=lR3m sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 900 -210 0 0 {name=lR3b sig_type=std_logic lab=vss}
+T {lo = 1.27 Vgs, about 1.05 V} 1010 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 920 -90 0 0 {name=R4
 L=55.4
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 920 -130 0 1 {name=l27 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 920 -70 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 900 -100 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {27.6 kohm, 30 uA string} 1010 -120 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 920 -120 0 1 {name=lR4p sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=lR4m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 -90 0 0 {name=lR4b sig_type=std_logic lab=vss}
+T {27.6 kohm, 30 uA string} 1010 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 70 0 1 {name=l30 sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 920 130 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 70 0 1 {name=lC1t sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 920 130 0 1 {name=lC1b sig_type=std_logic lab=vss}
 T {2.9 pF, takes the secondary's common-mode current} 1010 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 300 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 270 0 1 {name=l32 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 920 330 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {0.8 pF} 1010 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -600 0 0 {name=M6
-L=0.35
-W=40
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -450 0 0 {name=R5
+L=44
+model=res_high_po_0p35
 spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -630 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 -600 0 0 {name=l35 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 1720 -570 0 1 {name=l36 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1720 -600 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {Low-threshold follower, sources up to 0.1 mA to the bank} 1790 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=M7
-L=0.5
-W=0.5
+mult=1}
+C {devices/lab_pin.sym} 1500 -480 0 1 {name=lR5p sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 1500 -420 0 1 {name=lR5m sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 1480 -450 0 0 {name=lR5b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=lC2t sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=lC2b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -450 0 0 {name=R6
+L=44
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -480 0 1 {name=lR6p sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1700 -420 0 1 {name=lR6m sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 1680 -450 0 0 {name=lR6b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=lC3t sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 1700 -270 0 1 {name=lC3b sig_type=std_logic lab=vss}
+T {R5 C2, R6 C3: 40 kohm and 5 pF, a pole near 0.8 MHz on the string's noise; vlo and vhi feed gates only, so no DC drop} 1500 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -600 0 0 {name=R7
+L=21
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 -630 0 1 {name=lR7p sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2300 -570 0 1 {name=lR7m sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 2280 -600 0 0 {name=lR7b sig_type=std_logic lab=vss}
+T {about 10 kohm: vsw stays within 0.1 V of vdd at 1.62 V} 2390 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -400 0 0 {name=M6
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,14 +196,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -430 0 1 {name=l38 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1680 -400 0 0 {name=l39 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1720 -370 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 -400 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {6 uA keeps the follower on} 1790 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -200 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -230 0 1 {name=l42 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1720 -170 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {0.8 pF} 1810 -220 0 0 0.25 0.25 {}
-T {vbg is a resistor multiple of one Vgs at the reference density, not a pair replica on a resistor} -300 -800 0 0 0.25 0.25 {}
-T {A replica tracks the pair's 0.11 V Vgs spread and the poly's 15% corner, which leaves the 1.10 to 1.20 V window} -300 -770 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 2320 -430 0 1 {name=lM6t sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 2280 -400 0 0 {name=lM6g sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=lM6s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 -400 0 1 {name=lM6b sig_type=std_logic lab=vss}
+T {Shunt clamp, vsw = 2 Vgs: at most about 1.7 V at 1.98 V} 2390 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -400 0 0 {name=R8
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2500 -430 0 1 {name=lR8p sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 2500 -370 0 1 {name=lR8m sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2480 -400 0 0 {name=lR8b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -250 0 0 {name=R9
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2500 -280 0 1 {name=lR9p sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2500 -220 0 1 {name=lR9m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 -250 0 0 {name=lR9b sig_type=std_logic lab=vss}
+T {R8 R9 about 90 kohm each: vmid = vsw / 2, alive while en is low} 2590 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -100 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -130 0 1 {name=lC4t sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 2300 -70 0 1 {name=lC4b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -100 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -130 0 1 {name=lC5t sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2500 -70 0 1 {name=lC5b sig_type=std_logic lab=vss}
+T {vsw and vmid decoupling, about 1.8 pF each} 2590 -100 0 0 0.25 0.25 {}

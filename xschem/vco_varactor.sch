@@ -4,28 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {Inversion-mode varactors in an isolated p-well: body, source and drain on vtune, so C-V follows vvar - vtune alone} -380 -300 0 0 0.4 0.4 {}
-T {C1 C2 4 x 30 x 30 um: about 7 pF, six times the varactor's largest capacitance so that most of the drain swing reaches the gate} -380 200 0 0 0.3 0.3 {}
-T {R1 R2 about 20 kohm: 0.17 us with the gate node, far above the tank impedance at 2.4 GHz} -380 230 0 0 0.3 0.3 {}
-T {M1 M2 315/0.5 um: 0.31 to 0.34 pF differential swing at a 0.45 V drive (cv bench); L 0.5 um keeps overlap small and Q above 100} -380 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=lC1t sig_type=std_logic lab=tp}
-C {devices/lab_pin.sym} 0 30 0 0 {name=lC1b sig_type=std_logic lab=vgp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=lC2t sig_type=std_logic lab=tn}
-C {devices/lab_pin.sym} 300 30 0 0 {name=lC2b sig_type=std_logic lab=vgn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=R1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 170 0 0 {name=lR1p sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 0 230 0 0 {name=lR1m sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} -20 200 0 0 {name=lR1b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 200 0 0 {name=R2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 170 0 0 {name=lR2p sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 300 230 0 0 {name=lR2m sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 280 200 0 0 {name=lR2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1
+T {Two inversion-mode slices a side, each AC-coupled by MIM and fed its own bias through poly} -380 -300 0 0 0.4 0.4 {}
+T {Lower slice: body on vss, source and drain on vtune, gate near vlo 1.05 V. C-V is monotonic and the body effect moves its step down} -380 -260 0 0 0.3 0.3 {}
+T {Upper slice: body, source and drain on vtune in an isolated p-well (deep n-well in layout), gate near vhi 1.5 V} -380 -235 0 0 0.3 0.3 {}
+T {MLP MLN 95/0.5 um and MHP MHN 250/0.5 um set the split between the slices; L 0.5 um keeps overlap small and Q high} -380 -210 0 0 0.3 0.3 {}
+T {MIMs about five times each slice's largest capacitance, so most of the drain swing reaches the gates} -380 -185 0 0 0.3 0.3 {}
+T {Bias resistors about 10 kohm: the gate nodes settle within about 0.1 us of a vtune step, and the tank sees 40 kohm or more} -380 -160 0 0 0.3 0.3 {}
+T {CBLP to CBHN: estimated met3 bottom plate of each MIM to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn and extracted} -380 -135 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CLP model=cap_mim_m3_1 W=16.4 L=16.4 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=lCLPt sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 0 30 0 0 {name=lCLPb sig_type=std_logic lab=vgp_lo}
+C {devices/capa.sym} 100 0 0 0 {name=CBLP value="'4 * (12.4e-18 * 16.4 * 16.4 + 41e-18 * 4 * 16.4)'" m=1}
+C {devices/lab_pin.sym} 100 -30 0 0 {name=lCBLPp sig_type=std_logic lab=vgp_lo}
+C {devices/lab_pin.sym} 100 30 0 0 {name=lCBLPm sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CLN model=cap_mim_m3_1 W=16.4 L=16.4 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=lCLNt sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 300 30 0 0 {name=lCLNb sig_type=std_logic lab=vgn_lo}
+C {devices/capa.sym} 400 0 0 0 {name=CBLN value="'4 * (12.4e-18 * 16.4 * 16.4 + 41e-18 * 4 * 16.4)'" m=1}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=lCBLNp sig_type=std_logic lab=vgn_lo}
+C {devices/lab_pin.sym} 400 30 0 0 {name=lCBLNm sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=RLP L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 170 0 0 {name=lRLPp sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 0 230 0 0 {name=lRLPm sig_type=std_logic lab=vgp_lo}
+C {devices/lab_pin.sym} -20 200 0 0 {name=lRLPb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 200 0 0 {name=RLN L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 170 0 0 {name=lRLNp sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 300 230 0 0 {name=lRLNm sig_type=std_logic lab=vgn_lo}
+C {devices/lab_pin.sym} 280 200 0 0 {name=lRLNb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MLP
 L=0.5
-W=315
-nf=63
+W=95
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,14 +45,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=lM1d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} -20 400 0 0 {name=lM1g sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 20 430 0 0 {name=lM1s sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 20 400 0 0 {name=lM1b sig_type=std_logic lab=vtune}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M2
+C {devices/lab_pin.sym} 20 370 0 0 {name=lMLPd sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lMLPg sig_type=std_logic lab=vgp_lo}
+C {devices/lab_pin.sym} 20 430 0 0 {name=lMLPs sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 20 400 0 0 {name=lMLPb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MLN
 L=0.5
-W=315
-nf=63
+W=95
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,12 +63,69 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 370 0 0 {name=lM2d sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 280 400 0 0 {name=lM2g sig_type=std_logic lab=vgn}
-C {devices/lab_pin.sym} 320 430 0 0 {name=lM2s sig_type=std_logic lab=vtune}
-C {devices/lab_pin.sym} 320 400 0 0 {name=lM2b sig_type=std_logic lab=vtune}
-C {devices/iopin.sym} -380 -200 0 0 {name=p1 lab=tp}
-C {devices/iopin.sym} -380 -180 0 0 {name=p2 lab=tn}
-C {devices/iopin.sym} -380 -160 0 0 {name=p3 lab=vtune}
-C {devices/iopin.sym} -380 -140 0 0 {name=p4 lab=vvar}
-C {devices/iopin.sym} -380 -120 0 0 {name=p5 lab=vss}
+C {devices/lab_pin.sym} 320 370 0 0 {name=lMLNd sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 280 400 0 0 {name=lMLNg sig_type=std_logic lab=vgn_lo}
+C {devices/lab_pin.sym} 320 430 0 0 {name=lMLNs sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 320 400 0 0 {name=lMLNb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CHP model=cap_mim_m3_1 W=26.8 L=26.8 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=lCHPt sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 600 30 0 0 {name=lCHPb sig_type=std_logic lab=vgp_hi}
+C {devices/capa.sym} 700 0 0 0 {name=CBHP value="'4 * (12.4e-18 * 26.8 * 26.8 + 41e-18 * 4 * 26.8)'" m=1}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=lCBHPp sig_type=std_logic lab=vgp_hi}
+C {devices/lab_pin.sym} 700 30 0 0 {name=lCBHPm sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CHN model=cap_mim_m3_1 W=26.8 L=26.8 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=lCHNt sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 900 30 0 0 {name=lCHNb sig_type=std_logic lab=vgn_hi}
+C {devices/capa.sym} 1000 0 0 0 {name=CBHN value="'4 * (12.4e-18 * 26.8 * 26.8 + 41e-18 * 4 * 26.8)'" m=1}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=lCBHNp sig_type=std_logic lab=vgn_hi}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=lCBHNm sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RHP L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 170 0 0 {name=lRHPp sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 600 230 0 0 {name=lRHPm sig_type=std_logic lab=vgp_hi}
+C {devices/lab_pin.sym} 580 200 0 0 {name=lRHPb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=RHN L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 170 0 0 {name=lRHNp sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 900 230 0 0 {name=lRHNm sig_type=std_logic lab=vgn_hi}
+C {devices/lab_pin.sym} 880 200 0 0 {name=lRHNb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MHP
+L=0.5
+W=250
+nf=50
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 370 0 0 {name=lMHPd sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 580 400 0 0 {name=lMHPg sig_type=std_logic lab=vgp_hi}
+C {devices/lab_pin.sym} 620 430 0 0 {name=lMHPs sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 620 400 0 0 {name=lMHPb sig_type=std_logic lab=vtune}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MHN
+L=0.5
+W=250
+nf=50
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 370 0 0 {name=lMHNd sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 880 400 0 0 {name=lMHNg sig_type=std_logic lab=vgn_hi}
+C {devices/lab_pin.sym} 920 430 0 0 {name=lMHNs sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} 920 400 0 0 {name=lMHNb sig_type=std_logic lab=vtune}
+C {devices/iopin.sym} -380 -60 0 0 {name=p1 lab=tp}
+C {devices/iopin.sym} -380 -40 0 0 {name=p2 lab=tn}
+C {devices/iopin.sym} -380 -20 0 0 {name=p3 lab=vtune}
+C {devices/iopin.sym} -380 0 0 0 {name=p4 lab=vlo}
+C {devices/iopin.sym} -380 20 0 0 {name=p5 lab=vhi}
+C {devices/iopin.sym} -380 40 0 0 {name=p6 lab=vss}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 110 {fill=false}
+B 4 -60 -10 60 130 {fill=false}
 B 5 -82.5 7.5 -77.5 12.5 {name=tp dir=inout}
 L 7 -80 10 -60 10 {}
 T {tp} -55 4 0 0 0.2 0.2 {}
@@ -17,11 +17,14 @@ T {tn} -55 24 0 0 0.2 0.2 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=vtune dir=inout}
 L 7 -80 50 -60 50 {}
 T {vtune} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=vvar dir=inout}
+B 5 -82.5 67.5 -77.5 72.5 {name=vlo dir=inout}
 L 7 -80 70 -60 70 {}
-T {vvar} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vss dir=inout}
+T {vlo} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=vhi dir=inout}
 L 7 -80 90 -60 90 {}
-T {vss} -55 84 0 0 0.2 0.2 {}
-T {@symname} -55 115 0 0 0.25 0.25 {}
+T {vhi} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=vss dir=inout}
+L 7 -80 110 -60 110 {}
+T {vss} -55 104 0 0 0.2 0.2 {}
+T {@symname} -55 135 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}
