@@ -4,14 +4,19 @@ tank: differential impedance and idle noise of the tank, bands 0 and 7 at vtune 
 .param vtune_v=0.3 band_v=0 itail_ma=7
 
 * SUPPLIES AND BIAS
-* vbg, vvar and vmid stand in for the bias cell.
+* Ideal vbg, vlo, vhi, vmid and vsw stand in for the bias cell, and the tail
+* is an ideal current: this is a block bench for sizing the tank.
 vsupply vdd 0 {vdd}
 vbg vbg_drive 0 1.15
 rbg vbg_drive vbg 1k
-vvar vvar_drive 0 1.44
-rvar vvar_drive vvar 1k
-vmid vmid_drive 0 0.9
+vlo vlo_drive 0 1.05
+rlo vlo_drive vlo 1k
+vhi vhi_drive 0 1.5
+rhi vhi_drive vhi 1k
+vmid vmid_drive 0 0.8
 rmid vmid_drive vmid 1k
+vsw vsw_drive 0 1.6
+rsw vsw_drive vsw 1k
 itail tail 0 {itail_ma * 1m}
 
 * PIN DRIVERS
@@ -24,9 +29,9 @@ rtune vtune_drive vtune 1k
 ctune vtune 0 10p
 
 * TANK
-xcore tp tn gp gn tail vtune vvar vmid band0 band1 band2 vdd 0 vco_core
-xxfmr tp tn vdd gp gn vbg 0 xfmr
-xwires tp tn gp gn tail 0 core_wires
+xcore tp tn gp gn tail vtune vlo vhi vmid vsw band0 band1 band2 0 vco_core
+xxfmr p1 p2 vdd s1 s2 vbg 0 xfmr rsheet={rm5}
+xleads tp tn gp gn p1 p2 s1 s2 tail 0 core_leads rsheet={rm5}
 
 * 1 A into tp and out of tn, so v(tp) - v(tn) reads as the impedance
 iprobe tn tp dc 0 ac 1

@@ -3,11 +3,12 @@
 
 from pathlib import Path
 
-UNIT_MIM_UM = 12.2          # side of the LSB's MIM, one a side
-UNIT_SWITCH_UM = 51         # switch width for the LSB, 8 fingers
+UNIT_MIM_UM = 13.5          # side of the LSB's MIM, one a side
+UNIT_SWITCH_UM = 60         # switch width for the LSB, 8 fingers
 DECOUPLING_MIM_UM = 16      # switch gate decoupling for the LSB
+GATE_RESISTOR_L_UM = 5      # res_high_po_0p35, about 5 kohm
 BIAS_RESISTOR_L_UM = 50     # res_high_po_0p35, about 46 kohm
-FIXED_MIM_UM = (20.0, 20.0) # each of the two fixed MIMs, bottom plates on opposite ends
+FIXED_MIM_UM = (19.9, 19.9) # each of the two fixed MIMs, bottom plates on opposite ends
 
 MOS_TAIL = """mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,11 +71,13 @@ def bit(index):
     scale = 2 ** index
     x = 400 * index
     a, b, sw, hold = f"a{index}", f"b{index}", f"sw{index}", f"q{index}"
+    drive = f"inv{index}"
     lines = []
 
     # band inverter on the switch rail, output decoupled
-    lines += mos("p", x, 0, f"MP{index}", 0.15, 8, 2, sw, f"band{index}", "vsw", "vsw")
-    lines += mos("n", x, 150, f"MN{index}", 0.15, 4, 1, sw, f"band{index}", "vss", "vss")
+    lines += mos("p", x, 0, f"MP{index}", 0.15, 8, 2, drive, f"band{index}", "vsw", "vsw")
+    lines += mos("n", x, 150, f"MN{index}", 0.15, 4, 1, drive, f"band{index}", "vss", "vss")
+    lines += resistor(x + 150, 0, f"RG{index}", GATE_RESISTOR_L_UM, drive, sw)
     lines += mim(x + 150, 150, f"CD{index}", DECOUPLING_MIM_UM, scale, sw, "vss")
 
     # switched MIM pair
@@ -100,9 +103,10 @@ def schematic():
         text(-380, -250, f"Switch {UNIT_SWITCH_UM} um a unit at L 0.15 um: Q of the switched LSB near 50"),
         text(-380, -230, "Inverters run from vsw (at most about 1.7 V), so an on switch's gate stays under 1.9 V to its channel"),
         text(-380, -210, "CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance"),
-        text(-380, -190, "MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load"),
-        text(-380, -170, "CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn"),
-        text(-380, -150, "CF1 and CF2: fixed part of the tank, bottom plates on opposite ends to keep the tank symmetric"),
+        text(-380, -190, "RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)"),
+        text(-380, -170, "MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load"),
+        text(-380, -150, "CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn"),
+        text(-380, -130, "CF1 and CF2: fixed part of the tank, bottom plates on opposite ends to keep the tank symmetric"),
     ]
     for index in range(3):
         lines += bit(index)

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {Binary MIM bank. Band code 0 switches every pair in, which gives the lowest band} -380 -300 0 0 0.4 0.4 {}
-T {Unit MIM 12.2 um square a side: LSB near 0.47 of the varactor swing} -380 -270 0 0 0.3 0.3 {}
-T {Switch 51 um a unit at L 0.15 um: Q of the switched LSB near 50} -380 -250 0 0 0.3 0.3 {}
+T {Unit MIM 13.5 um square a side: LSB near 0.47 of the varactor swing} -380 -270 0 0 0.3 0.3 {}
+T {Switch 60 um a unit at L 0.15 um: Q of the switched LSB near 50} -380 -250 0 0 0.3 0.3 {}
 T {Inverters run from vsw (at most about 1.7 V), so an on switch's gate stays under 1.9 V to its channel} -380 -230 0 0 0.3 0.3 {}
 T {CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance} -380 -210 0 0 0.3 0.3 {}
-T {MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load} -380 -190 0 0 0.3 0.3 {}
-T {CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn} -380 -170 0 0 0.3 0.3 {}
-T {CF1 and CF2: fixed part of the tank, bottom plates on opposite ends to keep the tank symmetric} -380 -150 0 0 0.3 0.3 {}
+T {RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)} -380 -190 0 0 0.3 0.3 {}
+T {MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load} -380 -170 0 0 0.3 0.3 {}
+T {CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn} -380 -150 0 0 0.3 0.3 {}
+T {CF1 and CF2: fixed part of the tank, bottom plates on opposite ends to keep the tank symmetric} -380 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0
 L=0.15
 W=8
@@ -28,7 +29,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=lMP0t sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lMP0g sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 20 30 0 0 {name=lMP0s sig_type=std_logic lab=sw0}
+C {devices/lab_pin.sym} 20 30 0 0 {name=lMP0s sig_type=std_logic lab=inv0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lMP0b sig_type=std_logic lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN0
 L=0.15
@@ -44,28 +45,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 0 {name=lMN0t sig_type=std_logic lab=sw0}
+C {devices/lab_pin.sym} 20 120 0 0 {name=lMN0t sig_type=std_logic lab=inv0}
 C {devices/lab_pin.sym} -20 150 0 0 {name=lMN0g sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 20 180 0 0 {name=lMN0s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 150 0 0 {name=lMN0b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 150 0 0 0 {name=RG0 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 150 -30 0 0 {name=lRG0p sig_type=std_logic lab=inv0}
+C {devices/lab_pin.sym} 150 30 0 0 {name=lRG0m sig_type=std_logic lab=sw0}
+C {devices/lab_pin.sym} 130 0 0 0 {name=lRG0b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 150 0 0 {name=CD0 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 120 0 0 {name=lCD0t sig_type=std_logic lab=sw0}
 C {devices/lab_pin.sym} 150 180 0 0 {name=lCD0b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CA0 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CA0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=lCA0t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 0 330 0 0 {name=lCA0b sig_type=std_logic lab=a0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=CB0 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=CB0 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 270 0 0 {name=lCB0t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 100 330 0 0 {name=lCB0b sig_type=std_logic lab=b0}
-C {devices/capa.sym} 200 300 0 0 {name=CPA0 value="'1 * (12.4e-18 * 12.2 * 12.2 + 41e-18 * 2 * (12.2 + 12.2))'" m=1}
+C {devices/capa.sym} 200 300 0 0 {name=CPA0 value="'1 * (12.4e-18 * 13.5 * 13.5 + 41e-18 * 2 * (13.5 + 13.5))'" m=1}
 C {devices/lab_pin.sym} 200 270 0 0 {name=lCPA0p sig_type=std_logic lab=a0}
 C {devices/lab_pin.sym} 200 330 0 0 {name=lCPA0m sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 300 0 0 {name=CPB0 value="'1 * (12.4e-18 * 12.2 * 12.2 + 41e-18 * 2 * (12.2 + 12.2))'" m=1}
+C {devices/capa.sym} 300 300 0 0 {name=CPB0 value="'1 * (12.4e-18 * 13.5 * 13.5 + 41e-18 * 2 * (13.5 + 13.5))'" m=1}
 C {devices/lab_pin.sym} 300 270 0 0 {name=lCPB0p sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 300 330 0 0 {name=lCPB0m sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MS0
 L=0.15
-W=51
+W=60
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +146,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=lMP1t sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lMP1g sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 420 30 0 0 {name=lMP1s sig_type=std_logic lab=sw1}
+C {devices/lab_pin.sym} 420 30 0 0 {name=lMP1s sig_type=std_logic lab=inv1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=lMP1b sig_type=std_logic lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MN1
 L=0.15
@@ -157,28 +162,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 120 0 0 {name=lMN1t sig_type=std_logic lab=sw1}
+C {devices/lab_pin.sym} 420 120 0 0 {name=lMN1t sig_type=std_logic lab=inv1}
 C {devices/lab_pin.sym} 380 150 0 0 {name=lMN1g sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} 420 180 0 0 {name=lMN1s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 150 0 0 {name=lMN1b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 550 0 0 0 {name=RG1 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 550 -30 0 0 {name=lRG1p sig_type=std_logic lab=inv1}
+C {devices/lab_pin.sym} 550 30 0 0 {name=lRG1m sig_type=std_logic lab=sw1}
+C {devices/lab_pin.sym} 530 0 0 0 {name=lRG1b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 150 0 0 {name=CD1 model=cap_mim_m3_1 W=16 L=16 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 550 120 0 0 {name=lCD1t sig_type=std_logic lab=sw1}
 C {devices/lab_pin.sym} 550 180 0 0 {name=lCD1b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CA1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CA1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 0 {name=lCA1t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 400 330 0 0 {name=lCA1b sig_type=std_logic lab=a1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CB1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=CB1 model=cap_mim_m3_1 W=13.5 L=13.5 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 0 {name=lCB1t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 500 330 0 0 {name=lCB1b sig_type=std_logic lab=b1}
-C {devices/capa.sym} 600 300 0 0 {name=CPA1 value="'2 * (12.4e-18 * 12.2 * 12.2 + 41e-18 * 2 * (12.2 + 12.2))'" m=1}
+C {devices/capa.sym} 600 300 0 0 {name=CPA1 value="'2 * (12.4e-18 * 13.5 * 13.5 + 41e-18 * 2 * (13.5 + 13.5))'" m=1}
 C {devices/lab_pin.sym} 600 270 0 0 {name=lCPA1p sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 600 330 0 0 {name=lCPA1m sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 300 0 0 {name=CPB1 value="'2 * (12.4e-18 * 12.2 * 12.2 + 41e-18 * 2 * (12.2 + 12.2))'" m=1}
+C {devices/capa.sym} 700 300 0 0 {name=CPB1 value="'2 * (12.4e-18 * 13.5 * 13.5 + 41e-18 * 2 * (13.5 + 13.5))'" m=1}
 C {devices/lab_pin.sym} 700 270 0 0 {name=lCPB1p sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 700 330 0 0 {name=lCPB1m sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MS1
 L=0.15
-W=102
+W=120
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,7 +263,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 0 {name=lMP2t sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 780 0 0 0 {name=lMP2g sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 820 30 0 0 {name=lMP2s sig_type=std_logic lab=sw2}
+C {devices/lab_pin.sym} 820 30 0 0 {name=lMP2s sig_type=std_logic lab=inv2}
 C {devices/lab_pin.sym} 820 0 0 0 {name=lMP2b sig_type=std_logic lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MN2
 L=0.15
@@ -270,28 +279,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 120 0 0 {name=lMN2t sig_type=std_logic lab=sw2}
+C {devices/lab_pin.sym} 820 120 0 0 {name=lMN2t sig_type=std_logic lab=inv2}
 C {devices/lab_pin.sym} 780 150 0 0 {name=lMN2g sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 820 180 0 0 {name=lMN2s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 150 0 0 {name=lMN2b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 950 0 0 0 {name=RG2 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 950 -30 0 0 {name=lRG2p sig_type=std_logic lab=inv2}
+C {devices/lab_pin.sym} 950 30 0 0 {name=lRG2m sig_type=std_logic lab=sw2}
+C {devices/lab_pin.sym} 930 0 0 0 {name=lRG2b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 150 0 0 {name=CD2 model=cap_mim_m3_1 W=16 L=16 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 950 120 0 0 {name=lCD2t sig_type=std_logic lab=sw2}
 C {devices/lab_pin.sym} 950 180 0 0 {name=lCD2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CA2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CA2 model=cap_mim_m3_1 W=13.5 L=13.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 800 270 0 0 {name=lCA2t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 800 330 0 0 {name=lCA2b sig_type=std_logic lab=a2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CB2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CB2 model=cap_mim_m3_1 W=13.5 L=13.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=lCB2t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 900 330 0 0 {name=lCB2b sig_type=std_logic lab=b2}
-C {devices/capa.sym} 1000 300 0 0 {name=CPA2 value="'4 * (12.4e-18 * 12.2 * 12.2 + 41e-18 * 2 * (12.2 + 12.2))'" m=1}
+C {devices/capa.sym} 1000 300 0 0 {name=CPA2 value="'4 * (12.4e-18 * 13.5 * 13.5 + 41e-18 * 2 * (13.5 + 13.5))'" m=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=lCPA2p sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=lCPA2m sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1100 300 0 0 {name=CPB2 value="'4 * (12.4e-18 * 12.2 * 12.2 + 41e-18 * 2 * (12.2 + 12.2))'" m=1}
+C {devices/capa.sym} 1100 300 0 0 {name=CPB2 value="'4 * (12.4e-18 * 13.5 * 13.5 + 41e-18 * 2 * (13.5 + 13.5))'" m=1}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=lCPB2p sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=lCPB2m sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MS2
 L=0.15
-W=204
+W=240
 nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,16 +364,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=RB2 L=50 model=res_high_
 C {devices/lab_pin.sym} 900 870 0 0 {name=lRB2p sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 900 930 0 0 {name=lRB2m sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 880 900 0 0 {name=lRB2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CF1 model=cap_mim_m3_1 W=20.0 L=20.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CF1 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=lCF1t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=lCF1b sig_type=std_logic lab=tn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CF2 model=cap_mim_m3_1 W=20.0 L=20.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CF2 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=lCF2t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=lCF2b sig_type=std_logic lab=tp}
-C {devices/capa.sym} 1500 300 0 0 {name=CPF1 value="'1 * (12.4e-18 * 20.0 * 20.0 + 41e-18 * 2 * (20.0 + 20.0))'" m=1}
+C {devices/capa.sym} 1500 300 0 0 {name=CPF1 value="'1 * (12.4e-18 * 19.9 * 19.9 + 41e-18 * 2 * (19.9 + 19.9))'" m=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=lCPF1p sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=lCPF1m sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 300 0 0 {name=CPF2 value="'1 * (12.4e-18 * 20.0 * 20.0 + 41e-18 * 2 * (20.0 + 20.0))'" m=1}
+C {devices/capa.sym} 1600 300 0 0 {name=CPF2 value="'1 * (12.4e-18 * 19.9 * 19.9 + 41e-18 * 2 * (19.9 + 19.9))'" m=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=lCPF2p sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=lCPF2m sig_type=std_logic lab=vss}
 C {devices/iopin.sym} -380 -80 0 0 {name=p1 lab=tp}

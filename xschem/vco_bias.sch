@@ -181,7 +181,7 @@ mult=1}
 C {devices/lab_pin.sym} 2300 -630 0 1 {name=lR7p sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2300 -570 0 1 {name=lR7m sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 2280 -600 0 0 {name=lR7b sig_type=std_logic lab=vss}
-T {about 10 kohm: vsw stays within 0.1 V of vdd at 1.62 V} 2390 -620 0 0 0.25 0.25 {}
+T {about 10 kohm: vsw sits 0.12 to 0.15 V below vdd at 1.62 V, where the clamp barely conducts} 2390 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -400 0 0 {name=M6
 L=1
 W=2

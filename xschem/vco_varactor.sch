@@ -9,7 +9,7 @@ T {Lower slice: body on vss, source and drain on vtune, gate near vlo 1.05 V. C-
 T {Upper slice: body, source and drain on vtune in an isolated p-well (deep n-well in layout), gate near vhi 1.5 V} -380 -235 0 0 0.3 0.3 {}
 T {MLP MLN 95/0.5 um and MHP MHN 250/0.5 um set the split between the slices; L 0.5 um keeps overlap small and Q high} -380 -210 0 0 0.3 0.3 {}
 T {MIMs about five times each slice's largest capacitance, so most of the drain swing reaches the gates} -380 -185 0 0 0.3 0.3 {}
-T {Bias resistors about 10 kohm: the gate nodes settle within about 0.1 us of a vtune step, and the tank sees 40 kohm or more} -380 -160 0 0 0.3 0.3 {}
+T {Bias resistors about 5.5 kohm: a 37 ns time constant on the upper gates after a vtune step, and over 15 kohm across the tank} -380 -160 0 0 0.3 0.3 {}
 T {CBLP to CBHN: estimated met3 bottom plate of each MIM to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn and extracted} -380 -135 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CLP model=cap_mim_m3_1 W=16.4 L=16.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lCLPt sig_type=std_logic lab=tp}
@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 300 30 0 0 {name=lCLNb sig_type=std_logic lab=vgn_lo}
 C {devices/capa.sym} 400 0 0 0 {name=CBLN value="'4 * (12.4e-18 * 16.4 * 16.4 + 41e-18 * 4 * 16.4)'" m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=lCBLNp sig_type=std_logic lab=vgn_lo}
 C {devices/lab_pin.sym} 400 30 0 0 {name=lCBLNm sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=RLP L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=RLP L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=lRLPp sig_type=std_logic lab=vlo}
 C {devices/lab_pin.sym} 0 230 0 0 {name=lRLPm sig_type=std_logic lab=vgp_lo}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lRLPb sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 200 0 0 {name=RLN L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 200 0 0 {name=RLN L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 170 0 0 {name=lRLNp sig_type=std_logic lab=vlo}
 C {devices/lab_pin.sym} 300 230 0 0 {name=lRLNm sig_type=std_logic lab=vgn_lo}
 C {devices/lab_pin.sym} 280 200 0 0 {name=lRLNb sig_type=std_logic lab=vss}
@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=lCHNb sig_type=std_logic lab=vgn_hi}
 C {devices/capa.sym} 1000 0 0 0 {name=CBHN value="'4 * (12.4e-18 * 26.8 * 26.8 + 41e-18 * 4 * 26.8)'" m=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=lCBHNp sig_type=std_logic lab=vgn_hi}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=lCBHNm sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RHP L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RHP L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=lRHPp sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 600 230 0 0 {name=lRHPm sig_type=std_logic lab=vgp_hi}
 C {devices/lab_pin.sym} 580 200 0 0 {name=lRHPb sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=RHN L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=RHN L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 0 {name=lRHNp sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 900 230 0 0 {name=lRHNm sig_type=std_logic lab=vgn_hi}
 C {devices/lab_pin.sym} 880 200 0 0 {name=lRHNb sig_type=std_logic lab=vss}
