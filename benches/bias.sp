@@ -1,14 +1,15 @@
 bias: vco_bias outputs with en low and high, vmid and vsw under load
 
 * SUPPLY AND ENABLE
-vdd vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 1u 0 1.0001u {vdd})
+vdd vdd 0 {vdd} ac 1
+ven en_drive 0 dc {vdd} pwl(0 0 1u 0 1.0001u {vdd})
 ren en_drive en 1k
 
 * REFERENCE
 * A diode of the tail's reference size on 100 uA stands in for vco_tail's nbias
-* pin. Like the tail cell it carries no current while en is low.
-iref 0 nbias pwl(0 0 1u 0 1.001u 100u)
+* pin. Like the tail cell it carries no current while en is low. The dc values
+* give the enabled operating point for the noise run.
+iref 0 nbias dc 100u pwl(0 0 1u 0 1.001u 100u)
 xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 xbias nbias en vbg vlo vhi vmid vsw vdd 0 vco_bias
@@ -58,6 +59,20 @@ meas tran vmid_load_v avg v(vmid) from=4.4u to=4.5u
 meas tran vsw_load_v avg v(vsw) from=4.9u to=5u
 meas tran vbg_load_v avg v(vbg) from=5.9u to=6u
 print vmid_load_v vsw_load_v vbg_load_v
+
+* NOISE AT 1 MHZ
+* Output noise of each bias that reaches the tank, enabled, for the phase-noise
+* budget. The stand-in diode's noise is included, as the tail's reference would be.
+destroy all
+foreach output vlo vhi vbg
+  save onoise_spectrum inoise_spectrum onoise_total inoise_total
+  noise v($output) vdd lin 2 1meg 1.001meg
+  setplot previous
+  let density = onoise_spectrum[0] * 1e9
+  echo "* $output"
+  echo "noise_nv_rthz = $&density"
+  destroy all
+end
 
 shell sh $ROOT/benches/cpu_time.sh $$
 .endc

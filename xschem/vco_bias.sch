@@ -16,9 +16,9 @@ C {devices/iopin.sym} -300 -260 0 0 {name=p9 lab=vss}
 T {vbg, vlo and vhi are resistor multiples of one Vgs at the reference density, not a pair replica on a resistor} -300 -800 0 0 0.25 0.25 {}
 T {A replica tracks the pair's 0.11 V Vgs spread and the poly's 15% corner, which leaves the 1.10 to 1.20 V window} -300 -770 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=M1
-L=0.5
-W=4
-nf=1
+L=4
+W=17.4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 120 -630 0 1 {name=lM1t sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=lM1g sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 120 -570 0 1 {name=lM1s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -600 0 1 {name=lM1b sig_type=std_logic lab=vss}
-T {50 uA at 12.5 uA/um} 190 -620 0 0 0.25 0.25 {}
+T {50 uA. L 4 um: its flicker noise reaches vbg, vlo and vhi through the multiplier} 190 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M2
 L=1
 W=40
@@ -92,9 +92,9 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=lM4s sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 120 0 0 1 {name=lM4b sig_type=std_logic lab=vdd}
 T {Turns the mirror off while disabled} 190 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M5
-L=0.5
-W=5.6
-nf=1
+L=2
+W=22.4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,34 +109,34 @@ C {devices/lab_pin.sym} 920 -630 0 1 {name=lM5t sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=lM5g sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=lM5s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=lM5b sig_type=std_logic lab=vss}
-T {70 uA at 12.5 uA/um, where Vgs moves about 25 mV over the corners against 110 mV for a pair device} 990 -620 0 0 0.25 0.25 {}
+T {About 65 uA near the zero-temperature-coefficient density, where Vgs moves about 35 mV over the corners against 110 mV for a pair device. 22.4/2 um for low flicker noise} 990 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -450 0 0 {name=R1
-L=23.3
+L=24.8
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 -480 0 1 {name=lR1p sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 920 -420 0 1 {name=lR1m sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 900 -450 0 0 {name=lR1b sig_type=std_logic lab=vss}
-T {top = 1.82 Vgs, about 1.5 V} 1010 -470 0 0 0.25 0.25 {}
+T {top = 1.94 Vgs, about 1.5 V} 1010 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -330 0 0 {name=R2
-L=6.7
+L=7.6
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 -360 0 1 {name=lR2p sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 920 -300 0 1 {name=lR2m sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 900 -330 0 0 {name=lR2b sig_type=std_logic lab=vss}
-T {vbg = 1.40 Vgs, 1.15 V} 1010 -350 0 0 0.25 0.25 {}
+T {vbg = 1.49 Vgs, 1.15 V} 1010 -350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -210 0 0 {name=R3
-L=15.2
+L=19.7
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 -240 0 1 {name=lR3p sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=lR3m sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 900 -210 0 0 {name=lR3b sig_type=std_logic lab=vss}
-T {lo = 1.27 Vgs, about 1.05 V} 1010 -230 0 0 0.25 0.25 {}
+T {lo = 1.36 Vgs, about 1.05 V} 1010 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -90 0 0 {name=R4
 L=55.4
 model=res_high_po_0p69
@@ -145,13 +145,13 @@ mult=1}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=lR4p sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 920 -60 0 1 {name=lR4m sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=lR4b sig_type=std_logic lab=vss}
-T {27.6 kohm, 30 uA string} 1010 -110 0 0 0.25 0.25 {}
+T {27.6 kohm, 28 uA string} 1010 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=lC1t sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 920 130 0 1 {name=lC1b sig_type=std_logic lab=vss}
 T {2.9 pF, takes the secondary's common-mode current} 1010 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -450 0 0 {name=R5
-L=44
+L=11
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -162,17 +162,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C2 model=cap_mim_m3_1 W=50
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=lC2t sig_type=std_logic lab=vlo}
 C {devices/lab_pin.sym} 1500 -270 0 1 {name=lC2b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -450 0 0 {name=R6
-L=44
+L=11
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1700 -480 0 1 {name=lR6p sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1700 -420 0 1 {name=lR6m sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 1680 -450 0 0 {name=lR6b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -330 0 1 {name=lC3t sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 1700 -270 0 1 {name=lC3b sig_type=std_logic lab=vss}
-T {R5 C2, R6 C3: 40 kohm and 5 pF, a pole near 0.8 MHz on the string's noise; vlo and vhi feed gates only, so no DC drop} 1500 -520 0 0 0.25 0.25 {}
+T {R5 C2 (10 kohm, 5 pF) and R6 C3 (10 kohm, 20 pF): vlo and vhi feed gates only, so no DC drop. The vhi pole near 0.8 MHz takes about 40% off the string's noise at 1 MHz} 1500 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -600 0 0 {name=R7
 L=21
 model=res_high_po_0p69
