@@ -7,7 +7,7 @@ E {}
 T {Two inversion-mode slices a side, each AC-coupled by MIM and fed its own bias through poly} -380 -300 0 0 0.4 0.4 {}
 T {Lower slice: body on vss, source and drain on vtune, gate near vlo 1.05 V. C-V is monotonic and the body effect moves its step down} -380 -260 0 0 0.3 0.3 {}
 T {Upper slice: body, source and drain on vtune in an isolated p-well (deep n-well in layout), gate near vhi 1.5 V} -380 -235 0 0 0.3 0.3 {}
-T {MLP MLN 95/0.5 um and MHP MHN 250/0.5 um set the split between the slices; L 0.5 um keeps overlap small and Q high} -380 -210 0 0 0.3 0.3 {}
+T {MLP MLN 95/0.5 um and MHP MHN 125/1 um set the split between the slices. The upper slice's 1 um length halves its overlap capacitance for its area, so its capacitance keeps falling up to vtune 1.4 V} -380 -210 0 0 0.3 0.3 {}
 T {MIMs about five times each slice's largest capacitance, so most of the drain swing reaches the gates} -380 -185 0 0 0.3 0.3 {}
 T {Bias resistors about 5.5 kohm: a 37 ns time constant on the upper gates after a vtune step, and over 15 kohm across the tank} -380 -160 0 0 0.3 0.3 {}
 T {CBLP to CBHN: estimated met3 bottom plate of each MIM to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn and extracted} -380 -135 0 0 0.3 0.3 {}
@@ -88,9 +88,9 @@ C {devices/lab_pin.sym} 900 170 0 0 {name=lRHNp sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 900 230 0 0 {name=lRHNm sig_type=std_logic lab=vgn_hi}
 C {devices/lab_pin.sym} 880 200 0 0 {name=lRHNb sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MHP
-L=0.5
-W=250
-nf=50
+L=1
+W=125
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,9 +106,9 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=lMHPg sig_type=std_logic lab=vgp_hi}
 C {devices/lab_pin.sym} 620 430 0 0 {name=lMHPs sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 620 400 0 0 {name=lMHPb sig_type=std_logic lab=vtune}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MHN
-L=0.5
-W=250
-nf=50
+L=1
+W=125
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
