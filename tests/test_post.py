@@ -161,3 +161,82 @@ def test_tail_settling_through_the_ripple(tmp_path):
     # within 1% after ln(100) time constants
     assert figures["settle_us"] == pytest.approx(50e-3 * np.log(100), rel=0.03)
     assert figures["ripple_mv"] == pytest.approx(30, rel=0.02)
+
+
+# AMPLITUDE LOOP STEP
+
+def second_order_step(t, step_at, start, end, damping, natural_hz):
+    """Step response of a second-order system; its overshoot is exp(-pi z / sqrt(1 - z^2))."""
+    w = 2 * np.pi * natural_hz
+    wd = w * np.sqrt(1 - damping**2)
+    tau = np.clip(t - step_at, 0, None)
+    shape = 1 - np.exp(-damping * w * tau) * (np.cos(wd * tau) + damping / np.sqrt(1 - damping**2) * np.sin(wd * tau))
+    return start + (end - start) * shape
+
+
+@pytest.mark.parametrize("start, end", [(3e-3, 5e-3), (5e-3, 3e-3)])
+def test_step_overshoot_known_answer_either_sign(start, end):
+    t = np.arange(0, 3e-6, 1e-9)
+    x = second_order_step(t, 1e-6, start, end, 0.5, 3e6)
+    overshoot, before, after = post.step_overshoot(t, x, 1e-6, 100e-9)
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), rel=0.01)
+    assert (before, after) == pytest.approx((start, end), rel=1e-3)
+
+
+def test_step_overshoot_of_a_first_order_response_is_zero():
+    t = np.arange(0, 3e-6, 1e-9)
+    x = 3e-3 + 2e-3 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 100e-9))
+    assert post.step_overshoot(t, x, 1e-6, 100e-9)[0] == pytest.approx(0, abs=0.1)
+
+
+def test_step_overshoot_fails_when_unsettled_or_flat():
+    t = np.arange(0, 1.3e-6, 1e-9)
+    ringing = second_order_step(t, 1e-6, 3e-3, 5e-3, 0.05, 3e6)
+    with pytest.raises(MeasureError):
+        post.step_overshoot(t, ringing, 1e-6, 100e-9)
+    with pytest.raises(MeasureError):
+        post.step_overshoot(t, np.full_like(t, 3e-3), 1e-6, 100e-9)
+
+
+def aac_columns(damping, ibias_rises=True):
+    t = np.arange(0, 1.8e-6, 10e-12)
+    boost = second_order_step(t, 1.1e-6, 4e-3, 4.6e-3, damping, 4e6)
+    # the drain current swings at 2 f0 by far more than the step
+    boost = boost + 3e-3 * np.sin(2 * np.pi * 4.8e9 * t)
+    reference = np.where(t < 1.1e-6, 100e-6, 110e-6)
+    if not ibias_rises:
+        reference = reference[::-1]
+    return {"time": t, "vd": np.sin(2 * np.pi * 2.4e9 * t), "iboost": boost, "iref": reference}
+
+
+def write_columns(path, columns):
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+
+
+def test_aac_through_the_ripple(tmp_path):
+    write_columns(tmp_path / "aac_b0.txt", aac_columns(0.6))
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("aac", tmp_path, out, err) == 0, err.getvalue()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0])
+               for line in out.getvalue().splitlines()}
+    assert figures["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.6 / 0.8), rel=0.03)
+    assert figures["boost_ma"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["boost_step_ma"] == pytest.approx(0.6, rel=1e-2)
+    assert figures["amp_v"] == pytest.approx(1.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "falling", "no_reference"])
+def test_aac_fails_on_a_bad_record(tmp_path, damage):
+    columns = aac_columns(0.6, ibias_rises=damage != "falling")
+    if damage == "no_reference":
+        del columns["iref"]
+    if damage != "missing":
+        write_columns(tmp_path / "aac_b0.txt", columns)
+    if damage == "garbled":
+        path = tmp_path / "aac_b0.txt"
+        lines = path.read_text().splitlines()
+        lines[5000] = "0.1 nan x"
+        path.write_text("\n".join(lines))
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("aac", tmp_path, out, err) == 1
+    assert "overshoot_pct" not in out.getvalue()

@@ -11,8 +11,9 @@ C {devices/ipin.sym} -300 -480 0 0 {name=p4 lab=band1}
 C {devices/ipin.sym} -300 -440 0 0 {name=p5 lab=band2}
 C {devices/iopin.sym} -300 -400 0 0 {name=p6 lab=tail}
 C {devices/opin.sym} -300 -360 0 0 {name=p7 lab=nbias}
-C {devices/iopin.sym} -300 -320 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 -280 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -300 -320 0 0 {name=p8 lab=vsw}
+C {devices/iopin.sym} -300 -280 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -300 -240 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=M1
 L=0.5
 W=8
@@ -94,8 +95,8 @@ C {devices/lab_pin.sym} 100 400 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {5 kohm, keeps buffer and latch kick-back off the reference} 210 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M4
 L=0.5
-W=424
-nf=106
+W=174
+nf=58
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,11 +111,11 @@ C {devices/lab_pin.sym} 920 -630 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l22 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Fixed leg, 4.9 mA (band 7)} 990 -620 0 0 0.25 0.25 {}
+T {Fixed leg, 2.0 mA, under what band 7 needs at ff_cold so the boost keeps control} 990 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M5
 L=0.5
-W=28
-nf=7
+W=18
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,11 +130,11 @@ C {devices/lab_pin.sym} 920 -430 0 1 {name=l25 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l26 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Band LSB leg, 0.3 mA} 990 -420 0 0 0.25 0.25 {}
+T {Band LSB leg, 0.21 mA} 990 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M6
 L=0.5
-W=56
-nf=14
+W=36
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,11 +149,11 @@ C {devices/lab_pin.sym} 920 -230 0 1 {name=l29 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l30 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {0.6 mA} 990 -220 0 0 0.25 0.25 {}
+T {0.42 mA} 990 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M7
 L=0.5
-W=112
-nf=28
+W=72
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,7 +168,7 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l33 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l34 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {1.2 mA} 990 -20 0 0 0.25 0.25 {}
+T {0.84 mA} 990 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8
 L=0.15
 W=16
@@ -186,7 +187,7 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=band0_n}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l39 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Drain switches, 15 to 34 mV drop over the corners (bias bench), scaled with their legs} 990 180 0 0 0.25 0.25 {}
+T {Drain switches, scaled with their legs} 990 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M9
 L=0.15
 W=32
@@ -237,9 +238,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -570 0 1 {name=l49 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1720 -630 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l50 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1720 -630 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 -570 0 1 {name=l51 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1720 -600 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {Minimum inverters, static inputs} 1790 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -470 0 0 {name=M12
@@ -274,10 +275,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -270 0 1 {name=l57 sig_type=std_logic lab=band0_n}
+C {devices/lab_pin.sym} 1720 -330 0 1 {name=l57 sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l58 sig_type=std_logic lab=band0}
-C {devices/lab_pin.sym} 1720 -330 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 -300 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 -270 0 1 {name=l59 sig_type=std_logic lab=band0_n}
+C {devices/lab_pin.sym} 1720 -300 0 1 {name=l60 sig_type=std_logic lab=vsw}
+T {Band inverters on the switch rail, about 1.6 V} 1790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -170 0 0 {name=M14
 L=0.15
 W=0.5
@@ -296,6 +298,10 @@ C {devices/lab_pin.sym} 1720 -200 0 1 {name=l61 sig_type=std_logic lab=band0_n}
 C {devices/lab_pin.sym} 1680 -170 0 0 {name=l62 sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 1720 -140 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -170 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -240 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -270 0 1 {name=l65 sig_type=std_logic lab=band0_n}
+C {devices/lab_pin.sym} 2100 -210 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {Holds the switch gate against the tail's 2f0 ripple} 2190 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M15
 L=0.15
 W=1
@@ -310,10 +316,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 30 0 1 {name=l65 sig_type=std_logic lab=band1_n}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l66 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1720 -30 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l67 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l68 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l69 sig_type=std_logic lab=band1_n}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l70 sig_type=std_logic lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 130 0 0 {name=M16
 L=0.15
 W=0.5
@@ -328,10 +334,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l69 sig_type=std_logic lab=band1_n}
-C {devices/lab_pin.sym} 1680 130 0 0 {name=l70 sig_type=std_logic lab=band1}
-C {devices/lab_pin.sym} 1720 160 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 100 0 1 {name=l71 sig_type=std_logic lab=band1_n}
+C {devices/lab_pin.sym} 1680 130 0 0 {name=l72 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1720 160 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 130 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 60 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l75 sig_type=std_logic lab=band1_n}
+C {devices/lab_pin.sym} 2100 90 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=M17
 L=0.15
 W=1
@@ -346,10 +355,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 330 0 1 {name=l73 sig_type=std_logic lab=band2_n}
-C {devices/lab_pin.sym} 1680 300 0 0 {name=l74 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1720 270 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 300 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 270 0 1 {name=l77 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l78 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1720 330 0 1 {name=l79 sig_type=std_logic lab=band2_n}
+C {devices/lab_pin.sym} 1720 300 0 1 {name=l80 sig_type=std_logic lab=vsw}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 430 0 0 {name=M18
 L=0.15
 W=0.5
@@ -364,9 +373,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 400 0 1 {name=l77 sig_type=std_logic lab=band2_n}
-C {devices/lab_pin.sym} 1680 430 0 0 {name=l78 sig_type=std_logic lab=band2}
-C {devices/lab_pin.sym} 1720 460 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 430 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 400 0 1 {name=l81 sig_type=std_logic lab=band2_n}
+C {devices/lab_pin.sym} 1680 430 0 0 {name=l82 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1720 460 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 430 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 330 0 1 {name=l85 sig_type=std_logic lab=band2_n}
+C {devices/lab_pin.sym} 2100 390 0 1 {name=l86 sig_type=std_logic lab=vss}
 T {Legs are 11% wider than the reference density gives, because their drains sit near 0.3 V} -300 -800 0 0 0.25 0.25 {}
 T {Band legs are switched at the drain to keep one gate node and one settling time for every band} -300 -770 0 0 0.25 0.25 {}

@@ -30,6 +30,10 @@ STARTUP_FINAL_WINDOW = 200e-9
 # The tail bench's final mirror gate is its mean over this last stretch.
 TAIL_FINAL_WINDOW = 100e-9
 
+# aac compares the boost current just before the ibias step with its mean
+# over the end of the record.
+AAC_WINDOW = 100e-9
+
 
 def level_label(level):
     return f"{level:.1f}"
@@ -243,7 +247,57 @@ def main(folder, figures):
         figures.put("amp_v", amp, label)
 
 
-BENCHES = {"tune": tune, "lin": lin, "startup": startup, "tail": tail, "main": main}
+def step_overshoot(t, x, step_at, window):
+    """Overshoot of a step response as a share of its change, in percent.
+
+    The level before is the mean over window before step_at, the final level
+    the mean over the last window of the record. The final window must be
+    settled, and the change must stand clear of what is left in it.
+    """
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    before = (t >= step_at - window) & (t < step_at)
+    final = t >= t[-1] - window
+    if t[0] > step_at - window or t[-1] - window < step_at or not before.any():
+        raise MeasureError(f"record {t[0]:g} to {t[-1]:g} s does not hold a window each side of the step")
+    start, end = x[before].mean(), x[final].mean()
+    change = end - start
+    tail = x[final]
+    half = len(tail) // 2
+    drift = abs(tail[half:].mean() - tail[:half].mean())
+    if change == 0 or drift > 0.1 * abs(change):
+        raise MeasureError(f"change {change:.3g} not settled: drift {drift:.3g} over the last {window:g} s")
+    after = x[t >= step_at]
+    extreme = after.max() if change > 0 else after.min()
+    return max(0.0, 100 * (extreme - end) / change), start, end
+
+
+def aac(folder, figures):
+    label = "band 0, vtune 0.9 V, 10% step of ibias"
+    try:
+        table = measure.read_table(folder / "aac_b0.txt")
+        t = table["time"]
+        vd = measure.column(table, "vd")
+        reference = measure.column(table, "iref")
+        steps = measure.crossings(t, reference - 0.5 * (reference.min() + reference.max()))
+        if len(steps) != 1 or not reference[-1] > reference[0]:
+            raise MeasureError(f"ibias rises {len(steps)} times")
+        step_at = steps[0]
+        period = 1 / measure.frequency(t, vd, step_at - AAC_WINDOW, stop=step_at)
+        grid, boost = measure.period_average(t, measure.column(table, "iboost"), period)
+        overshoot, before, after = step_overshoot(grid, boost, step_at, AAC_WINDOW)
+        amp = measure.amplitude(t, vd, step_at - AAC_WINDOW, stop=step_at)
+        final_amp = measure.amplitude(t, vd, t[-1] - AAC_WINDOW)
+    except MeasureError as error:
+        figures.fail(f"aac at {label}", error)
+        return
+    figures.put("overshoot_pct", overshoot, f"{label}, boost current averaged over whole tank cycles")
+    figures.put("boost_ma", before * 1e3, f"{label}, before the step")
+    figures.put("boost_step_ma", (after - before) * 1e3, label)
+    figures.put("amp_v", amp, f"{label}, settled before the step")
+    figures.put("amp_after_v", final_amp, f"{label}, at the end of the record")
+
+
+BENCHES = {"tune": tune, "lin": lin, "startup": startup, "tail": tail, "main": main, "aac": aac}
 
 
 def run(bench, folder, out=sys.stdout, err=sys.stderr):
