@@ -7,9 +7,9 @@ lin: bands 0 and 7 from 0.4 to 1.4 V in 0.2 V steps
 * The tank settles from en at 0.4 V, then vtune steps up, each level held for
 * one point time.
 .param settle=600n point=90n
-vtune vtune_drive 0 pwl(0 0.4 {settle} 0.4 {settle+0.1n} 0.6
-+ {settle+point} 0.6 {settle+point+0.1n} 0.8 {settle+2*point} 0.8 {settle+2*point+0.1n} 1.0
-+ {settle+3*point} 1.0 {settle+3*point+0.1n} 1.2 {settle+4*point} 1.2 {settle+4*point+0.1n} 1.4)
+vtune vtune_drive 0 pwl(0 0.4 {settle} 0.4 {settle+1n} 0.6
++ {settle+point} 0.6 {settle+point+1n} 0.8 {settle+2*point} 0.8 {settle+2*point+1n} 1.0
++ {settle+3*point} 1.0 {settle+3*point+1n} 1.2 {settle+4*point} 1.2 {settle+4*point+1n} 1.4)
 
 .save v(xdut.tp) v(xdut.tn) v(vtune_drive)
 

@@ -7,16 +7,26 @@ tune: every band at vtune 0.3 and 1.5 V, bands 0 and 7 across the range for stre
 * The tank settles from en at the first level, then vtune steps through the
 * rest, each level held for one point time.
 .param settle=600n point=90n v0=0.3 v1=1.5 v2=1.5 v3=1.5 v4=1.5 v5=1.5 v6=1.5
-vtune vtune_drive 0 pwl(0 {v0} {settle} {v0} {settle+0.1n} {v1}
-+ {settle+point} {v1} {settle+point+0.1n} {v2} {settle+2*point} {v2} {settle+2*point+0.1n} {v3}
-+ {settle+3*point} {v3} {settle+3*point+0.1n} {v4} {settle+4*point} {v4} {settle+4*point+0.1n} {v5}
-+ {settle+5*point} {v5} {settle+5*point+0.1n} {v6})
+vtune vtune_drive 0 pwl(0 {v0} {settle} {v0} {settle+1n} {v1}
++ {settle+point} {v1} {settle+point+1n} {v2} {settle+2*point} {v2} {settle+2*point+1n} {v3}
++ {settle+3*point} {v3} {settle+3*point+1n} {v4} {settle+4*point} {v4} {settle+4*point+1n} {v5}
++ {settle+5*point} {v5} {settle+5*point+1n} {v6})
 
 * STRESSED DEVICES
 * Every 1.8 V device that sees the tank swing or its ripple, each gate against
 * its drain, source and body; 0 is vss. The lists are read in step.
-.save v(xdut.tp) v(xdut.tn) v(vtune_drive) v(vtune) v(outp) v(outn)
-+ v(xdut.gp) v(xdut.gn) v(xdut.tail) v(xdut.xbuffer.src)
+.save v(xdut.tp) v(xdut.tn) v(vtune_drive) v(vtune) v(band0) v(band1) v(band2) v(outn)
++ v(outp) v(vdd) v(xdut.gn) v(xdut.gp) v(xdut.tail) v(xdut.vbg) v(xdut.vmid) v(xdut.vsw)
++ v(xdut.xamp.vctl) v(xdut.xamp.vpk) v(xdut.xamp.vrep) v(xdut.xbuffer.src)
++ v(xdut.xcore.xbank.a0) v(xdut.xcore.xbank.a1) v(xdut.xcore.xbank.a2)
++ v(xdut.xcore.xbank.b0) v(xdut.xcore.xbank.b1) v(xdut.xcore.xbank.b2)
++ v(xdut.xcore.xbank.inv0) v(xdut.xcore.xbank.inv1) v(xdut.xcore.xbank.inv2)
++ v(xdut.xcore.xbank.q0) v(xdut.xcore.xbank.q1) v(xdut.xcore.xbank.q2)
++ v(xdut.xcore.xbank.sw0) v(xdut.xcore.xbank.sw1) v(xdut.xcore.xbank.sw2)
++ v(xdut.xcore.xvar.vgn_hi) v(xdut.xcore.xvar.vgn_lo) v(xdut.xcore.xvar.vgp_hi)
++ v(xdut.xcore.xvar.vgp_lo) v(xdut.xtail.band0_n) v(xdut.xtail.band1_n)
++ v(xdut.xtail.band2_n) v(xdut.xtail.d0) v(xdut.xtail.d1) v(xdut.xtail.d2)
++ v(xdut.xtail.ng)
 
 .control
 set wr_singlescale
@@ -26,12 +36,48 @@ set wr_vecnames
 let tstep = 4e-12
 
 * STRESS LIST
-set stress_labels = ( pair.m1:tp pair.m1:tail pair.m1:0 pair.m2:tn pair.m2:tail pair.m2:0
-+ buffer.m1:outn buffer.m1:src buffer.m1:0 buffer.m2:outp buffer.m2:src buffer.m2:0 )
+set stress_labels = ( pair.m1:tp pair.m1:tail pair.m1:0 pair.m2:tn pair.m2:tail
++ pair.m2:0 varactor.mlp:vtune varactor.mlp:0 varactor.mln:vtune varactor.mln:0
++ varactor.mhp:vtune varactor.mhn:vtune bank.ms0:a0 bank.ms0:b0 bank.ms0:0 bank.mqp0:q0
++ bank.mqp0:vmid bank.mqn0:q0 bank.mqn0:0 bank.inverter0:inv0 bank.inverter0:vsw
++ bank.inverter0:0 tail.switch0:tail tail.switch0:d0 tail.switch0:0
++ tail.inverter0:band0_n tail.inverter0:vsw tail.inverter0:0 bank.ms1:a1 bank.ms1:b1
++ bank.ms1:0 bank.mqp1:q1 bank.mqp1:vmid bank.mqn1:q1 bank.mqn1:0 bank.inverter1:inv1
++ bank.inverter1:vsw bank.inverter1:0 tail.switch1:tail tail.switch1:d1 tail.switch1:0
++ tail.inverter1:band1_n tail.inverter1:vsw tail.inverter1:0 bank.ms2:a2 bank.ms2:b2
++ bank.ms2:0 bank.mqp2:q2 bank.mqp2:vmid bank.mqn2:q2 bank.mqn2:0 bank.inverter2:inv2
++ bank.inverter2:vsw bank.inverter2:0 tail.switch2:tail tail.switch2:d2 tail.switch2:0
++ tail.inverter2:band2_n tail.inverter2:vsw tail.inverter2:0 tail.m4:tail tail.m4:0
++ amplitude.m3:vdd amplitude.m3:vpk amplitude.m3:0 amplitude.m4:vdd amplitude.m4:vpk
++ amplitude.m4:0 amplitude.m6:vdd amplitude.m6:vrep amplitude.m6:0 amplitude.m16:tail
++ amplitude.m16:0 buffer.m1:outn buffer.m1:src buffer.m1:0 buffer.m2:outp buffer.m2:src
++ buffer.m2:0 )
 set stress_gates = ( xdut.gn xdut.gn xdut.gn xdut.gp xdut.gp xdut.gp
-+ xdut.gp xdut.gp xdut.gp xdut.gn xdut.gn xdut.gn )
-set stress_others = ( xdut.tp xdut.tail 0 xdut.tn xdut.tail 0
-+ outn xdut.xbuffer.src 0 outp xdut.xbuffer.src 0 )
++ xdut.xcore.xvar.vgp_lo xdut.xcore.xvar.vgp_lo xdut.xcore.xvar.vgn_lo
++ xdut.xcore.xvar.vgn_lo xdut.xcore.xvar.vgp_hi xdut.xcore.xvar.vgn_hi
++ xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0
++ xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 band0 band0 band0
++ xdut.xtail.band0_n xdut.xtail.band0_n xdut.xtail.band0_n band0 band0 band0
++ xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1
++ xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 band1 band1 band1
++ xdut.xtail.band1_n xdut.xtail.band1_n xdut.xtail.band1_n band1 band1 band1
++ xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2
++ xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 band2 band2 band2
++ xdut.xtail.band2_n xdut.xtail.band2_n xdut.xtail.band2_n band2 band2 band2
++ xdut.xtail.ng xdut.xtail.ng xdut.gp xdut.gp xdut.gp xdut.gn xdut.gn xdut.gn xdut.vbg
++ xdut.vbg xdut.vbg xdut.xamp.vctl xdut.xamp.vctl xdut.gp xdut.gp xdut.gp xdut.gn
++ xdut.gn xdut.gn )
+set stress_others = ( xdut.tp xdut.tail 0 xdut.tn xdut.tail 0 vtune 0 vtune 0 vtune
++ vtune xdut.xcore.xbank.a0 xdut.xcore.xbank.b0 0 xdut.xcore.xbank.q0 xdut.vmid
++ xdut.xcore.xbank.q0 0 xdut.xcore.xbank.inv0 xdut.vsw 0 xdut.tail xdut.xtail.d0 0
++ xdut.xtail.band0_n xdut.vsw 0 xdut.xcore.xbank.a1 xdut.xcore.xbank.b1 0
++ xdut.xcore.xbank.q1 xdut.vmid xdut.xcore.xbank.q1 0 xdut.xcore.xbank.inv1 xdut.vsw 0
++ xdut.tail xdut.xtail.d1 0 xdut.xtail.band1_n xdut.vsw 0 xdut.xcore.xbank.a2
++ xdut.xcore.xbank.b2 0 xdut.xcore.xbank.q2 xdut.vmid xdut.xcore.xbank.q2 0
++ xdut.xcore.xbank.inv2 xdut.vsw 0 xdut.tail xdut.xtail.d2 0 xdut.xtail.band2_n
++ xdut.vsw 0 xdut.tail 0 vdd xdut.xamp.vpk 0 vdd xdut.xamp.vpk 0 vdd xdut.xamp.vrep 0
++ xdut.tail 0 outn xdut.xbuffer.src 0 outp xdut.xbuffer.src 0 )
+
 foreach band 0 1 2 3 4 5 6 7
   let bit0 = $band - 2 * floor($band / 2)
   let bit1 = floor($band / 2) - 2 * floor($band / 4)
