@@ -2,6 +2,7 @@ aac: boost current's response to a 10% step of ibias, band 0 at vtune 0.9 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/bands.inc
 
 vtune vtune_drive 0 0.9
 

@@ -1,5 +1,5 @@
 * BENCH FIXTURE
-.param band0_v=0 band1_v=0 band2_v=0 en_at=20n tank_noise=0.82u
+.param en_at=20n tank_noise=0.82u
 .param tank_step=50p divider_step=100p divider_noise=3.2u
 .param ibias_step=0 ibias_step_at=1
 
@@ -12,11 +12,11 @@ vlatch vdd_latch 0 {vdd}
 * real edge, so the amplitude loop starts from a discharged integrator.
 ven en_drive 0 pwl(0 0 {en_at} 0 {en_at+100p} {vdd})
 ren en_drive en 1k
-vband0 band0_drive 0 {band0_v*vdd}
+
+* Each bench drives band0_drive to band2_drive with its own sources, most of
+* them through benches/bands.inc.
 rband0 band0_drive band0 1k
-vband1 band1_drive 0 {band1_v*vdd}
 rband1 band1_drive band1 1k
-vband2 band2_drive 0 {band2_v*vdd}
 rband2 band2_drive band2 1k
 
 * The synthesizer's loop filter ends in about 1 kohm and 10 pF. Each bench

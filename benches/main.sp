@@ -1,36 +1,28 @@
-main: the whole circuit clocking the two-latch divider, band 0 at 0.3 V and band 7 at 1.5 V
+main: the whole circuit clocking the two-latch divider, band 0 at 0.3 V, then band 7 at 1.5 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
 
-.param vtune_v=0.3
-vtune vtune_drive 0 {vtune_v}
+* BAND AND VTUNE
+* The tank settles from en in band 0 at 0.3 V, then moves to band 7 at 1.5 V
+* while running, and settles again.
+.param change=1.1u
+.csparam main_stop=1.55e-6
+vtune vtune_drive 0 pwl(0 0.3 {change} 0.3 {change+1n} 1.5)
+vband0 band0_drive 0 pwl(0 0 {change} 0 {change+1n} {vdd})
+vband1 band1_drive 0 pwl(0 0 {change} 0 {change+1n} {vdd})
+vband2 band2_drive 0 pwl(0 0 {change} 0 {change+1n} {vdd})
 
-.save v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply)
+.save v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply) v(vtune_drive) v(band2_drive) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
-let tstep = 10e-12
-let tstop = 700e-9
-foreach band 0 7
-  if $band = 0
-    set vt = 0.3
-  else
-    set vt = 1.5
-  end
-  let bit = floor($band / 4)
-  alterparam band0_v = $&bit
-  alterparam band1_v = $&bit
-  alterparam band2_v = $&bit
-  alterparam vtune_v = $vt
-  reset
-  tran $&tstep $&tstop 0 $&tstep
-  let vd = v(xdut.tp) - v(xdut.tn)
-  let vq = v(q2p) - v(q2n)
-  wrdata main_b{$band}_v{$vt}.txt vd vq i(vsupply)
-  destroy all
-end
+tran 10p $&main_stop 0 10p
+let vd = v(xdut.tp) - v(xdut.tn)
+let vq = v(q2p) - v(q2n)
+let state = v(vtune_drive) + 70 * v(band2_drive) / v(vdd)
+wrdata main.txt vd vq i(vsupply) state
 
 shell sh $ROOT/benches/cpu_time.sh $$
 .endc

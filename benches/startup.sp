@@ -2,6 +2,7 @@ startup: band 0 from en at vtune 0.3 and 1.5 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/bands.inc
 
 .param vtune_v=0.3
 vtune vtune_drive 0 {vtune_v}

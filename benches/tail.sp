@@ -2,6 +2,7 @@ tail: the mirror gate from en with the tank running, band 0 at vtune 0.3 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/bands.inc
 
 vtune vtune_drive 0 0.3
 

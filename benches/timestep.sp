@@ -2,6 +2,7 @@ timestep: frequency of band 0 at 0.3 V and band 7 at 1.5 V against the largest t
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/bands.inc
 
 .param vtune_v=0.3
 vtune vtune_drive 0 {vtune_v}

@@ -123,26 +123,64 @@ def test_unknown_bench(tmp_path):
 
 
 def test_main_figures_from_a_synthetic_run(tmp_path):
-    t = np.arange(0, 130e-9, 10e-12)
-    vco = 0.4 * np.sin(2 * np.pi * 2.4e9 * t)
-    divided = 0.3 * np.sign(np.sin(2 * np.pi * 1.2e9 * t + 0.1))
+    step = 10e-12
+    t = np.arange(0, 400e-9, step)
+    second = t >= 200e-9
+    f_vco = np.where(second, 2.7e9, 2.2e9)
+    phase = 2 * np.pi * np.cumsum(f_vco) * step
     columns = {
         "time": t,
-        "vd": 2 * vco,
-        "vq": 2 * divided,
-        "i(vsupply)": np.full_like(t, -9.5e-3),
+        "vd": np.where(second, 1.0, 0.8) * np.sin(phase),
+        # the divider toggles on every rising edge of the tank, so it runs at half its frequency
+        "vq": 0.6 * np.sign(np.sin(phase / 2 + 0.1)),
+        "i(vsupply)": np.where(second, -8.0e-3, -9.5e-3),
+        "state": np.where(second, 71.5, 0.3),
     }
-    for band, vtune in ((0, "0.3"), (7, "1.5")):
-        path = tmp_path / f"main_b{band}_v{vtune}.txt"
-        rows = np.column_stack(list(columns.values()))
-        np.savetxt(path, rows, header=" ".join(columns), comments="")
+    np.savetxt(tmp_path / "main.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
     out, err = io.StringIO(), io.StringIO()
     assert post.run("main", tmp_path, out, err) == 0, err.getvalue()
-    lines = dict(line.split("  *")[0].split(" = ") for line in out.getvalue().splitlines()[:4])
-    assert float(lines["div_ratio"]) == pytest.approx(2.0, abs=1e-3)
-    assert float(lines["idd_ma"]) == pytest.approx(9.5)
-    assert float(lines["f_ghz"]) == pytest.approx(2.4, rel=1e-4)
-    assert float(lines["amp_v"]) == pytest.approx(0.8, rel=1e-2)
+    lines = [line.split("  * ") for line in out.getvalue().splitlines()]
+    figures = {(line[1], line[0].split(" = ")[0]): float(line[0].split(" = ")[1]) for line in lines}
+    assert figures["band 0, vtune 0.3 V", "div_ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["band 0, vtune 0.3 V", "idd_ma"] == pytest.approx(9.5)
+    assert figures["band 7, vtune 1.5 V", "idd_ma"] == pytest.approx(8.0)
+    assert figures["band 0, vtune 0.3 V", "f_ghz"] == pytest.approx(2.2, rel=1e-4)
+    assert figures["band 7, vtune 1.5 V", "f_ghz"] == pytest.approx(2.7, rel=1e-4)
+    assert figures["band 7, vtune 1.5 V", "amp_v"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_tune_figures_from_a_synthetic_run(tmp_path):
+    # every band at 0.3 and 1.5 V: band k spans 2.2 + 0.06 k to 2.3 + 0.06 k GHz
+    states = [(band, vtune) for band in range(8) for vtune in (0.3, 1.5)]
+    step, hold = 10e-12, 100e-9
+    t = np.arange(0, hold * len(states), step)
+    index = np.minimum((t // hold).astype(int), len(states) - 1)
+    bands = np.array([band for band, _ in states])[index]
+    vtunes = np.array([vtune for _, vtune in states])[index]
+    f = 2.2e9 + 0.06e9 * bands + (vtunes - 0.3) / 1.2 * 0.1e9
+    phase = 2 * np.pi * np.cumsum(f) * step
+    columns = {"time": t, "vd": np.sin(phase), "state": vtunes + 10 * bands}
+    np.savetxt(tmp_path / "tune.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    (tmp_path / "stress.txt").write_text("pair.m1:tp 1.64\nbank.ms0:0 1.70\n")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("tune", tmp_path, out, err) == 0, err.getvalue()
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, value = line.split("  *")[0].split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    assert figures["f_low_ghz"] == pytest.approx([2.2], rel=1e-4)
+    assert figures["f_high_ghz"] == pytest.approx([2.72], rel=1e-4)
+    assert figures["overlap_pct"] == pytest.approx([40.0] * 7, rel=1e-3)
+    assert figures["vgate_v"] == pytest.approx([1.70])
+
+
+def test_band_and_vtune_of_a_state():
+    assert post.band_and_vtune(0.3) == (0, pytest.approx(0.3))
+    assert post.band_and_vtune(71.5) == (7, pytest.approx(1.5))
+    with pytest.raises(MeasureError):
+        post.band_and_vtune(5.0)
 
 
 def test_tail_settling_through_the_ripple(tmp_path):

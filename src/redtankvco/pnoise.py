@@ -125,22 +125,20 @@ class Source:
     needs: str = ""
 
 
-# Node names of the new top level. Inner nodes of vco_varactor and vco_amplitude are
-# to be confirmed once those cells land.
 SOURCES = (
     Source("mirror current", "A", "current", ("xdut.tail",), 0.5e-3, ("sensor", "xtail", "tail")),
     Source("boost current", "A", "current", ("xdut.tail",), 0.5e-3, ("sensor", "xamp", "tail"),
            needs="vco_amplitude"),
     Source("vbg", "V", "series", ("xbias", "vbg", "net"), 30e-3, ("node", "xdut.vbg")),
     Source("vlo at the lower varactor gates", "V", "charge",
-           ("xdut.xcore.xvar.glp", "xdut.xcore.xvar.gln"), 10e-6,
-           ("node", "xdut.xcore.xvar.glp", "xdut.xcore.xvar.gln")),
+           ("xdut.xcore.xvar.vgp_lo", "xdut.xcore.xvar.vgn_lo"), 10e-6,
+           ("node", "xdut.xcore.xvar.vgp_lo", "xdut.xcore.xvar.vgn_lo")),
     Source("vhi at the upper varactor gates", "V", "charge",
-           ("xdut.xcore.xvar.ghp", "xdut.xcore.xvar.ghn"), 10e-6,
-           ("node", "xdut.xcore.xvar.ghp", "xdut.xcore.xvar.ghn")),
+           ("xdut.xcore.xvar.vgp_hi", "xdut.xcore.xvar.vgn_hi"), 10e-6,
+           ("node", "xdut.xcore.xvar.vgp_hi", "xdut.xcore.xvar.vgn_hi")),
     Source("pair gate gp", "V", "series", ("xcore", "gp"), 30e-3, ("gate", "gp")),
     Source("pair gate gn", "V", "series", ("xcore", "gn"), 30e-3, ("gate", "gn")),
-    Source("amplitude reference", "V", "charge", ("xdut.xamp.vref",), 2e-6, ("node", "xdut.xamp.vref"),
+    Source("amplitude detector", "V", "charge", ("xdut.xamp.vdet",), 2e-6, ("node", "xdut.xamp.vdet"),
            needs="vco_amplitude"),
     Source("amplitude control", "V", "charge", ("xdut.xamp.vctl",), 2e-6, ("node", "xdut.xamp.vctl"),
            needs="vco_amplitude"),
@@ -156,7 +154,7 @@ class Circuit:
     gap_s: float = 10e-9              # after each step, before its window
     charge_s: float = 8e-9            # charge pumping time of a charge source
     step_s: float = 10e-12
-    holds: tuple = ()                 # nodes the noise run holds at their mean, at DC only
+    holds: tuple = ("xdut.xamp.vctl",)  # nodes the noise run holds at their mean, at DC only
 
 
 def load_circuit(path=None):
@@ -330,10 +328,10 @@ def tran_deck(circuit, sources, band, cells, top_copy):
     windows, waves, stop = schedule(circuit, sources)
     fixture = ROOT / "benches" / "fixture.inc"
     lines = [f"pnoise: oscillating circuit in band {band}, small steps of each slow source"]
-    lines += includes(cells, top_copy, fixture)
+    lines += includes(cells, top_copy, fixture, ROOT / "benches" / "bands.inc")
     bits = band_bits(band)
-    lines += ["* Each change of a seed current is a breakpoint, and at 10 and 20 ps they set the",
-              "* time step, so the seeds are held longer. This costs about 0.1% of frequency.",
+    lines += ["* Each change of a seed current is a breakpoint that can set the time step, so",
+              "* the seeds are held at least this long.",
               seed_params(fixture.read_text()),
               f".param band0_v={bits[0]} band1_v={bits[1]} band2_v={bits[2]}",
               f"vtune_source vtune_drive 0 {VTUNE_V}", "", "* STEPS"]

@@ -58,22 +58,31 @@ class Figures:
 
 # STEPPED RUNS
 
-def stepped_points(table):
-    """Frequency and amplitude at each vtune level of a stepped run.
+def stepped_points(table, column="v(vtune_drive)"):
+    """Frequency and amplitude at each level of a stepped run.
 
-    Returns a list of (vtune, f_hz, amp_v) in the order the levels were set.
+    Returns a list of (level, f_hz, amp_v) in the order the levels were set.
     """
     t = table["time"]
     vd = measure.column(table, "vd")
     points = []
-    for begin, end, level in measure.plateaus(t, measure.column(table, "v(vtune_drive)")):
+    for begin, end, level in measure.plateaus(t, measure.column(table, column)):
         if end - begin < WINDOW + MIN_SETTLING:
-            raise MeasureError(f"vtune {level:.3g} V held {(end - begin) * 1e9:.0f} ns, "
+            raise MeasureError(f"level {level:.3g} held {(end - begin) * 1e9:.0f} ns, "
                                f"need {(WINDOW + MIN_SETTLING) * 1e9:.0f} ns")
         start = end - WINDOW
         points.append((level, measure.frequency(t, vd, start, stop=end),
                        measure.amplitude(t, vd, start, stop=end)))
     return points
+
+
+def band_and_vtune(state):
+    """The tune bench's state is vtune plus ten times the band code."""
+    band = int(np.floor(state / 10 + 0.01))
+    vtune = state - 10 * band
+    if not (0 <= band <= 7 and 0.25 <= vtune <= 1.55):
+        raise MeasureError(f"state {state:.4g} is no band and vtune")
+    return band, vtune
 
 
 def read_stress(path):
@@ -109,29 +118,57 @@ def overlap_percent(lower, upper):
     return 100 * (lower[1] - upper[0]) / span
 
 
+def step_overshoot(t, x, step_at, window):
+    """Overshoot of a step response as a share of its change, in percent.
+
+    The level before is the mean over window before step_at, the final level
+    the mean over the last window of the record. The final window must be
+    settled, and the change must stand clear of what is left in it.
+    """
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    before = (t >= step_at - window) & (t < step_at)
+    final = t >= t[-1] - window
+    if t[0] > step_at - window or t[-1] - window < step_at or not before.any():
+        raise MeasureError(f"record {t[0]:g} to {t[-1]:g} s does not hold a window each side of the step")
+    start, end = x[before].mean(), x[final].mean()
+    change = end - start
+    tail = x[final]
+    half = len(tail) // 2
+    drift = abs(tail[half:].mean() - tail[:half].mean())
+    if change == 0 or drift > 0.1 * abs(change):
+        raise MeasureError(f"change {change:.3g} not settled: drift {drift:.3g} over the last {window:g} s")
+    after = x[t >= step_at]
+    extreme = after.max() if change > 0 else after.min()
+    return max(0.0, 100 * (extreme - end) / change), start, end
+
+
 # BENCHES
 
 def tune(folder, figures):
+    try:
+        points = stepped_points(measure.read_table(folder / "tune.txt"), column="state")
+        stress = read_stress(folder / "stress.txt")
+    except MeasureError as error:
+        figures.fail("tune run", error)
+        return
     frequency = {}
-    for band in BANDS:
-        label = f"band {band}"
+    for state, f_hz, amp in points:
         try:
-            points = stepped_points(measure.read_table(folder / f"tune_b{band}.txt"))
-            stress = read_stress(folder / f"stress_b{band}.txt")
+            band, vtune = band_and_vtune(state)
         except MeasureError as error:
-            figures.fail(f"tune run of {label}", error)
+            figures.fail("tune run", error)
             continue
-        levels = [level_label(level) for level, _, _ in points]
-        if levels[0] != "0.3" or levels[-1] != "1.5":
-            figures.fail(f"tune run of {label}", f"levels {levels} do not run from 0.3 to 1.5 V")
-            continue
-        for level, f_hz, amp in points:
-            point = f"{label}, vtune {level_label(level)} V"
-            figures.put("f_ghz", f_hz / 1e9, point)
-            figures.put("amp_v", amp, point)
-        frequency[band] = (points[0][1] / 1e9, points[-1][1] / 1e9)
-        figures.put("vgate_v", stress[1], f"{label}, whole record, {stress[0]}")
+        label = f"band {band}, vtune {level_label(vtune)} V"
+        figures.put("f_ghz", f_hz / 1e9, label)
+        figures.put("amp_v", amp, label)
+        frequency[band, level_label(vtune)] = f_hz / 1e9
+    figures.put("vgate_v", stress[1], f"whole record, {stress[0]}")
 
+    ends = {}
+    for band in BANDS:
+        if (band, "0.3") in frequency and (band, "1.5") in frequency:
+            ends[band] = (frequency[band, "0.3"], frequency[band, "1.5"])
+    frequency = ends
     if 0 in frequency:
         figures.put("f_low_ghz", frequency[0][0])
     else:
@@ -224,51 +261,35 @@ def tail(folder, figures):
 
 
 def main(folder, figures):
-    for band, vtune in ((0, "0.3"), (7, "1.5")):
-        label = f"band {band}, vtune {vtune} V"
-        name = f"main_b{band}_v{vtune}.txt"
+    try:
+        table = measure.read_table(folder / "main.txt")
+        t = table["time"]
+        stretches = measure.plateaus(t, measure.column(table, "state"))
+    except MeasureError as error:
+        figures.fail("main run", error)
+        return
+    for begin, end, state in stretches:
+        label = "state {:.4g}".format(state)
         try:
-            table = measure.read_table(folder / name)
-            t = table["time"]
-            start = t[-1] - MAIN_WINDOW
+            band, vtune = band_and_vtune(state)
+            label = f"band {band}, vtune {level_label(vtune)} V"
+            start = end - MAIN_WINDOW
+            if start - begin < MIN_SETTLING:
+                raise MeasureError(f"held {(end - begin) * 1e9:.0f} ns, too short to settle")
             vd = measure.column(table, "vd")
-            vco = measure.frequency(t, vd, start)
-            divider = measure.frequency(t, measure.column(table, "vq"), start, min_cycles=25)
-            amp = measure.amplitude(t, vd, start)
-            window = t >= start
+            vco = measure.frequency(t, vd, start, stop=end)
+            divider = measure.frequency(t, measure.column(table, "vq"), start, min_cycles=25, stop=end)
+            amp = measure.amplitude(t, vd, start, stop=end)
+            window = (t >= start) & (t <= end)
             supply = measure.column(table, "i(vsupply)")
             current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
         except MeasureError as error:
-            figures.fail(name, error)
+            figures.fail(f"main at {label}", error)
             continue
         figures.put("div_ratio", vco / divider, label)
         figures.put("idd_ma", current * 1e3, label)
         figures.put("f_ghz", vco / 1e9, label)
         figures.put("amp_v", amp, label)
-
-
-def step_overshoot(t, x, step_at, window):
-    """Overshoot of a step response as a share of its change, in percent.
-
-    The level before is the mean over window before step_at, the final level
-    the mean over the last window of the record. The final window must be
-    settled, and the change must stand clear of what is left in it.
-    """
-    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
-    before = (t >= step_at - window) & (t < step_at)
-    final = t >= t[-1] - window
-    if t[0] > step_at - window or t[-1] - window < step_at or not before.any():
-        raise MeasureError(f"record {t[0]:g} to {t[-1]:g} s does not hold a window each side of the step")
-    start, end = x[before].mean(), x[final].mean()
-    change = end - start
-    tail = x[final]
-    half = len(tail) // 2
-    drift = abs(tail[half:].mean() - tail[:half].mean())
-    if change == 0 or drift > 0.1 * abs(change):
-        raise MeasureError(f"change {change:.3g} not settled: drift {drift:.3g} over the last {window:g} s")
-    after = x[t >= step_at]
-    extreme = after.max() if change > 0 else after.min()
-    return max(0.0, 100 * (extreme - end) / change), start, end
 
 
 def aac(folder, figures):
