@@ -140,21 +140,26 @@ SOURCES = (
     Source("pair gate gn", "V", "series", ("xcore", "gn"), 30e-3, ("gate", "gn")),
     Source("amplitude detector", "V", "charge", ("xdut.xamp.vdet",), 2e-6, ("node", "xdut.xamp.vdet"),
            needs="vco_amplitude"),
-    Source("amplitude control", "V", "charge", ("xdut.xamp.vctl",), 2e-6, ("node", "xdut.xamp.vctl"),
-           needs="vco_amplitude"),
 )
+
+# The amplitude loop's integrator output (vctl) is held at its mean in the noise run, at
+# 1 MHz too, because the loop holds it there within its bandwidth. Its open-loop noise
+# would otherwise count the error amplifier once more through the boost current. The
+# detector's noise enters through the closed-loop step on vdet; the error amplifier's own
+# input noise is not in the estimate.
 
 
 @dataclass(frozen=True)
 class Circuit:
     top: Path
     sources: tuple
-    settle_s: float = 600e-9          # from t = 0, with the amplitude loop
+    settle_s: float = 1100e-9         # from t = 0: the loop and the varactor biases
     window_s: float = 26e-9           # 50 whole cycles down to 2.0 GHz
     gap_s: float = 10e-9              # after each step, before its window
     charge_s: float = 8e-9            # charge pumping time of a charge source
     step_s: float = 10e-12
-    holds: tuple = ("xdut.xamp.vctl",)  # nodes the noise run holds at their mean, at DC only
+    holds: tuple = ("xdut.xamp.vctl",)  # nodes the noise run holds at their mean
+    held_at_ac: tuple = ("xdut.xamp.vctl",)  # of those, the ones held at 1 MHz too
 
 
 def load_circuit(path=None):
@@ -396,6 +401,9 @@ def noise_deck(bias, band, cells, top_copy, sources, f0_hz):
               "* a copy of the pair at the same bias gives each device's gate-referred noise.",
               "iprobe xdut.tn xdut.tp dc 0 ac 1"]
     for number, (node, level) in enumerate(bias.get("holds", ())):
+        if node in bias.get("held_at_ac", ()):
+            lines.append(f"vpnoise_hold{number} {node} 0 {level:.6g}")
+            continue
         # 1 kH leaves the node free at 1 MHz and above
         lines += [f"vpnoise_dchold{number} pnoise_dchold{number} 0 {level:.6g}",
                   f"lpnoise_dchold{number} pnoise_dchold{number} {node} 1k"]
@@ -732,7 +740,7 @@ def run_band(circuit, band, cells, workdir, temp_k):
     # pair off with its sources at vdd
     bias = {"tail": tran["tail"], "drain": tran["drain"], "gate": tran["gate"],
             "off": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-            "holds": list(zip(circuit.holds, tran["holds"]))}
+            "holds": list(zip(circuit.holds, tran["holds"])), "held_at_ac": circuit.held_at_ac}
     if len(bias["holds"]) != len(circuit.holds):
         raise PnoiseError("the transient did not record every held node")
     noise_top = workdir / "top_sensors.spice"
