@@ -1,4 +1,4 @@
-bias: vco_bias outputs with en low and high, vmid and vsw under load
+bias: vco_bias outputs with en low and high, vmid and vsw under load, vbg held while disabled
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd} ac 1
@@ -31,8 +31,14 @@ meas tran idd_off avg i(vdd) from=0.3u to=0.45u
 meas tran vmid_off_v avg v(vmid) from=0.4u to=0.45u
 meas tran vmid_off_load_v avg v(vmid) from=0.85u to=0.9u
 meas tran vsw_off_v avg v(vsw) from=0.4u to=0.45u
+meas tran vbg_off_v avg v(vbg) from=0.4u to=0.45u
+meas tran vbg_off_load_v avg v(vbg) from=0.85u to=0.9u
+meas tran vbg_off_min_v min v(vbg) from=0 to=1u
+meas tran vlo_off_v avg v(vlo) from=0.4u to=0.45u
+meas tran vhi_off_v avg v(vhi) from=0.4u to=0.45u
 let idd_off_ua = -idd_off * 1e6
 print idd_off_ua vmid_off_v vmid_off_load_v vsw_off_v
+print vbg_off_v vbg_off_load_v vbg_off_min_v vlo_off_v vhi_off_v
 
 * EN HIGH
 meas tran vbg_v avg v(vbg) from=3.9u to=4u
@@ -45,14 +51,17 @@ let idd_ua = -idd * 1e6
 print vbg_v vlo_v vhi_v vmid_v vsw_v idd_ua
 
 * SETTLING FROM EN
-* Time from en to vlo and vhi within 1% of their final values
+* Time from en to vbg, vlo and vhi within 1% of their final values
+let vbg_level = 0.99 * vbg_v
 let vlo_level = 0.99 * vlo_v
 let vhi_level = 0.99 * vhi_v
+meas tran vbg_in when v(vbg) = $&vbg_level cross=1
 meas tran vlo_in when v(vlo) = $&vlo_level cross=1
 meas tran vhi_in when v(vhi) = $&vhi_level cross=1
+let vbg_settle_us = (vbg_in - 1u) * 1e6
 let vlo_settle_us = (vlo_in - 1u) * 1e6
 let vhi_settle_us = (vhi_in - 1u) * 1e6
-print vlo_settle_us vhi_settle_us
+print vbg_settle_us vlo_settle_us vhi_settle_us
 
 * LOADED
 meas tran vmid_load_v avg v(vmid) from=4.4u to=4.5u

@@ -107,7 +107,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -630 0 1 {name=lM5t sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=lM5g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 920 -570 0 1 {name=lM5s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -570 0 1 {name=lM5s sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=lM5b sig_type=std_logic lab=vss}
 T {About 65 uA near the zero-temperature-coefficient density, where Vgs moves about 35 mV over the corners against 110 mV for a pair device. 22.4/2 um for low flicker noise} 990 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 920 -450 0 0 {name=R1
@@ -143,7 +143,7 @@ model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=lR4p sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 920 -60 0 1 {name=lR4m sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=lR4m sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=lR4b sig_type=std_logic lab=vss}
 T {27.6 kohm, 28 uA string} 1010 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
@@ -225,3 +225,41 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -100 0 0 {name=C5 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 2500 -130 0 1 {name=lC5t sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 2500 -70 0 1 {name=lC5b sig_type=std_logic lab=vss}
 T {vsw and vmid decoupling, about 1.8 pF each} 2590 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M7
+L=0.15
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 270 0 1 {name=lM7t sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 880 300 0 0 {name=lM7g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 920 330 0 1 {name=lM7s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 300 0 1 {name=lM7b sig_type=std_logic lab=vss}
+T {Foot switch: the string and M5 float while disabled, so vmid can hold them. About 15 ohm, 1.5 mV at 93 uA} 990 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M8
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 470 0 1 {name=lM8t sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 880 500 0 0 {name=lM8g sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 920 530 0 1 {name=lM8s sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 920 500 0 1 {name=lM8b sig_type=std_logic lab=vbg}
+T {Holds vbg, and through the string vlo and vhi, at vmid while en is low, so the pair gates never sit at 0 V against drains at vdd. Body on vbg, the higher side when enabled} 990 480 0 0 0.25 0.25 {}
