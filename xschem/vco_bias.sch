@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=lM7t sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 880 300 0 0 {name=lM7g sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 920 330 0 1 {name=lM7s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=lM7b sig_type=std_logic lab=vss}
-T {Foot switch: the string and M5 float while disabled, so vmid can hold them. About 15 ohm, 1.5 mV at 93 uA} 990 280 0 0 0.25 0.25 {}
+T {Foot switch: the string and M5 float while disabled, so vmid can hold them. About 15 ohm at 93 uA, which lifts vbg by 2 to 3 mV} 990 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M8
 L=0.5
 W=4
