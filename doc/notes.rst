@@ -167,3 +167,113 @@ makes it the current one, so the next ``reset`` reloaded an empty circuit
 and the bench's own vectors were gone. The stress list now sits in the tune
 bench itself, as three word lists (device, gate, other terminal) walked by a
 ``while`` loop.
+
+Breakpoints of the seed currents
+--------------------------------
+
+The benches' seeded noise currents changed every 20 ps (tank) and 10 ps
+(divider), and every change is a breakpoint. With the amplitude loop the
+whole circuit took about 224 CPU-s per simulated microsecond at tt, three
+times the first cut. The tank's seed is now held for 50 ps at the same
+density and the divider's for 100 ps, which cut the main bench at tt from
+314 to 104 CPU-s. The frequency moved by about 0.1% with it, which the time
+step study below explains.
+
+Frequency and the time step
+---------------------------
+
+The trapezoidal rule lowers an oscillator's frequency by (2 pi f h)^2 / 12
+for a step h, 0.16% at 2.2 GHz and 10 ps. The run in ``runs/timestep``
+found the same (0.14% and 0.20% at 10 ps in bands 0 and 7 against 2.5 ps).
+The tune bench, whose frequency rows must hold to 0.05%, runs at a largest
+step of 4 ps. The other benches keep 10 ps, because their figures are a
+ratio of two frequencies of one run, a time, or a KVCO ratio that the error
+moves by under 0.1%.
+
+Late start and slow biases
+--------------------------
+
+With en rising from the operating point the tank only began to oscillate
+about 420 ns after en at tt, while the reference, vbg and the amplitude
+loop's integrator came up, and the frequency still moved 10 MHz between
+500 and 600 ns. vlo and vhi settle to 1% within 0.6 to 1.3 us of en in the
+bias bench, because vhi is filtered at 0.8 MHz for noise. The steady-state
+benches therefore settle for 1.1 us before their first point.
+
+Varactor gates after a vtune step
+---------------------------------
+
+Stepping vtune every 80 ns gave a KVCO ratio of 1.49 at tt, against 1.85
+with 200 ns a step. Each step couples charge into the upper slice's gates
+and into vhi's filter through the varactor, and it had not settled. The
+tune and lin benches now hold each point 230 ns and judge its last 30 ns.
+
+Upper varactor slice flat at the top
+------------------------------------
+
+With the upper slice at 250/0.5 um its capacitance flattened above vtune
+1.2 V, because the overlap capacitance is a large share of a short device.
+At 125/1 um, the same gate area, the capacitance keeps falling up to 1.4 V,
+and the KVCO ratio at ss_cold on the sizing deck went from 2.29 to 1.79.
+
+Bias noise from small devices
+-----------------------------
+
+The first two-slice bias cell put 74 nV/rtHz on vhi and 85 nV/rtHz on vbg
+at 1 MHz. Flicker noise of a 4/0.5 um mirror device and a 5.6/0.5 um
+multiplier device dominated, and a 40 kohm filter resistor added 22 nV of
+its own. The mirror is now 17.4/4 um, the multiplier 22.4/2 um with the
+string ratioed again, and vhi's filter 10 kohm with 20 pF. vhi is at
+35 nV/rtHz at tt, still above what the phase-noise row allows (see the
+pending list); the tail's reference diode is now the largest source.
+
+Amplitude detector on regular devices
+-------------------------------------
+
+With the detector and replica on nfet_01v8 and an nmos error amplifier,
+vdet and vrep sat at 0.27 to 0.43 V, which starved the amplifier, and the
+boost gate reached only 0.2 V after 1 us. The detector and replica are now
+low-threshold devices and the error amplifier has a pfet_01v8_lvt input
+pair. An lvt nmos pair was tried first, but at ss_cold its sources sat near
+ground and the current sinks went into triode.
+
+Boost leg short at ss_hot
+-------------------------
+
+A 600/0.5 um boost device saturated at 10.6 mA at ss_hot with its gate at
+the error amplifier's 0.91 V ceiling, short of the 14.7 mA that band 0
+needs there with met5 high. It is now 900/0.5 um.
+
+Amplitude target moving with temperature
+----------------------------------------
+
+With the replica at the detector's current density, the held amplitude
+was 0.95 V at -40 C and about 1.15 V at 85 C, because the detector's
+peak-following error grows with temperature. The replica now runs at eight
+times the detector's density, which subtracts a term proportional to
+absolute temperature, and tt and ss_hot agree within 0.5%.
+
+Mirror legs over the target at ff_cold
+--------------------------------------
+
+With the plan's 2.7 and 4.7 mA the fixed legs alone already drove the tank
+past 1.0 V at ff_cold, so the boost sat at zero and the loop had no
+control. The legs are now 2.0 mA fixed and 1.5 mA stepped by the band code.
+
+Overshoot at start-up
+---------------------
+
+Before vbg rose, the error amplifier's inputs sat near 0 V, the
+diode-connected side of its load went into triode, and the boost gate
+ramped to 0.7 V, so the tank reached 1.19 V at ff_cold in band 7. A
+low-threshold load with its output side 5% wider keeps the boost off until
+the detector sees a swing, and the peak is now 0.98 V.
+
+vbg at 0 V while disabled
+-------------------------
+
+The bias string discharged vbg whenever the mirror was off, so the pair's
+gates sat at 0 V against drains at vdd: 1.986 V at ff_cold before and just
+after en. A pfet now holds vbg at vmid while en is low, and an nfet foot
+switch lets the string float so that it does not drag vmid down. The pair's
+gate to drain at ff_cold in band 7 peaks at 1.70 V over the whole record.
