@@ -38,8 +38,10 @@ xlatch2 outn outp q1p q1n q2p q2n nbias vdd_latch 0 cml_latch
 * the tank bench's .noise, as a seeded current held for 50 ps (one-sided
 * density 2 sigma^2 Ts, 8.2 pA/rtHz). The oscillation grows from it, so no
 * run needs an initial condition. Each step is a breakpoint, so a shorter
-* hold costs time steps for the whole run.
-itank xdut.tp xdut.tn dc 0 trrandom(2 {tank_step} 0 {tank_noise} 0)
+* hold costs time steps for the whole run. The seeds start a few ps late so
+* that their breakpoints never fall within rounding of the edges of the pin
+* drivers, which stopped runs with "timestep too small".
+itank xdut.tp xdut.tn dc 0 trrandom(2 {tank_step} 7.3p {tank_noise} 0)
 
 * The divider has a symmetric operating point that a noiseless run never leaves.
-idivider q1p q1n dc 0 trrandom(2 {divider_step} 0 {divider_noise} 0)
+idivider q1p q1n dc 0 trrandom(2 {divider_step} 3.1p {divider_noise} 0)
