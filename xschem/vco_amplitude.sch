@@ -114,10 +114,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l22 sig_type=std_logic lab=vdet}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l23 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l23 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {15 uA from nbias} 790 -120 0 0 0.25 0.25 {}
+T {15 uA from nref} 790 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M6
 L=0.15
 W=1.25
@@ -173,7 +173,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 370 0 1 {name=l36 sig_type=std_logic lab=vrep}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l37 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l37 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -700 0 0 {name=M17
@@ -375,3 +375,16 @@ C {devices/lab_pin.sym} 2480 -100 0 0 {name=l82 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 2520 -70 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2520 -100 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {Boost leg, up to 11 mA at ss_hot with 0.2 V of drain} 2590 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 700 0 0 {name=R3
+L=16
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 670 0 1 {name=l85 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 700 730 0 1 {name=l86 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 680 700 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {About 19 kohm, twice the tail's gate resistor} 790 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 870 0 1 {name=l88 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 700 930 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {2 pF, so the reference sinks follow an ibias step a little behind the tail legs' gate RC and the boost never has to carry the legs' share} 790 880 0 0 0.25 0.25 {}
