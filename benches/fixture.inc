@@ -1,5 +1,5 @@
 * BENCH FIXTURE
-.param en_at=20n tank_noise=0.82u
+.param en_at=20n en_off_at=1 en_on_at=2 tank_noise=0.82u
 .param tank_step=50p divider_step=100p divider_noise=3.2u
 .param ibias_step=0 ibias_step_at=1
 
@@ -9,8 +9,10 @@ vlatch vdd_latch 0 {vdd}
 
 * PIN DRIVERS
 * Every run starts at the operating point with en low, and en rises with a
-* real edge, so the amplitude loop starts from a discharged integrator.
-ven en_drive 0 pwl(0 0 {en_at} 0 {en_at+100p} {vdd})
+* real edge, so the amplitude loop starts from a discharged integrator. The
+* modes bench also turns it off and on again.
+ven en_drive 0 pwl(0 0 {en_at} 0 {en_at+100p} {vdd} {en_off_at} {vdd} {en_off_at+100p} 0
++ {en_on_at} 0 {en_on_at+100p} {vdd})
 ren en_drive en 1k
 
 * Each bench drives band0_drive to band2_drive with its own sources, most of

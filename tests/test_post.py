@@ -278,3 +278,28 @@ def test_aac_fails_on_a_bad_record(tmp_path, damage):
     out, err = io.StringIO(), io.StringIO()
     assert post.run("aac", tmp_path, out, err) == 1
     assert "overshoot_pct" not in out.getvalue()
+
+
+def test_modes_from_a_synthetic_run(tmp_path):
+    step = 10e-12
+    t = np.arange(0, 4.0e-6, step)
+    enabled = ((t > 20e-9) & (t < 1.2e-6)) | (t > 1.6e-6)
+    band = np.where((t > 2.8e-6) & (t < 3.4e-6), 7.0, 0.0)
+    frequency = np.where(band > 0, 2.7e9, 2.2e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    # the envelope grows for 100 ns after each rise of en
+    since = np.where(t > 1.6e-6, t - 1.6e-6, t - 20e-9)
+    envelope = np.where(enabled, np.clip(since / 100e-9, 0.02, 1.0), 0.0)
+    columns = {"time": t, "vd": envelope * np.where(band > 0, 0.9, 1.0) * np.sin(phase),
+               "vmid": np.full_like(t, 0.8), "v(en)": np.where(enabled, 1.8, 0.0), "band": band}
+    np.savetxt(tmp_path / "modes.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("modes", tmp_path, out, err) == 0, err.getvalue()
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, value = line.split("  *")[0].split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    assert figures["amp_v"] == pytest.approx([1.0, 1.0, 0.9, 1.0], rel=1e-2)
+    assert figures["t90_us"] == pytest.approx([0.09], abs=0.01)
+    assert figures["vmid_min_v"] == pytest.approx([0.8])

@@ -144,6 +144,46 @@ def step_overshoot(t, x, step_at, window):
 
 # BENCHES
 
+def modes(folder, figures):
+    """en off and on, then band 0 to 7 and back, each judged at the end of its stretch."""
+    try:
+        table = measure.read_table(folder / "modes.txt")
+        t = table["time"]
+        vd = measure.column(table, "vd")
+        en = measure.column(table, "v(en)")
+        edges = measure.crossings(t, en - 0.5 * en.max(), edge="rise")
+        falls = measure.crossings(t, en - 0.5 * en.max(), edge="fall")
+        if len(edges) != 2 or len(falls) != 1:
+            raise MeasureError(f"en rises {len(edges)} and falls {len(falls)} times, need 2 and 1")
+        stretches = measure.plateaus(t, measure.column(table, "band"), tolerance=1e-3)
+        vmid = measure.column(table, "vmid")
+    except MeasureError as error:
+        figures.fail("modes run", error)
+        return
+    ends = [("before en falls", falls[0])]
+    ends += [(f"band {round(level)}, {'after en rises again' if number == 0 else 'while running'}", end)
+             for number, (_, end, level) in enumerate(stretches)]
+    finals = {}
+    for label, end in ends:
+        try:
+            finals[label] = measure.amplitude(t, vd, end - MAIN_WINDOW, stop=end)
+        except MeasureError as error:
+            figures.fail(f"modes at {label}", error)
+            continue
+        figures.put("amp_v", finals[label], label)
+    again = "band 0, after en rises again"
+    if again in finals:
+        try:
+            before_change = t <= stretches[0][1]
+            restart = measure.time_to_fraction(t[before_change], vd[before_change], edges[1],
+                                               finals[again])
+            figures.put("t90_us", restart * 1e6, "after en rises again")
+        except MeasureError as error:
+            figures.fail("restart", error)
+    figures.put("vmid_min_v", vmid.min(), "whole record")
+    figures.put("vmid_max_v", vmid.max(), "whole record")
+
+
 def tune(folder, figures):
     try:
         points = stepped_points(measure.read_table(folder / "tune.txt"), column="state")
@@ -318,7 +358,7 @@ def aac(folder, figures):
     figures.put("amp_after_v", final_amp, f"{label}, at the end of the record")
 
 
-BENCHES = {"tune": tune, "lin": lin, "startup": startup, "tail": tail, "main": main, "aac": aac}
+BENCHES = {"tune": tune, "lin": lin, "startup": startup, "tail": tail, "main": main, "aac": aac, "modes": modes}
 
 
 def run(bench, folder, out=sys.stdout, err=sys.stderr):
