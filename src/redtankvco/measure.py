@@ -95,17 +95,17 @@ def cycle_amplitude(t, x, min_samples=4):
     """
     t, x = _check(t, x)
     edges = crossings(t, x)
-    middles = []
-    amplitudes = []
-    for begin, end in zip(edges[:-1], edges[1:]):
-        inside = (t >= begin) & (t <= end)
-        if np.count_nonzero(inside) < min_samples:
-            continue
-        middles.append(0.5 * (begin + end))
-        amplitudes.append(0.5 * (x[inside].max() - x[inside].min()))
-    if not middles:
+    # samples from first[k] up to last[k] lie inside cycle k
+    first = np.searchsorted(t, edges[:-1], side="left")
+    last = np.searchsorted(t, edges[1:], side="right")
+    whole = last - first >= min_samples
+    if not np.any(whole):
         raise MeasureError(f"no cycle of {min_samples} or more samples")
-    return np.array(middles), np.array(amplitudes)
+    first, last = first[whole], last[whole]
+    highs = np.array([x[a:b].max() for a, b in zip(first, last)])
+    lows = np.array([x[a:b].min() for a, b in zip(first, last)])
+    middles = 0.5 * (edges[:-1][whole] + edges[1:][whole])
+    return middles, 0.5 * (highs - lows)
 
 
 def amplitude(t, x, start, settled_within=0.02, stop=np.inf):
