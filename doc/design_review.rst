@@ -32,17 +32,17 @@ Findings on the plan
        gm/Id beyond weak inversion at 85 C.
      - serious
      - Tail about 7 mA in band 0, sized at ss_hot; loop gain of at least 2.
-     - first-cut: tune.amp_v in band 0 at 0.3 V is 0.617 V at ss_hot and
-       1.070 V at ss_cold; start-up t90 is 0.24 to 0.53 us at both slow
-       corners; main.idd_ma is 9.65 mA at tt. review/loop.ss_hot: the
-       small-signal loop gain is 1.54, short of 2, so that budget is still
-       open and listed, although the amplitude row holds.
+     - Superseded by the amplitude loop (D2, D12). review/loop.ss_hot: the
+       small-signal loop gain of the 330/0.15 um pair is 2.05 at 14.7 mA in
+       band 0. ci: startup t90 0.51 to 0.59 us at ss_cold and ss_hot,
+       main.idd_ma 10.3 mA at tt.
    * - 2
      - With the varactor body on the substrate, the threshold rises by about
        0.2 V across the tuning range, so inversion at vtune 1.4 V needs a
        gate above 2.1 V to body.
      - serious
-     - Isolated p-well on deep n-well, body and source/drain on vtune.
+     - Isolated p-well on deep n-well, body and source/drain on vtune;
+       since changed to two slices (D1).
      - review/cv.ss_cold and review/cv.ff_cold: the differential swing from
        0.3 to 1.5 V is 316 to 331 fF and 306 to 319 fF (0.05 and 0.45 V
        drive), and the varactor gate sees at most 1.53 V. first-cut lin:
@@ -84,8 +84,10 @@ Findings on the plan
      - serious
      - Leeson's white term with Ps from the simulated amplitude, plus a
        low-frequency term from each slow source's density and sensitivity.
-     - Not built yet. The pnoise bench and its estimator test stand in the
-       pending list.
+     - The pnoise bench is built, and ``tests/test_pnoise.py`` holds the
+       estimator's known answer (-129.2 dBc/Hz), which a Ps off by 2 fails.
+       ci: pn_dbc is -94.9 to -100.1 dBc/Hz, unmet at every corner and
+       listed, dominated by the amplitude loop's reference noise.
    * - 7
      - With the phase-noise estimate inside the model bench, a fault aimed
        at it reruns the whole model fit, and the extracted run would take
@@ -142,11 +144,10 @@ Cases from the second reading
        fails. Sliced varactors centred on 0.9 V would need a bias above
        vdd at 1.62 V.
      - serious
-     - A tail current that rises with temperature so that the varactor
-       gates swing at least +/-0.45 V at every corner within the stress
-       limit; any slice bias below 1.55 V.
-     - Still open and listed. first-cut: tune.amp_v in band 0 is 0.62 V at
-       ss_hot and the KVCO ratio 3.47 there.
+     - The amplitude loop holds 1.0 V peak differential at every corner
+       (D2), and the two slices keep every bias at most 1.55 V (D1).
+     - ci: the KVCO ratio is at most 1.92 at every corner. review/bias:
+       vhi is at most 1.54 V.
    * - R3
      - The phase-noise estimate takes the pair only as a differential
        current, whose sensitivity is zero to first order, and leaves out
@@ -155,8 +156,151 @@ Cases from the second reading
      - Each pair device's gate-referred noise with its own sensitivity from
        equal positive and negative steps on that gate alone; the tail's
        converted 2f0 noise added to F.
-     - Not built yet. The rule is part of the pnoise bench's description in
-       the pending list.
+     - Built in the pnoise bench: each pair gate is stepped alone, up and
+       down, and the tail's density near 2f0 is added to F (about 7.5 of F
+       at tt). The pair gates give under -149 dBc/Hz at tt.
+
+Findings on the first cut
+-------------------------
+
+The first cut, signed off on the schematic, was read as a design review
+together with the waveforms of a whole ``signoff run``. Two studies were
+simulated on copies outside the project to choose the repairs, and the
+transformer extractor was run against analytic cases. The plan was changed
+for each finding below (D1 to D8), and the revised plan was read again by a
+fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
+``signoff run`` recorded in ``runs/ci``; ``review/BENCH.CORNER`` is a run of
+``make review``; every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - With the varactor body on vtune the C-V step is 0.4 V wide, and the
+       KVCO ratio was 3.47 at ss_hot and 2.56 at tt.
+     - serious
+     - Two slices: the lower one with its body on vss near 1.05 V (vlo),
+       the upper one with its body on vtune near 1.5 V (vhi), both fed
+       through poly from vco_bias; the upper slice at 125/1 um.
+     - ci: lin.kvco_ratio is at most 1.92 over the four corners (bands 0 and 7),
+       against 2.5, and meets the 1.6 stretch at tt, ss_cold and ss_hot.
+       review/cv at ss_cold, ss_hot and ff_cold: 322 to 333 fF of
+       differential swing, varactor gates at most 1.63 V. Every varactor
+       gate in the tune run is at most 1.84 V (lower slice to its body).
+   * - D2
+     - A fixed tail cannot hold the swing between ss_hot (0.62 V) and
+       ff_cold (1.62 V); the met5 corner stretches that to about 3.8 to 1.
+     - serious
+     - Amplitude loop: mirror legs of 2.0 mA plus 1.5 mA stepped by the band
+       code, and a boost leg driven by a peak detector against a replica at
+       vbg and an integrating error amplifier, to 1.0 V peak differential.
+     - ci: tune.amp_v is 0.865 to 1.107 V over every band, tuning point
+       and corner, so 1.0 V within 15% everywhere; aac.overshoot_pct is at most
+       1.2% (row aac_stability, 20%); startup.t90_us is 0.51 to 0.59 us at
+       ss_cold and ss_hot. The crossing of ff transistors at 1.62 V and 85 C
+       is written (make crossings) but not run, and listed.
+   * - D3
+     - An on bank switch had its gate at vdd against a channel riding the
+       swing, 1.99 to 2.05 V at ff_cold in band 0.
+     - serious
+     - Band inverters on the vsw rail (a resistor from vdd and a two-Vgs
+       shunt clamp, at most 1.71 V), 5 kohm and a MIM on each switch gate.
+       The channel is not held off ground, because the rail alone keeps the
+       switch under 1.9 V.
+     - ci: at ff_cold the bank switch 0 reaches 2.011 V gate to b0 over the
+       tune run, which changes band while running; at the other corners the
+       worst device is at most 1.85 V. The sizing runs without band changes
+       gave 1.76 V at ff_cold. gate_stress is unmet at ff_cold and listed
+       (attempt 1).
+   * - D4
+     - Stress was judged only at 0.3 and 1.5 V, and the tail-leg switches
+       were not checked (2.27 V mid-tune in band 7 at ff_cold).
+     - serious
+     - The tune bench sweeps bands 0 and 7 over the whole range and judges
+       the whole record of 79 gate-terminal pairs listed in the bench; the
+       tail's band inverters run on vsw with a MIM on each output.
+     - ci: tune.vgate_v covers every state of bands 0 and 7 from 0.3 to
+       1.5 V in 0.2 V steps, over the whole record from en; see D3 for the
+       figure.
+   * - D5
+     - The winding resistance ignored the met5 corner and the leads had no
+       resistance, which takes the fixed tail's 0.62 V to about 0.45 V.
+     - serious
+     - Winding resistance scaled by the corner's rm5; leads of 50 um of
+       20 um met5 (drains) and 10 um met5 (gates) with their resistance.
+     - ci: xfmr at tt still gives 1.500 nH, Q 12.01 and K 0.750. The
+       amplitude holds at ss_hot and ff_cold with the corner applied (D2).
+   * - D6
+     - The top band edge had 3.8 MHz of margin, and the MIM bottom plates,
+       missing from the kit's model, cost about 0.86% once extracted.
+     - serious
+     - Bottom-plate estimates on every tank MIM; bands centred with margin
+       at both edges.
+     - ci: tune.f_low_ghz is at most 2.268 (ff_cold) and tune.f_high_ghz at
+       least 2.645 (ss_hot), against 2.30 and 2.60 GHz. The rows on the
+       extracted core wait for the drawn core (listed).
+   * - D7
+     - The tail bench held the tank still with an ideal 20 ohm load, a
+       state the IP never reaches.
+     - serious
+     - The tail bench runs the whole circuit from en, oscillating, and
+       averages the mirror gate over whole tank cycles.
+     - ci: tail.settle_us is 0.12 to 0.20 us over the four corners with the
+       tank running, and the settled ripple on the mirror gate 4 to 6 mV
+       peak to peak.
+   * - D8
+     - No bench turned en off and on or changed band while running, and
+       vmid sagged with en low.
+     - serious
+     - vmid and vsw stay alive with en low (vmid is vsw / 2, with no DC
+       load in any band); vbg is held at vmid while disabled. A modes run
+       is a make target.
+     - review/bias at ss_cold, ss_hot and ff_cold: with en low vmid is 0.73
+       to 0.86 V and vbg follows it; with 2 uA drawn from vmid it stays at
+       0.65 V or more. make modes (benches/modes.sp) is written but not run
+       at tt and ff_cold, and is listed.
+   * - D9
+     - A run started with en high rails the loop and overstresses the pair
+       at ff_cold before the loop pulls back.
+     - serious
+     - Every run starts at the operating point with en low and raises en
+       with a real edge; the integrator is held discharged while en is low.
+     - Every bench starts with en low (benches/fixture.inc), and the tune
+       run's stress figure covers the start. startup at ss_cold and ss_hot:
+       t90 0.51 to 0.59 us with no overshoot above the settled amplitude
+       past the stress limit.
+   * - D10
+     - One run a point with the loop's settling would take 9 to 17
+       CPU-hours a signoff run.
+     - serious
+     - One run a bench: tune settles once and then walks every band and
+       vtune state (26 states), lin steps vtune in one run a band, main
+       moves from band 0 to band 7 while running; seed currents held for
+       50 and 100 ps; a 4 ps step only where frequency must hold to 0.05%.
+     - ci: CPU per bench is recorded in runs/ci/cpu.txt. The tune run
+       takes about 1150 CPU-s a corner and is the longest; the time-step
+       study is in runs/timestep.
+   * - D11
+     - The recorded corner spread leaves the plan's bands at 2.325 and
+       2.582 GHz.
+     - serious
+     - Bands re-centred with a bank LSB near half the varactor swing and
+       less fixed capacitance.
+     - ci: see D6. Band overlap is at least 41.5% at every corner.
+   * - D12
+     - The boost was sized without met5 high at ss_hot: 14.7 mA needed,
+       loop gain 1.83 at full boost.
+     - serious
+     - Boost leg 900/0.5 um; pair 330/0.15 um; the aac step in band 0.
+     - review/loop.ss_hot: small-signal loop gain 2.05 at 14.7 mA in band 0.
+       ci: main.idd_ma at ss_hot in band 0 is 14.8 mA, with the amplitude
+       held.
 
 Changes since the plan
 ----------------------
@@ -192,8 +336,9 @@ in that review.
      - serious
      - Filter vvar before the varactor bias resistors, or lower the string's
        impedance tenfold.
-     - Still open. It must be shown by the pnoise bench, which is not built
-       yet (pending list).
+     - vhi is filtered by 10 kohm and 20 pF in vco_bias. The pnoise bench
+       gives -109 to -116 dBc/Hz for vhi at tt, still short of the budget
+       and part of the unmet pnoise row.
    * - C2
      - The C-V curve was centred about 70 mV high (vvar at 1.51 V), and the
        tt lin run gave a KVCO ratio of 3.48 in band 0 and 2.79 in band 7.

@@ -6,13 +6,15 @@ pair drives the primary of an on-chip transformer whose centre tap sits at
 vdd, and takes its gate drive from the secondary, whose centre tap is held at
 vbg (about 1.15 V). Drain and gate swing are set separately, so the tank gets
 amplitude without gate stress and the pair stays out of triode. A 3-bit MIM
-bank picks one of eight bands, AC-coupled inversion-mode varactors tune
-within a band, and a resistor-loaded CML buffer on the secondary clocks the
-first CML latch of the synthesizer's divider.
+bank picks one of eight bands, and two slices of AC-coupled inversion-mode
+varactors tune within a band. An amplitude loop adds tail current until the
+tank reaches 1.0 V peak differential, so the swing holds from the slow hot
+corner to the fast cold one. A resistor-loaded CML buffer on the secondary
+clocks the first CML latch of the synthesizer's divider.
 
-This is the first cut: every block is a transistor schematic sized at the
-typical corner. Corners, mismatch and the drawn core come next, followed by
-the Verilog-A model, the phase-noise estimate and the band search logic.
+Every block is a transistor schematic, and the corners are closed on the
+schematic except the rows listed in `signoff/pending`. The drawn core, the
+Verilog-A model, the band search logic and the datasheet come next.
 
 ```
                 vdd
@@ -20,7 +22,7 @@ the Verilog-A model, the phase-noise estimate and the band search logic.
         p1 +-----+-----+ p2
   tp ------+  primary  +------ tn        tp, tn: drains, varactors, bank
            |   xfmr    |
-  gp ------+ secondary +------ gn        gp, gn: gates, buffer inputs
+  gp ------+ secondary +------ gn        gp, gn: gates, buffer and detector inputs
         s1 +-----+-----+ s2
                  | sct <---- vbg (vco_bias)
    +-------------+--------------------+
@@ -30,7 +32,9 @@ the Verilog-A model, the phase-noise estimate and the band search logic.
    |   vco_bank      tp tn band[2:0]  |          +------------+   outn   | divide by 2    |
    +-------------+--------------------+                                  +----------------+
                  | tail
-   ibias, en, band[2:0] --> vco_tail --> nbias --> vco_bias, buffer and latch tails
+   ibias, en, band[2:0] --> vco_tail (mirror legs) ----------+--> nbias (buffer and latch tails)
+   gp, gn --> vco_amplitude (detector, error amplifier, boost leg) --> tail
+   nbias, en --> vco_bias --> vbg, vlo, vhi (varactor biases), vmid, vsw (switch rail)
 ```
 
 The device whose drain is tp takes its gate from gn, and the device on tn
@@ -39,28 +43,31 @@ takes gp, so the secondary closes the cross-coupling.
 ## Results
 
 Every figure below is from the transistor schematic (no layout is drawn
-yet) in the `ci` run, the whole `signoff run` of CI on commit 587fe6f, kept
-in `runs/ci`. The worst corner is the worst of tt, ss_cold, ss_hot and
-ff_cold (ss at 1.62 V and ff at 1.98 V, -40 and 85 C, with the matching
-resistor and capacitor corners). Rows marked open stand in
-`signoff/pending`.
+yet) in the `ci` run, the whole `signoff run` of CI on a clean clone, kept
+in `runs/ci`, except the phase noise, which is an estimate from .noise and
+tank loss made by the pnoise bench in the same run. The worst corner is the
+worst of tt, ss_cold, ss_hot and ff_cold (ss at 1.62 V and ff at 1.98 V,
+-40 and 85 C, with the matching resistor and capacitor corners). Rows marked
+open stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.153 GHz | 2.275 GHz (ff_cold) | met |
-| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.733 GHz | 2.604 GHz (ss_hot) | met |
-| Band overlap | at least 30% | 46.3% | 39.7% (ss_cold) | met |
-| Peak differential amplitude | at least 0.5 V | 0.925 V | 0.617 V (ss_hot) | met |
-| Gate stress of any 1.8 V device | at most 2.0 V | 1.85 V | 2.19 V (ff_cold) | open |
-| KVCO ratio, bands 0 and 7 | at most 2.5 | 2.56 | 3.47 (ss_hot) | open |
-| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.53 us (ss_cold) | met |
-| Tail gate settling | at most 0.5 us | 0.25 us | 0.25 us (tt) | met |
-| Supply current, latch excluded | at most 12 mA | 9.65 mA | tt only | met |
+| Lowest band at vtune 0.3 V | at most 2.30 GHz | @FLOW_TT@ GHz | @FLOW_W@ GHz (ff_cold) | met |
+| Highest band at vtune 1.5 V | at least 2.60 GHz | @FHIGH_TT@ GHz | @FHIGH_W@ GHz (ss_hot) | met |
+| Band overlap | at least 30% | @OV_TT@% | @OV_W@% (ss_hot) | met |
+| Peak differential amplitude | at least 0.5 V | @AMP_TT@ V | @AMP_W@ V (ff_cold) | met |
+| Gate stress of any 1.8 V device | at most 2.0 V | @VG_TT@ V | @VG_W@ V (ff_cold) | open |
+| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | @KV_TT@ | @KV_W@ (ff_cold) | met |
+| Start-up to 90%, band 0 | at most 2 us | slow corners only | @T90_W@ us (ss_hot) | met |
+| Tail gate settling | at most 0.5 us | @TS_TT@ us | @TS_W@ us (ss_hot) | met |
+| Boost overshoot after a 10% ibias step | at most 20% | @AAC_TT@% | @AAC_W@% (ss_hot) | met |
+| Supply current, latch excluded | at most 12 mA | @IDD_TT@ mA | tt only | met |
 | Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | met |
 | Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | met |
-| Phase noise at 1 MHz (model) | at most -110 dBc/Hz | | | not built |
+| Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | @PN_TT@ dBc/Hz | @PN_W@ dBc/Hz (ff_cold) | open |
 | Model agreement | at most 0.5% | | | not built |
 | Band search logic and flow | | | | not built |
+| Amplitude on the drawn core | at least 0.5 V | | | not built |
 
 ## Ports
 
@@ -78,16 +85,21 @@ resistor and capacitor corners). Rows marked open stand in
 
 | Cell | Source | Contents |
 |---|---|---|
-| vco_pair | xschem | nfet_01v8 cross-coupled pair, 300/0.15 um a side |
-| vco_varactor | xschem | inversion-mode nfet_01v8 in an isolated p-well, MIM coupling, poly bias resistors |
-| vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, fixed centring capacitor |
+| vco_pair | xschem | nfet_01v8 cross-coupled pair, 330/0.15 um a side |
+| vco_varactor | xschem | two slices a side, MIM-coupled and fed through poly: a lower one (95/0.5 um, body on vss) from vlo and an upper one (125/1 um, body on vtune in an isolated p-well) from vhi |
+| vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, band inverters on vsw with decoupled gates, fixed capacitor; written by `xschem/vco_bank.py` |
 | vco_core | xschem | pair, varactors and bank on the drains tp and tn |
-| vco_tail | xschem | reference diode, gate RC, fixed leg and three drain-switched band legs, enable |
-| vco_bias | xschem | vbg and the varactor bias vvar as multiples of one Vgs, vmid follower for the bank |
+| vco_tail | xschem | reference diode, gate RC, fixed leg and three drain-switched band legs, band inverters on vsw, enable |
+| vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, integrating error amplifier held discharged while disabled, boost leg into tail |
+| vco_bias | xschem | vbg, vlo and vhi as multiples of one Vgs, vhi filtered, vsw from a shunt clamp, vmid = vsw / 2, vbg held at vmid while disabled |
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
-| xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub |
-| redtankvco | spice/redtankvco.spice | top level with estimated wire loads |
+| xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
+| redtankvco | spice/redtankvco.spice | top level with estimated leads (met5 resistance and capacitance) |
+
+Every tank MIM carries an estimate of its met3 bottom plate to substrate,
+because the kit's model has none; these estimates go once the core is drawn
+and extracted.
 
 The transformer model follows Section II and Fig. 1 of "Performance
 Investigation of Different Topologies of 1-100 GHz on-chip Transformers using
@@ -115,7 +127,11 @@ with the reason for each row.
 
 `make review` repeats the single runs owed to the design review and keeps
 their output in `runs/review`. `make record RUN=NAME` keeps the figures of
-the last `signoff run` under `runs/NAME`.
+the last `signoff run` under `runs/NAME`. Sweeps too long for CI run from
+`benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
+outcome: `make timestep` (frequency against the largest time step, recorded
+in `runs/timestep`), `make modes`, `make mismatch` and `make crossings`
+(written, not run yet; listed in `signoff/pending`).
 
 ## Documents
 
