@@ -277,3 +277,41 @@ gates sat at 0 V against drains at vdd: 1.986 V at ff_cold before and just
 after en. A pfet now holds vbg at vmid while en is low, and an nfet foot
 switch lets the string float so that it does not drag vmid down. The pair's
 gate to drain at ff_cold in band 7 peaks at 1.70 V over the whole record.
+
+Reference ahead of the legs
+---------------------------
+
+The aac step at ff_cold overshot by 45%. The ibias step reached the
+detector's reference sinks at once through nbias, while the fixed tail legs
+followed through the mirror's gate RC, so the boost took the whole new
+current first and then gave back the legs' share. At ff_cold the boost runs
+at about 0.6 mA and its change is under 0.1 mA, so the give-back was a large
+share of it. The reference sinks now take their gates from nbias through
+19 kohm and 2 pF, the same resistor and MIM types as the mirror's gate RC
+and slightly slower, and the overshoot is at most 2.9% at every corner.
+
+Coinciding breakpoints
+----------------------
+
+The tune run at a 4 ps step stopped with "timestep too small" at a vtune
+step, once at 1.05 us and once at 2.021 us, both multiples of the tank
+seed's 50 ps hold. The pin driver's edge and the seed's step fell within
+rounding of each other, and ngspice shrank the step to nothing between
+them. Slower edges did not help. The seeds now start 7.3 and 3.1 ps late,
+so that their breakpoints never meet a driver's edge.
+
+Slow post-processing of long records
+------------------------------------
+
+The tune run writes 1.7 million samples, and its post-processing took over
+ten minutes a corner. The cycle amplitude masked the whole record once for
+every cycle. It now finds each cycle's samples by index, and the tune post
+takes about 20 s.
+
+Bank switch stress at a band change (open)
+------------------------------------------
+
+At ff_cold the tune run, which changes the band code while running, gives
+2.011 V from the gate of bank switch 0 to its b0 node, over the 2.0 V row.
+The sizing runs, with one band a run, gave at most 1.76 V at that corner.
+The cause is not traced yet. The row stands open in the pending list.
