@@ -263,8 +263,11 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
        is a make target.
      - review/bias at ss_cold, ss_hot and ff_cold: with en low vmid is 0.73
        to 0.86 V and vbg follows it; with 2 uA drawn from vmid it stays at
-       0.65 V or more. make modes (benches/modes.sp) is written but not run
-       at tt and ff_cold, and is listed.
+       0.65 V or more. runs/modes at tt and ff_cold: the tank restarts
+       (t90 0.42 and 0.59 us) and holds 0.88 to 0.96 V through en off and
+       on and band 0 to 7 and back, but vmid dips to 0.59 V at tt during
+       the changes; that an off switch stays off then is not shown, and is
+       listed.
    * - D9
      - A run started with en high rails the loop and overstresses the pair
        at ff_cold before the loop pulls back.
