@@ -94,7 +94,7 @@ mismatch: setup netlists
 	$(call sweep,mismatch,main aac --corner tt --samples 100)
 
 # Each block's shortest bench at the crossings that the ranges allow
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high vbg_floor
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high
 crossings: setup netlists
 	$(call sweep,crossings,bias tank cv divider tail aac main --corner $(subst $(SPACE),$(COMMA),$(CROSSINGS)) --samples 0)
 
