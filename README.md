@@ -52,19 +52,19 @@ open stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Lowest band at vtune 0.3 V | at most 2.30 GHz | @FLOW_TT@ GHz | @FLOW_W@ GHz (ff_cold) | met |
-| Highest band at vtune 1.5 V | at least 2.60 GHz | @FHIGH_TT@ GHz | @FHIGH_W@ GHz (ss_hot) | met |
-| Band overlap | at least 30% | @OV_TT@% | @OV_W@% (ss_hot) | met |
-| Peak differential amplitude | at least 0.5 V | @AMP_TT@ V | @AMP_W@ V (ff_cold) | met |
-| Gate stress of any 1.8 V device | at most 2.0 V | @VG_TT@ V | @VG_W@ V (ff_cold) | open |
-| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | @KV_TT@ | @KV_W@ (ff_cold) | met |
-| Start-up to 90%, band 0 | at most 2 us | slow corners only | @T90_W@ us (ss_hot) | met |
-| Tail gate settling | at most 0.5 us | @TS_TT@ us | @TS_W@ us (ss_hot) | met |
-| Boost overshoot after a 10% ibias step | at most 20% | @AAC_TT@% | @AAC_W@% (ss_hot) | met |
-| Supply current, latch excluded | at most 12 mA | @IDD_TT@ mA | tt only | met |
+| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.156 GHz | 2.268 GHz (ff_cold) | met |
+| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.773 GHz | 2.645 GHz (ss_hot) | met |
+| Band overlap | at least 30% | 48.5% | 41.5% (ss_hot) | met |
+| Peak differential amplitude | at least 0.5 V | 0.925 to 1.068 V | 0.865 V (ff_cold) | met |
+| Gate stress of any 1.8 V device | at most 2.0 V | 1.85 V | 2.011 V (ff_cold) | open |
+| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | 1.53 | 1.92 (ff_cold) | met |
+| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.59 us (ss_hot) | met |
+| Tail gate settling | at most 0.5 us | 0.16 us | 0.20 us (ss_hot) | met |
+| Boost overshoot after a 10% ibias step | at most 20% | 0.9% | 1.2% (ss_hot) | met |
+| Supply current, latch excluded | at most 12 mA | 10.29 mA | tt only | met |
 | Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | met |
 | Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | met |
-| Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | @PN_TT@ dBc/Hz | @PN_W@ dBc/Hz (ff_cold) | open |
+| Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | -97.6 dBc/Hz | -94.9 dBc/Hz (ff_cold) | open |
 | Model agreement | at most 0.5% | | | not built |
 | Band search logic and flow | | | | not built |
 | Amplitude on the drawn core | at least 0.5 V | | | not built |
