@@ -201,10 +201,11 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
        code, and a boost leg driven by a peak detector against a replica at
        vbg and an integrating error amplifier, to 1.0 V peak differential.
      - ci: tune.amp_v is 0.865 to 1.107 V over every band, tuning point
-       and corner, so 1.0 V within 15% everywhere; aac.overshoot_pct is at most
-       1.2% (row aac_stability, 20%); startup.t90_us is 0.51 to 0.59 us at
-       ss_cold and ss_hot. The crossing of ff transistors at 1.62 V and 85 C
-       is written (make crossings) but not run, and listed.
+       and corner, so 1.0 V within 15% everywhere; aac.overshoot_pct is at
+       most 1.2% (row aac_stability, 20%); startup.t90_us is 0.51 to 0.59 us
+       at ss_cold and ss_hot. runs/crossings: ff at 1.62 V and 85 C holds
+       1.03 to 1.11 V, but the target follows the poly corner (0.69 V at ss
+       with res low, 1.42 V at ff with res high), which is listed.
    * - D3
      - An on bank switch had its gate at vdd against a channel riding the
        swing, 1.99 to 2.05 V at ff_cold in band 0.

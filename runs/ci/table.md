@@ -1,26 +1,27 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band at vtune 0.3 V (transistors) | at most 2.3 | 2.2746 | GHz | ff_cold | 2.0447 | 2.2746 | met on the schematic |
-| Highest band at vtune 1.5 V (transistors) | at least 2.6 | 2.6038 | GHz | ss_hot | 2.6038 | 2.8726 | met on the schematic |
-| Overlap of each adjacent band pair, as a share of the wider band's span (transistors) | at least 30 | 39.685 | % | ss_cold | 39.685 | 47.969 | met on the schematic |
-| Peak differential tank amplitude, every band at 0.3 and 1.5 V, grown from noise (transistors) | at least 0.5 | 0.61718 | V | ss_hot | 0.61718 | 1.6239 | met on the schematic |
-| Largest gate to drain, source or body voltage of any 1.8 V device, every band at 0.3 and 1.5 V (transistors) | at most 2 | 2.1928 | V | ff_cold | 1.4084 | 2.1928 | missed on the schematic |
-| Largest over smallest local KVCO from 0.4 to 1.4 V in 0.2 V steps, lowest and highest band (transistors) | at most 2.5 | 3.4653 |  | ss_hot | 1.3928 | 3.4653 | missed on the schematic |
-| Tuning linearity stretch goal (transistors) | at most 1.6 | 3.4653 |  | ss_hot | 1.3928 | 3.4653 | missed on the schematic (stretch) |
-| Enable to 90% of final amplitude, lowest band (transistors) | at most 2 | 0.53035 | us | ss_cold | 0.24013 | 0.53035 | met on the schematic |
-| Enable to the tail mirror gate within 1% of its final voltage (transistors) | at most 0.5 | 0.25495 | us | tt | 0.14551 | 0.25495 | met on the schematic |
-| Supply current in steady oscillation, latch excluded (transistors) | at most 12 | 9.647 | mA | tt | 7.2934 | 9.647 | met on the schematic |
+| Lowest band at vtune 0.3 V (transistors) | at most 2.3 | 2.2681 | GHz | ff_cold | 2.0527 | 2.2681 | met on the schematic |
+| Highest band at vtune 1.5 V (transistors) | at least 2.6 | 2.6453 | GHz | ss_hot | 2.6453 | 2.9177 | met on the schematic |
+| Overlap of each adjacent band pair, as a share of the wider band's span (transistors) | at least 30 | 41.503 | % | ss_hot | 41.503 | 60.828 | met on the schematic |
+| Peak differential tank amplitude, every band at 0.3 and 1.5 V, grown from noise (transistors) | at least 0.5 | 0.86536 | V | ff_cold | 0.86536 | 1.1073 | met on the schematic |
+| Largest gate to drain, source or body voltage of any 1.8 V device, every band at 0.3 and 1.5 V (transistors) | at most 2 | 2.0107 | V | ff_cold | 1.7038 | 2.0107 | missed on the schematic |
+| Largest over smallest local KVCO from 0.4 to 1.4 V in 0.2 V steps, lowest and highest band (transistors) | at most 2.5 | 1.9241 |  | ff_cold | 1.3592 | 1.9241 | met on the schematic |
+| Tuning linearity stretch goal (transistors) | at most 1.6 | 1.9241 |  | ff_cold | 1.3592 | 1.9241 | missed on the schematic (stretch) |
+| Enable to 90% of final amplitude, lowest band (transistors) | at most 2 | 0.58573 | us | ss_hot | 0.51125 | 0.58573 | met on the schematic |
+| Enable to the tail mirror gate within 1% of its final voltage (transistors) | at most 0.5 | 0.19594 | us | ss_hot | 0.12258 | 0.19594 | met on the schematic |
+| Supply current in steady oscillation, latch excluded (transistors) | at most 12 | 10.288 | mA | tt | 6.9928 | 10.288 | met on the schematic |
 | VCO frequency over the frequency of the two-latch divider it clocks (transistors) | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic |
-| VCO frequency over the frequency of the two-latch divider it clocks (transistors) | at least 1.999, at most 2.001 | 2 |  | tt | 2 | 2 | met on the schematic |
-| The whole circuit under device mismatch, fixed seeds (transistors) | at least 1.999, at most 2.001 | 2 |  | tt sample 3 | 2 | 2 | met on the schematic |
+| VCO frequency over the frequency of the two-latch divider it clocks (transistors) | at least 1.999, at most 2.001 | 2 |  | ff_cold | 2 | 2 | met on the schematic |
+| The whole circuit under device mismatch, fixed seeds (transistors) | at least 1.999, at most 2.001 | 2 |  | tt sample 5 | 2 | 2 | met on the schematic |
 | Primary differential inductance at 2.45 GHz (transformer model) | at least 1.47, at most 1.53 | 1.5 | nH | tt | 1.5 | 1.5 | met on the schematic |
 | Primary differential Q at 2.45 GHz (transformer model) | at least 11.5, at most 12.5 | 12.007 |  | tt | 12.007 | 12.007 | met on the schematic |
 | Coupling factor at 2.45 GHz (transformer model) | at least 0.74, at most 0.76 | 0.74977 |  | tt | 0.74977 | 0.74977 | met on the schematic |
-| Phase noise at 1 MHz offset, bands 0, 3 and 7, an estimate from the core's .noise and tank loss that the model carries (model) | at most -110 |  | dBc/Hz |  |  |  | not measured |
-| Phase noise stretch goal (model) | at most -118 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Phase noise at 1 MHz offset, bands 0, 3 and 7, an estimate from the core's .noise and tank loss that the model carries (model) | at most -110 | -94.91 | dBc/Hz | ff_cold | -100.14 | -94.91 | missed on the schematic |
+| Phase noise stretch goal (model) | at most -118 | -94.91 | dBc/Hz | ff_cold | -100.14 | -94.91 | missed on the schematic (stretch) |
 | Model frequency against transistors at 0.4, 0.9 and 1.4 V in the lowest, fourth and highest bands (model) | at most 0.5 |  | % |  |  |  | not measured |
 | Self-checking band search bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing, DRC and antenna violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Boost current overshoot over its change after a 10% step of ibias, band 0, settled tank (transistors) | at most 20 | 1.174 | % | ss_hot | 0.92394 | 1.174 | met on the schematic |
