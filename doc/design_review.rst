@@ -287,9 +287,10 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
        vtune state (26 states), lin steps vtune in one run a band, main
        moves from band 0 to band 7 while running; seed currents held for
        50 and 100 ps; a 4 ps step only where frequency must hold to 0.05%.
-     - ci: CPU per bench is recorded in runs/ci/cpu.txt. The tune run
-       takes about 1150 CPU-s a corner and is the longest; the time-step
-       study is in runs/timestep.
+     - ci: 33.8 minutes on 8 cores and 188 CPU-minutes in all (CPU per
+       bench in runs/ci/cpu.txt). Each tune run takes about 1050 CPU-s and
+       is the longest single job; the time-step study is in
+       runs/timestep.
    * - D11
      - The recorded corner spread leaves the plan's bands at 2.325 and
        2.582 GHz.
