@@ -315,3 +315,17 @@ At ff_cold the tune run, which changes the band code while running, gives
 2.011 V from the gate of bank switch 0 to its b0 node, over the 2.0 V row.
 The sizing runs, with one band a run, gave at most 1.76 V at that corner.
 The cause is not traced yet. The row stands open in the pending list.
+
+Amplitude target on the poly corner (open)
+------------------------------------------
+
+The crossings (``runs/crossings``) show the held amplitude at 0.69 V with
+ss transistors and res low, where the boost is off, and at 1.42 V with ff
+transistors and res high. The detector's reference is a current mirrored
+from ibias through a poly resistor, and ibias does not follow the poly
+corner, so the target moves with the resistor. At the four signed-off
+corners the transistor and resistor corners pull the other way and the
+amplitude stays within 15%. The reference must become a voltage over a
+resistor of the same kind. vbg and vhi also move with the supply through
+the Vgs multiplier's mirror, to 1.254 V and 1.631 V at ss, -40 C and 1.98 V.
+Both stand open in the pending list.

@@ -130,9 +130,9 @@ their output in `runs/review`. `make record RUN=NAME` keeps the figures of
 the last `signoff run` under `runs/NAME`. Sweeps too long for CI run from
 `benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
 outcome: `make timestep` (frequency against the largest time step, recorded
-in `runs/timestep`), `make modes` (recorded in `runs/modes`), and
-`make mismatch` and `make crossings` (written, not run yet; listed in
-`signoff/pending`).
+in `runs/timestep`), `make modes` (recorded in `runs/modes`), `make
+crossings` (recorded in `runs/crossings`) and `make mismatch` (written, not
+run yet; listed in `signoff/pending`).
 
 ## Documents
 
