@@ -211,14 +211,14 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
        swing, 1.99 to 2.05 V at ff_cold in band 0.
      - serious
      - Band inverters on the vsw rail (a resistor from vdd and a two-Vgs
-       shunt clamp, at most 1.71 V), 5 kohm and a MIM on each switch gate.
-       The channel is not held off ground, because the rail alone keeps the
-       switch under 1.9 V.
+       shunt clamp), 5 kohm and a MIM on each switch gate. The channel is
+       not yet held off ground.
      - ci: at ff_cold the bank switch 0 reaches 2.011 V gate to b0 over the
-       tune run, which changes band while running; at the other corners the
-       worst device is at most 1.85 V. The sizing runs without band changes
-       gave 1.76 V at ff_cold. gate_stress is unmet at ff_cold and listed
-       (attempt 1).
+       tune run; at the other corners the worst device is at most 1.85 V.
+       runs/stress traces it to the on channel, held at 0 V, dipping 0.09 to
+       0.16 V below ground against a gate on vsw at up to 1.81 V, so the
+       channel must be held off ground after all. gate_stress is unmet at
+       ff_cold and listed (attempt 1).
    * - D4
      - Stress was judged only at 0.3 and 1.5 V, and the tail-leg switches
        were not checked (2.27 V mid-tune in band 7 at ff_cold).
