@@ -315,10 +315,10 @@ At ff_cold the tune run gives 2.011 V from the gate of bank switch 0 to
 its b0 node, over the 2.0 V row. A trace of the same deck (``runs/stress``)
 shows the cause. While the switch is on, its channel is held at 0 V and
 dips 0.09 to 0.16 V below ground with the tank's swing, and its gate sits
-on vsw, which reaches 1.72 to 1.81 V at ff_cold. The sizing runs gave
-1.76 V because vsw was a stand-in there. The plan's fix for this finding
-also held the on channel off ground, which the bank does not do yet. The
-row stands open in the pending list.
+on vsw, which reaches 1.72 to 1.81 V at ff_cold in the whole circuit. The
+sizing runs, with an ideal tail and one band a run, gave at most 1.76 V.
+The plan's fix for this finding also held the on channel off ground, which
+the bank does not do yet. The row stands open in the pending list.
 
 Amplitude target on the poly corner (open)
 ------------------------------------------
