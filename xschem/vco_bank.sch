@@ -7,7 +7,7 @@ E {}
 T {Binary MIM bank. Band code 0 switches every pair in, which gives the lowest band} -380 -300 0 0 0.4 0.4 {}
 T {Unit MIM 13.5 um square a side: LSB near 0.47 of the varactor swing} -380 -270 0 0 0.3 0.3 {}
 T {Switch 60 um a unit at L 0.15 um: Q of the switched LSB near 50} -380 -250 0 0 0.3 0.3 {}
-T {Inverters run from vsw (at most about 1.7 V), so an on switch's gate stays under 1.9 V to its channel} -380 -230 0 0 0.3 0.3 {}
+T {Inverters run from vsw (1.5 to 1.8 V) to keep the switch gates below vdd. An on channel still dips below ground, so at ff_cold an on switch sees up to 2.01 V} -380 -230 0 0 0.3 0.3 {}
 T {CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance} -380 -210 0 0 0.3 0.3 {}
 T {RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)} -380 -190 0 0 0.3 0.3 {}
 T {MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load} -380 -170 0 0 0.3 0.3 {}
