@@ -89,14 +89,17 @@ endef
 modes: setup netlists
 	$(call sweep,modes,modes --corner tt$(COMMA)ff_cold --samples 0)
 
-# 100 mismatch samples of the whole circuit and of the amplitude loop's step at tt
+# 100 mismatch samples of the whole circuit, of the amplitude loop's step and
+# of the bias cell at tt
 mismatch: setup netlists
-	$(call sweep,mismatch,main aac --corner tt --samples 100)
+	$(call sweep,mismatch,main aac bias --corner tt --samples 100)
 
-# Each block's shortest bench at the crossings that the ranges allow
+# Each block's shortest bench at the crossings that the ranges allow, and the
+# main run at ss_hot with vbg at the bottom of its window
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high
 crossings: setup netlists
 	$(call sweep,crossings,bias tank cv divider tail aac main --corner $(subst $(SPACE),$(COMMA),$(CROSSINGS)) --samples 0)
+	$(call sweep,vbgfloor,vbgfloor --corner ss_hot --samples 0)
 
 # Frequency against the time step, once
 timestep: setup netlists

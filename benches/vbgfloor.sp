@@ -1,0 +1,35 @@
+vbgfloor: the main run with vbg held at its lower bound of 1.10 V
+.include $ROOT/spice/redtankvco.spice
+.include $ROOT/build/netlist/vco_core.spice
+.include $ROOT/benches/fixture.inc
+
+* VBG AT ITS FLOOR
+* vco_bias holds vbg at 1.15 V within 50 mV. The source pins the pair's gate
+* bias at the bottom of that window, where the tail node has the least
+* headroom for the mirror and boost legs.
+vfloor xdut.vbg 0 1.10
+
+* BAND AND VTUNE
+* The tank settles from en in band 0 at 0.3 V, then moves to band 7 at 1.5 V
+* while running, and settles again.
+.param change=1.1u
+.csparam main_stop=1.55e-6
+vtune vtune_drive 0 pwl(0 0.3 {change} 0.3 {change+1n} 1.5)
+vband0 band0_drive 0 pwl(0 0 {change} 0 {change+1n} {vdd})
+vband1 band1_drive 0 pwl(0 0 {change} 0 {change+1n} {vdd})
+vband2 band2_drive 0 pwl(0 0 {change} 0 {change+1n} {vdd})
+
+.save v(xdut.tp) v(xdut.tn) v(q2p) v(q2n) i(vsupply) v(vtune_drive) v(band2_drive) v(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p $&main_stop 0 10p
+let vd = v(xdut.tp) - v(xdut.tn)
+let vq = v(q2p) - v(q2n)
+let state = v(vtune_drive) + 70 * v(band2_drive) / v(vdd)
+wrdata main.txt vd vq i(vsupply) state
+
+shell sh $ROOT/benches/cpu_time.sh $$
+.endc
+.end
