@@ -4,7 +4,10 @@ SPACE := $(subst ,, )
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists pytest test main signoff pending review record modes mismatch crossings timestep clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch crossings timestep clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 # Extra corners and sample rows for the sweeps outside CI
@@ -26,6 +29,22 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	awk '/^\.subckt $*( |$$)/ {keep = 1} keep {print} keep && /^\.ends/ {exit}' build/xschem/$*.spice > $@
 	@grep -q '^\.ends' $@
+
+# DRAWN CORE
+# The layout script writes build/layout; LVS compares it with the core and its
+# three leaves less the estimated bottom-plate capacitors, which the drawing
+# carries as real plates.
+layout: build/layout/vco_core.gds build/netlist/vco_core_drawn.spice
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+DRAWN_LEAVES := build/netlist/vco_core.spice build/netlist/vco_pair.spice build/netlist/vco_varactor.spice build/netlist/vco_bank.spice
+
+build/netlist/vco_core_drawn.spice: $(DRAWN_LEAVES)
+	cat $(DRAWN_LEAVES) | awk '!/^C(B|P)[A-Z0-9]* /' > $@
 
 pytest:
 	python3 -m pytest -q
