@@ -528,6 +528,18 @@ proc bank_slice {bit yt nf ca_nx ca_ny cd_nx cd_ny} {
     # band input from the west edge
     rect m2 -75.0 [expr {$dy - 0.8}] -55.5 [expr {$dy - 0.2}]
     label_port band$bit m2 -75.0 [expr {$dy - 0.8}] -74.4 [expr {$dy - 0.2}]
+
+    # vss in metal to both nfet sources' taps, since a source fed only through
+    # the substrate counts as open
+    set vy1 [expr {$oy + 0.1}]
+    set vy2 [expr {$oy + 0.9}]
+    stack li m1 -56.8 $dy -56.3 [expr {$dy + 4.0}]
+    rect m1 -56.8 $vy1 -56.3 $dy
+    stack m1 m3 -58.2 $vy1 -56.3 $vy2
+    rect m2 -58.2 $vy1 -5.0 $vy2
+    stack m1 m2 -5.6 $vy1 -5.0 $vy2
+    rect m1 -5.6 $vy1 -2.3 $vy2
+    stack li m1 -2.8 $oy -2.3 [expr {$oy + 1.0}]
     return [list $oy $cy]
 }
 
@@ -637,10 +649,10 @@ rect m4 4.4 $south 5.6 [expr {$mq_top + 1.1}]
 label_port vmid m4 4.4 $south 5.6 [expr {$south + 0.6}]
 rect m4 -74.0 $south -73.0 [expr {$mq_top + 0.8}]
 label_port vsw m4 -74.0 $south -73.0 [expr {$south + 0.6}]
-rect psd 20.0 $south 22.0 [expr {$south + 1.5}]
-rect psc 20.2 [expr {$south + 0.2}] 21.8 [expr {$south + 1.3}]
-stack li m1 20.0 $south 22.0 [expr {$south + 1.5}]
-label_port vss m1 20.0 $south 22.0 [expr {$south + 0.6}]
+set vss_top [expr {[lindex $bank_rows 0 0] + 0.9}]
+set vss_bottom [expr {[lindex $bank_rows 2 0] + 0.1}]
+rect m3 -58.2 $vss_bottom -57.6 $vss_top
+label_port vss m3 -58.2 $vss_bottom -57.6 [expr {$vss_bottom + 0.8}]
 
 # OUTPUT
 select top cell
