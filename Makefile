@@ -41,6 +41,9 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+doc/vco_core_layout.png: build/layout/vco_core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
 DRAWN_LEAVES := build/netlist/vco_core.spice build/netlist/vco_pair.spice build/netlist/vco_varactor.spice build/netlist/vco_bank.spice
 
 build/netlist/vco_core_drawn.spice: $(DRAWN_LEAVES)
