@@ -4,7 +4,10 @@ SPACE := $(subst ,, )
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists pytest test main signoff pending review record modes mismatch crossings timestep clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch crossings timestep clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 # Extra corners and sample rows for the sweeps outside CI
@@ -27,18 +30,46 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	awk '/^\.subckt $*( |$$)/ {keep = 1} keep {print} keep && /^\.ends/ {exit}' build/xschem/$*.spice > $@
 	@grep -q '^\.ends' $@
 
+# DRAWN CORE
+# The layout script writes build/layout; LVS compares it with the core and its
+# three leaves less the estimated bottom-plate capacitors, which the drawing
+# carries as real plates.
+layout: build/layout/vco_core.gds build/netlist/vco_core_drawn.spice build/extracted/vco_core_merged.spice
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/vco_core_layout.png: build/layout/vco_core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
+DRAWN_LEAVES := build/netlist/vco_core.spice build/netlist/vco_pair.spice build/netlist/vco_varactor.spice build/netlist/vco_bank.spice
+
+build/netlist/vco_core_drawn.spice: $(DRAWN_LEAVES)
+	cat $(DRAWN_LEAVES) | awk '!/^C(B|P)[A-Z0-9]* /' > $@
+
+# Magic's extraction with each device's fingers merged back into one, which
+# the benches simulate about seven times faster. signoff extract refuses a
+# configuration whose extracted netlist is not there yet, so it reads a copy
+# without that key.
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/netlist/vco_core_drawn.spice src/redtankvco/extract.py
+	grep -v '^extracted = ' signoff/vco_core.toml > build/layout/vco_core_magic.toml
+	signoff extract build/layout/vco_core_magic.toml vco_core
+	python3 -m redtankvco.extract build/extracted/vco_core.spice $@
+
 pytest:
 	python3 -m pytest -q
 
 # Every configuration, whole. Only a last line of SIGNOFF PASS is signed off;
 # SIGNOFF OPEN means every failure stands in signoff/pending.
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
 
-test: setup netlists pytest signoff pending
+test: setup netlists layout pytest signoff pending
 
 # The whole circuit at the typical corner: frequency, amplitude and supply current
 main: setup netlists
