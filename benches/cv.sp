@@ -1,4 +1,5 @@
 cv: large-signal C-V of vco_varactor and of each slice at 2.45 GHz, vtune 0.3 to 1.5 V
+.include $ROOT/build/netlist/vco_varactor.spice
 .param fdrive=2.45g amp=0.5 vtune_v=0.3 vlo_v=1.05 vhi_v=1.5 lo_track=0 hi_track=0
 .csparam period = {1 / fdrive}
 

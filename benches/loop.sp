@@ -1,5 +1,8 @@
 loop: small-signal loop gain of the pair at full boost, band 0 at vtune 0.3 V, loop broken at the gates
 .include $ROOT/spice/redtankvco.spice
+.include $ROOT/build/netlist/vco_pair.spice
+.include $ROOT/build/netlist/vco_varactor.spice
+.include $ROOT/build/netlist/vco_bank.spice
 
 * SUPPLIES AND BIAS
 * Ideal sources stand in for the bias cell, and the tail current for the tail

@@ -10,18 +10,19 @@ tune: every band at vtune 0.3 and 1.5 V, bands 0 and 7 across the range for stre
 
 * STRESSED DEVICES
 * Every 1.8 V device that sees the tank swing or its ripple, each gate against
-* its drain, source and body; 0 is vss. The lists are read in step.
+* its drain, source and body; 0 is vss. The lists are read in step. Nets
+* inside the drawn core carry the extracted names (xbank_a0 for xbank.a0).
 .save v(xdut.tp) v(xdut.tn) v(vtune_drive) v(band0_drive) v(band1_drive) v(band2_drive)
 + v(vtune) v(band0) v(band1) v(band2) v(outn)
 + v(outp) v(vdd) v(xdut.gn) v(xdut.gp) v(xdut.tail) v(xdut.vbg) v(xdut.vmid) v(xdut.vsw)
 + v(xdut.xamp.vctl) v(xdut.xamp.vpk) v(xdut.xamp.vrep) v(xdut.xbuffer.src)
-+ v(xdut.xcore.xbank.a0) v(xdut.xcore.xbank.a1) v(xdut.xcore.xbank.a2)
-+ v(xdut.xcore.xbank.b0) v(xdut.xcore.xbank.b1) v(xdut.xcore.xbank.b2)
-+ v(xdut.xcore.xbank.inv0) v(xdut.xcore.xbank.inv1) v(xdut.xcore.xbank.inv2)
-+ v(xdut.xcore.xbank.q0) v(xdut.xcore.xbank.q1) v(xdut.xcore.xbank.q2)
-+ v(xdut.xcore.xbank.sw0) v(xdut.xcore.xbank.sw1) v(xdut.xcore.xbank.sw2)
-+ v(xdut.xcore.xvar.vgn_hi) v(xdut.xcore.xvar.vgn_lo) v(xdut.xcore.xvar.vgp_hi)
-+ v(xdut.xcore.xvar.vgp_lo) v(xdut.xtail.band0_n) v(xdut.xtail.band1_n)
++ v(xdut.xcore.xbank_a0) v(xdut.xcore.xbank_a1) v(xdut.xcore.xbank_a2)
++ v(xdut.xcore.xbank_b0) v(xdut.xcore.xbank_b1) v(xdut.xcore.xbank_b2)
++ v(xdut.xcore.xbank_inv0) v(xdut.xcore.xbank_inv1) v(xdut.xcore.xbank_inv2)
++ v(xdut.xcore.xbank_q0) v(xdut.xcore.xbank_q1) v(xdut.xcore.xbank_q2)
++ v(xdut.xcore.xbank_sw0) v(xdut.xcore.xbank_sw1) v(xdut.xcore.xbank_sw2)
++ v(xdut.xcore.xvar_vgn_hi) v(xdut.xcore.xvar_vgn_lo) v(xdut.xcore.xvar_vgp_hi)
++ v(xdut.xcore.xvar_vgp_lo) v(xdut.xtail.band0_n) v(xdut.xtail.band1_n)
 + v(xdut.xtail.band2_n) v(xdut.xtail.d0) v(xdut.xtail.d1) v(xdut.xtail.d2)
 + v(xdut.xtail.ng)
 
@@ -50,28 +51,28 @@ set stress_labels = ( pair.m1:tp pair.m1:tail pair.m1:0 pair.m2:tn pair.m2:tail
 + amplitude.m16:0 buffer.m1:outn buffer.m1:src buffer.m1:0 buffer.m2:outp buffer.m2:src
 + buffer.m2:0 )
 set stress_gates = ( xdut.gn xdut.gn xdut.gn xdut.gp xdut.gp xdut.gp
-+ xdut.xcore.xvar.vgp_lo xdut.xcore.xvar.vgp_lo xdut.xcore.xvar.vgn_lo
-+ xdut.xcore.xvar.vgn_lo xdut.xcore.xvar.vgp_hi xdut.xcore.xvar.vgn_hi
-+ xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0
-+ xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 xdut.xcore.xbank.sw0 band0 band0 band0
++ xdut.xcore.xvar_vgp_lo xdut.xcore.xvar_vgp_lo xdut.xcore.xvar_vgn_lo
++ xdut.xcore.xvar_vgn_lo xdut.xcore.xvar_vgp_hi xdut.xcore.xvar_vgn_hi
++ xdut.xcore.xbank_sw0 xdut.xcore.xbank_sw0 xdut.xcore.xbank_sw0 xdut.xcore.xbank_sw0
++ xdut.xcore.xbank_sw0 xdut.xcore.xbank_sw0 xdut.xcore.xbank_sw0 band0 band0 band0
 + xdut.xtail.band0_n xdut.xtail.band0_n xdut.xtail.band0_n band0 band0 band0
-+ xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1
-+ xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 xdut.xcore.xbank.sw1 band1 band1 band1
++ xdut.xcore.xbank_sw1 xdut.xcore.xbank_sw1 xdut.xcore.xbank_sw1 xdut.xcore.xbank_sw1
++ xdut.xcore.xbank_sw1 xdut.xcore.xbank_sw1 xdut.xcore.xbank_sw1 band1 band1 band1
 + xdut.xtail.band1_n xdut.xtail.band1_n xdut.xtail.band1_n band1 band1 band1
-+ xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2
-+ xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 xdut.xcore.xbank.sw2 band2 band2 band2
++ xdut.xcore.xbank_sw2 xdut.xcore.xbank_sw2 xdut.xcore.xbank_sw2 xdut.xcore.xbank_sw2
++ xdut.xcore.xbank_sw2 xdut.xcore.xbank_sw2 xdut.xcore.xbank_sw2 band2 band2 band2
 + xdut.xtail.band2_n xdut.xtail.band2_n xdut.xtail.band2_n band2 band2 band2
 + xdut.xtail.ng xdut.xtail.ng xdut.gp xdut.gp xdut.gp xdut.gn xdut.gn xdut.gn xdut.vbg
 + xdut.vbg xdut.vbg xdut.xamp.vctl xdut.xamp.vctl xdut.gp xdut.gp xdut.gp xdut.gn
 + xdut.gn xdut.gn )
 set stress_others = ( xdut.tp xdut.tail 0 xdut.tn xdut.tail 0 vtune 0 vtune 0 vtune
-+ vtune xdut.xcore.xbank.a0 xdut.xcore.xbank.b0 0 xdut.xcore.xbank.q0 xdut.vmid
-+ xdut.xcore.xbank.q0 0 xdut.xcore.xbank.inv0 xdut.vsw 0 xdut.tail xdut.xtail.d0 0
-+ xdut.xtail.band0_n xdut.vsw 0 xdut.xcore.xbank.a1 xdut.xcore.xbank.b1 0
-+ xdut.xcore.xbank.q1 xdut.vmid xdut.xcore.xbank.q1 0 xdut.xcore.xbank.inv1 xdut.vsw 0
-+ xdut.tail xdut.xtail.d1 0 xdut.xtail.band1_n xdut.vsw 0 xdut.xcore.xbank.a2
-+ xdut.xcore.xbank.b2 0 xdut.xcore.xbank.q2 xdut.vmid xdut.xcore.xbank.q2 0
-+ xdut.xcore.xbank.inv2 xdut.vsw 0 xdut.tail xdut.xtail.d2 0 xdut.xtail.band2_n
++ vtune xdut.xcore.xbank_a0 xdut.xcore.xbank_b0 0 xdut.xcore.xbank_q0 xdut.vmid
++ xdut.xcore.xbank_q0 0 xdut.xcore.xbank_inv0 xdut.vsw 0 xdut.tail xdut.xtail.d0 0
++ xdut.xtail.band0_n xdut.vsw 0 xdut.xcore.xbank_a1 xdut.xcore.xbank_b1 0
++ xdut.xcore.xbank_q1 xdut.vmid xdut.xcore.xbank_q1 0 xdut.xcore.xbank_inv1 xdut.vsw 0
++ xdut.tail xdut.xtail.d1 0 xdut.xtail.band1_n xdut.vsw 0 xdut.xcore.xbank_a2
++ xdut.xcore.xbank_b2 0 xdut.xcore.xbank_q2 xdut.vmid xdut.xcore.xbank_q2 0
++ xdut.xcore.xbank_inv2 xdut.vsw 0 xdut.tail xdut.xtail.d2 0 xdut.xtail.band2_n
 + xdut.vsw 0 xdut.tail 0 vdd xdut.xamp.vpk 0 vdd xdut.xamp.vpk 0 vdd xdut.xamp.vrep 0
 + xdut.tail 0 outn xdut.xbuffer.src 0 outp xdut.xbuffer.src 0 )
 

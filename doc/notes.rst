@@ -333,3 +333,26 @@ amplitude stays within 15%. The reference must become a voltage over a
 resistor of the same kind. vbg and vhi also move with the supply through
 the Vgs multiplier's mirror, to 1.254 V and 1.631 V at ss, -40 C and 1.98 V.
 Both stand open in the pending list.
+
+Drawn core wiring lowered the bands
+-----------------------------------
+
+The first extraction of the drawn core put band 0 at 0.3 V at 2.078 GHz and
+band 7 at 1.5 V at 2.600 GHz at tt (core bench), against 2.153 and
+2.762 GHz on the schematic. Band 7 moved the most, so the drawing added a
+fixed capacitance, about 0.28 pF across the tank. Most of it is the coupling
+from the tank trunks to the varactor gate nodes and to the bank's plates,
+which the schematic's bottom-plate estimates do not hold. The feed
+capacitors CF1 and CF2 went from 19.9 to 18.0 um square, and the core bench
+then gave 2.158 and 2.762 GHz at tt.
+
+Extracted core seven times slower
+---------------------------------
+
+Magic writes each transistor finger as a device of its own, 293 in the core
+against 22 on the schematic, and the core bench at tt took over ten minutes
+against 1.5 on the schematic. Parallel fingers with the same nets, length
+and width are now merged back into one device with nf fingers and their
+diffusion areas added (``python3 -m redtankvco.extract``, run by
+``make layout``), and every wiring capacitor is kept. The bench takes the
+same time as on the schematic.
