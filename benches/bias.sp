@@ -1,4 +1,4 @@
-bias: vco_bias outputs with en low and high, vmid and vsw under load, vbg held while disabled
+bias: vco_bias outputs with en low and high, settling after en, kicks on vmid and vsw, noise at 1 MHz
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd} ac 1
@@ -14,66 +14,71 @@ xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad='int((nf+1)/2) * 
 
 xbias nbias en vbg vlo vhi vmid vsw vdd 0 vco_bias
 
-* LOADS
-* 2 uA out of vmid from 0.5 us (en low) and again from 4 us (en high), 20 uA out
-* of vsw from 4.5 us, a 10 uA step out of vbg at 5 us.
-ivmid vmid 0 pwl(0 0 0.5u 0 0.501u 2u 0.9u 2u 0.901u 0 4u 0 4.001u 2u)
-ivsw vsw 0 pwl(0 0 4.5u 0 4.501u 20u)
-ivbg vbg 0 pwl(0 0 5u 0 5.001u 10u)
+* KICKS
+* Every output feeds gates only. A band change draws charge from vmid (the off
+* channels) and vsw (the switch gates): 0.5 pC from vmid at 5 us and 1 pC from
+* vsw at 6 us, each in 10 ns.
+ivmid vmid 0 pwl(0 0 5u 0 5.001u 50u 5.01u 50u 5.011u 0)
+ivsw vsw 0 pwl(0 0 6u 0 6.001u 100u 6.01u 100u 6.011u 0)
 
 .control
 set num_threads=1
 save v(vbg) v(vlo) v(vhi) v(vmid) v(vsw) i(vdd)
-tran 1n 6u 0 2n
+tran 1n 8u 0 2n
 
 * EN LOW
-meas tran idd_off avg i(vdd) from=0.3u to=0.45u
-meas tran vmid_off_v avg v(vmid) from=0.4u to=0.45u
-meas tran vmid_off_load_v avg v(vmid) from=0.85u to=0.9u
-meas tran vsw_off_v avg v(vsw) from=0.4u to=0.45u
-meas tran vbg_off_v avg v(vbg) from=0.4u to=0.45u
-meas tran vbg_off_load_v avg v(vbg) from=0.85u to=0.9u
-meas tran vbg_off_min_v min v(vbg) from=0 to=1u
-meas tran vlo_off_v avg v(vlo) from=0.4u to=0.45u
-meas tran vhi_off_v avg v(vhi) from=0.4u to=0.45u
+meas tran idd_off avg i(vdd) from=0.8u to=0.95u
+meas tran vmid_off_v avg v(vmid) from=0.8u to=0.95u
+meas tran vsw_off_v avg v(vsw) from=0.8u to=0.95u
+meas tran vbg_off_v avg v(vbg) from=0.8u to=0.95u
+meas tran vlo_off_v avg v(vlo) from=0.8u to=0.95u
+meas tran vhi_off_v avg v(vhi) from=0.8u to=0.95u
 let idd_off_ua = -idd_off * 1e6
-print idd_off_ua vmid_off_v vmid_off_load_v vsw_off_v
-print vbg_off_v vbg_off_load_v vbg_off_min_v vlo_off_v vhi_off_v
+print idd_off_ua vmid_off_v vsw_off_v vbg_off_v vlo_off_v vhi_off_v
 
 * EN HIGH
-meas tran vbg_v avg v(vbg) from=3.9u to=4u
-meas tran vlo_v avg v(vlo) from=3.9u to=4u
-meas tran vhi_v avg v(vhi) from=3.9u to=4u
-meas tran vmid_v avg v(vmid) from=3.9u to=4u
-meas tran vsw_v avg v(vsw) from=3.9u to=4u
-meas tran idd avg i(vdd) from=3.9u to=4u
+meas tran vbg_v avg v(vbg) from=4.8u to=4.9u
+meas tran vlo_v avg v(vlo) from=4.8u to=4.9u
+meas tran vhi_v avg v(vhi) from=4.8u to=4.9u
+meas tran vmid_v avg v(vmid) from=4.8u to=4.9u
+meas tran vsw_v avg v(vsw) from=4.8u to=4.9u
+meas tran idd avg i(vdd) from=4.8u to=4.9u
 let idd_ua = -idd * 1e6
 print vbg_v vlo_v vhi_v vmid_v vsw_v idd_ua
 
 * SETTLING FROM EN
-* Time from en to vbg, vlo and vhi within 1% of their final values
+* Time from en to within 1% of the final value, and the error left 1 us after
+* en, when the benches of the whole circuit take their first window
 let vbg_level = 0.99 * vbg_v
 let vlo_level = 0.99 * vlo_v
 let vhi_level = 0.99 * vhi_v
-meas tran vbg_in when v(vbg) = $&vbg_level cross=1
-meas tran vlo_in when v(vlo) = $&vlo_level cross=1
-meas tran vhi_in when v(vhi) = $&vhi_level cross=1
+meas tran vbg_in when v(vbg) = $&vbg_level cross=last
+meas tran vlo_in when v(vlo) = $&vlo_level cross=last
+meas tran vhi_in when v(vhi) = $&vhi_level cross=last
 let vbg_settle_us = (vbg_in - 1u) * 1e6
 let vlo_settle_us = (vlo_in - 1u) * 1e6
 let vhi_settle_us = (vhi_in - 1u) * 1e6
 print vbg_settle_us vlo_settle_us vhi_settle_us
+meas tran vbg_early avg v(vbg) from=1.95u to=2u
+meas tran vlo_early avg v(vlo) from=1.95u to=2u
+meas tran vhi_early avg v(vhi) from=1.95u to=2u
+let vbg_error_mv = (vbg_early - vbg_v) * 1e3
+let vlo_error_mv = (vlo_early - vlo_v) * 1e3
+let vhi_error_mv = (vhi_early - vhi_v) * 1e3
+print vbg_error_mv vlo_error_mv vhi_error_mv
 
-* LOADED
-meas tran vmid_load_v avg v(vmid) from=4.4u to=4.5u
-meas tran vsw_load_v avg v(vsw) from=4.9u to=5u
-meas tran vbg_load_v avg v(vbg) from=5.9u to=6u
-print vmid_load_v vsw_load_v vbg_load_v
+* KICKED
+meas tran vmid_kick_v min v(vmid) from=5u to=5.9u
+meas tran vsw_kick_v min v(vsw) from=6u to=7.9u
+meas tran vmid_end_v avg v(vmid) from=5.8u to=5.9u
+meas tran vsw_end_v avg v(vsw) from=7.8u to=7.9u
+print vmid_kick_v vmid_end_v vsw_kick_v vsw_end_v
 
 * NOISE AT 1 MHZ
 * Output noise of each bias that reaches the tank, enabled, for the phase-noise
 * budget. The stand-in diode's noise is included, as the tail's reference would be.
 destroy all
-foreach output vlo vhi vbg
+foreach output vlo vhi vbg vmid vsw
   save onoise_spectrum inoise_spectrum onoise_total inoise_total
   noise v($output) vdd lin 2 1meg 1.001meg
   setplot previous

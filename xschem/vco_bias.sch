@@ -13,12 +13,55 @@ C {devices/opin.sym} -300 -380 0 0 {name=p6 lab=vmid}
 C {devices/opin.sym} -300 -340 0 0 {name=p7 lab=vsw}
 C {devices/iopin.sym} -300 -300 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 -260 0 0 {name=p9 lab=vss}
-T {vbg, vlo and vhi are resistor multiples of one Vgs at the reference density, not a pair replica on a resistor} -300 -800 0 0 0.25 0.25 {}
-T {A replica tracks the pair's 0.11 V Vgs spread and the poly's 15% corner, which leaves the 1.10 to 1.20 V window} -300 -770 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=M1
-L=4
-W=17.4
-nf=2
+T {vbg, vlo, vhi, vmid and vsw are fixed fractions of one regulated rail, vreg, which a bandgap core holds against supply, process and temperature} -300 -900 0 0 0.3 0.3 {}
+T {vreg is 1.55 V so that the pass device still regulates at 1.62 V. Each output reaches its pin through a long RC, bypassed while en is low and for a while after it rises} -300 -860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pnp_05v5.sym} 100 -100 0 0 {name=Q1
+model=pnp_05v5_W3p40L3p40
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 sig_type=std_logic lab=ea}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 sig_type=std_logic lab=vss}
+T {Q1 : Q2 = 1 : 8, 10 uA each. Q2 placed around Q1} 190 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pnp_05v5.sym} 500 -100 0 0 {name=Q2
+model=pnp_05v5_W3p40L3p40
+m=8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=l4 sig_type=std_logic lab=eb}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 -300 0 0 {name=RA1
+L=70
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 -330 0 1 {name=l7 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 100 -270 0 1 {name=l8 sig_type=std_logic lab=ea}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {RA1 = RA2, about 33 kohm. Sets the PTAT share so that vreg, not ref, has zero temperature coefficient} 190 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -300 0 0 {name=RA2
+L=70
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -330 0 1 {name=l10 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 500 -270 0 1 {name=l11 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 -200 0 0 {name=R1
+L=10.3
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -230 0 1 {name=l13 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 500 -170 0 1 {name=l14 sig_type=std_logic lab=eb}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {5.4 kohm: VT ln 8 / R1 = 10 uA a leg at 27 C} 590 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M1
+L=1
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,14 +72,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -630 0 1 {name=lM1t sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=lM1g sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 120 -570 0 1 {name=lM1s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 -600 0 1 {name=lM1b sig_type=std_logic lab=vss}
-T {50 uA. L 4 um: its flicker noise reaches vbg, vlo and vhi through the multiplier} 190 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M2
+C {devices/lab_pin.sym} 920 70 0 1 {name=l16 sig_type=std_logic lab=tailn}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l17 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l19 sig_type=std_logic lab=vss}
+T {Tail, about 25 uA from nbias} 990 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M2
+L=2
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l20 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l21 sig_type=std_logic lab=ea}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l22 sig_type=std_logic lab=tailn}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l23 sig_type=std_logic lab=vss}
+T {lvt pair, because its gates sit at VBE (0.55 to 0.85 V over temperature). 20/2 um for low flicker noise} 990 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M3
+L=2
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l24 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l25 sig_type=std_logic lab=xb}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l26 sig_type=std_logic lab=tailn}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M4
 L=1
-W=40
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -48,15 +128,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -430 0 1 {name=lM2t sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -400 0 0 {name=lM2g sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 120 -370 0 1 {name=lM2s sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 120 -400 0 1 {name=lM2b sig_type=std_logic lab=vdd}
-T {M2 and M3 long and wide, so M3 keeps its current with 0.1 V across it at 1.62 V} 190 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M3
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l29 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l30 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l31 sig_type=std_logic lab=vdd}
+T {Wide mirror: low Vsg leaves the pair its drain headroom at 1.62 V and -40 C} 1390 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M5
 L=1
-W=80
-nf=8
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,12 +147,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -230 0 1 {name=lM3t sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 -200 0 0 {name=lM3g sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 120 -170 0 1 {name=lM3s sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 120 -200 0 1 {name=lM3b sig_type=std_logic lab=vdd}
-T {100 uA into the multiplier} 190 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M4
+C {devices/lab_pin.sym} 920 -330 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l33 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 920 -270 0 1 {name=l34 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 920 -300 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=M6
 L=0.15
 W=1
 nf=1
@@ -86,15 +165,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -30 0 1 {name=lM4t sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 0 0 0 {name=lM4g sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 120 30 0 1 {name=lM4s sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 120 0 0 1 {name=lM4b sig_type=std_logic lab=vdd}
-T {Turns the mirror off while disabled} 190 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M5
-L=2
-W=22.4
-nf=4
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l37 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 920 -470 0 1 {name=l38 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 920 -500 0 1 {name=l39 sig_type=std_logic lab=vdd}
+T {Holds the pass device off while en is low} 990 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M7
+L=0.35
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,88 +181,20 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -630 0 1 {name=lM5t sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=lM5g sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 920 -570 0 1 {name=lM5s sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 920 -600 0 1 {name=lM5b sig_type=std_logic lab=vss}
-T {About 65 uA near the zero-temperature-coefficient density, where Vgs moves about 35 mV over the corners against 110 mV for a pair device. 22.4/2 um for low flicker noise} 990 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -450 0 0 {name=R1
-L=24.8
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 920 -480 0 1 {name=lR1p sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 920 -420 0 1 {name=lR1m sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 900 -450 0 0 {name=lR1b sig_type=std_logic lab=vss}
-T {top = 1.94 Vgs, about 1.5 V} 1010 -470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -330 0 0 {name=R2
-L=7.6
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 920 -360 0 1 {name=lR2p sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=lR2m sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 900 -330 0 0 {name=lR2b sig_type=std_logic lab=vss}
-T {vbg = 1.49 Vgs, 1.15 V} 1010 -350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -210 0 0 {name=R3
-L=19.7
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 920 -240 0 1 {name=lR3p sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=lR3m sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 900 -210 0 0 {name=lR3b sig_type=std_logic lab=vss}
-T {lo = 1.36 Vgs, about 1.05 V} 1010 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 920 -90 0 0 {name=R4
-L=55.4
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 920 -120 0 1 {name=lR4p sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 920 -60 0 1 {name=lR4m sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 900 -90 0 0 {name=lR4b sig_type=std_logic lab=vss}
-T {27.6 kohm, 28 uA string} 1010 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 100 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 70 0 1 {name=lC1t sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 920 130 0 1 {name=lC1b sig_type=std_logic lab=vss}
-T {2.9 pF, takes the secondary's common-mode current} 1010 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -450 0 0 {name=R5
-L=11
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 -480 0 1 {name=lR5p sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 1500 -420 0 1 {name=lR5m sig_type=std_logic lab=vlo}
-C {devices/lab_pin.sym} 1480 -450 0 0 {name=lR5b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -330 0 1 {name=lC2t sig_type=std_logic lab=vlo}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=lC2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -450 0 0 {name=R6
-L=11
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1700 -480 0 1 {name=lR6p sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 1700 -420 0 1 {name=lR6m sig_type=std_logic lab=vhi}
-C {devices/lab_pin.sym} 1680 -450 0 0 {name=lR6b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -330 0 1 {name=lC3t sig_type=std_logic lab=vhi}
-C {devices/lab_pin.sym} 1700 -270 0 1 {name=lC3b sig_type=std_logic lab=vss}
-T {R5 C2 (10 kohm, 5 pF) and R6 C3 (10 kohm, 20 pF): vlo and vhi feed gates only, so no DC drop. The vhi pole near 0.8 MHz takes about 40% off the string's noise at 1 MHz} 1500 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -600 0 0 {name=R7
-L=21
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2300 -630 0 1 {name=lR7p sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2300 -570 0 1 {name=lR7m sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 2280 -600 0 0 {name=lR7b sig_type=std_logic lab=vss}
-T {about 10 kohm: vsw sits 0.12 to 0.15 V below vdd at 1.62 V, where the clamp barely conducts} 2390 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -400 0 0 {name=M6
-L=1
+C {devices/lab_pin.sym} 1720 -530 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 -500 0 0 {name=l41 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1720 -470 0 1 {name=l42 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1720 -500 0 1 {name=l43 sig_type=std_logic lab=vdd}
+T {Pass device, 120/0.35 um: still regulates with 70 mV across it at 1.62 V} 1790 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=l44 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1700 -270 0 1 {name=l45 sig_type=std_logic lab=out}
+T {Miller capacitor, 0.45 pF} 1790 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M17
+L=0.5
 W=2
 nf=1
 mult=1
@@ -196,57 +207,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 -430 0 1 {name=lM6t sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 2280 -400 0 0 {name=lM6g sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 2320 -370 0 1 {name=lM6s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2320 -400 0 1 {name=lM6b sig_type=std_logic lab=vss}
-T {Shunt clamp, vsw = 2 Vgs: at most about 1.7 V at 1.98 V} 2390 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -400 0 0 {name=R8
-L=100
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2500 -430 0 1 {name=lR8p sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 2500 -370 0 1 {name=lR8m sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 2480 -400 0 0 {name=lR8b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -250 0 0 {name=R9
-L=100
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2500 -280 0 1 {name=lR9p sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 2500 -220 0 1 {name=lR9m sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2480 -250 0 0 {name=lR9b sig_type=std_logic lab=vss}
-T {R8 R9 about 90 kohm each: vmid = vsw / 2, alive while en is low} 2590 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -100 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -130 0 1 {name=lC4t sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 2300 -70 0 1 {name=lC4b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -100 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -130 0 1 {name=lC5t sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 2500 -70 0 1 {name=lC5b sig_type=std_logic lab=vss}
-T {vsw and vmid decoupling, about 1.8 pF each} 2590 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M7
-L=0.15
-W=40
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 270 0 1 {name=lM7t sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 880 300 0 0 {name=lM7g sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 920 330 0 1 {name=lM7s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 300 0 1 {name=lM7b sig_type=std_logic lab=vss}
-T {Foot switch: the string and M5 float while disabled, so vmid can hold them. About 15 ohm at 93 uA, which lifts vbg by 2 to 3 mV} 990 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M8
-L=0.5
-W=4
+C {devices/lab_pin.sym} 1320 270 0 1 {name=l46 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l47 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 300 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {Start-up. The core also rests at zero current, so M17 pulls the pass gate down until ref passes one threshold} 1390 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=M18
+L=8
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -258,8 +226,396 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 470 0 1 {name=lM8t sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 880 500 0 0 {name=lM8g sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 920 530 0 1 {name=lM8s sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 920 500 0 1 {name=lM8b sig_type=std_logic lab=vbg}
-T {Holds vbg, and through the string vlo and vhi, at vmid while en is low, so the pair gates never sit at 0 V against drains at vdd. Body on vbg, the higher side when enabled} 990 480 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1320 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 530 0 1 {name=l52 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1320 500 0 1 {name=l53 sig_type=std_logic lab=vdd}
+T {About 0.3 uA} 1390 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=M19
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l54 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1280 700 0 0 {name=l55 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 700 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -100 0 0 {name=R7
+L=212
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -130 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 -70 0 1 {name=l59 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {100 kohm keep-alive: vreg, vsw and vmid sit near 1 V while en is low} 1790 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -500 0 0 {name=RU
+L=19.4
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 -530 0 1 {name=l61 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2300 -470 0 1 {name=l62 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 2280 -500 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {vreg = 1.30 ref at 27 C} 2390 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -300 0 0 {name=RY
+L=87
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 -330 0 1 {name=l64 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 2300 -270 0 1 {name=l65 sig_type=std_logic lab=fy}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=M15
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l67 sig_type=std_logic lab=fy}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l68 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {Feet of both chains, open while en is low} 2390 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -700 0 0 {name=RO1
+L=1.2
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -730 0 1 {name=l71 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2900 -670 0 1 {name=l72 sig_type=std_logic lab=hit}
+C {devices/lab_pin.sym} 2880 -700 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {Taps at 1.50, 1.15, 1.05 and 0.80 V of the 1.55 V rail, 45 uA} 2990 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -600 0 0 {name=RO2
+L=15.4
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -630 0 1 {name=l74 sig_type=std_logic lab=hit}
+C {devices/lab_pin.sym} 2900 -570 0 1 {name=l75 sig_type=std_logic lab=bgt}
+C {devices/lab_pin.sym} 2880 -600 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -500 0 0 {name=RO3
+L=3.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -530 0 1 {name=l77 sig_type=std_logic lab=bgt}
+C {devices/lab_pin.sym} 2900 -470 0 1 {name=l78 sig_type=std_logic lab=lot}
+C {devices/lab_pin.sym} 2880 -500 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -400 0 0 {name=RO4
+L=10.7
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -430 0 1 {name=l80 sig_type=std_logic lab=lot}
+C {devices/lab_pin.sym} 2900 -370 0 1 {name=l81 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -300 0 0 {name=RO5
+L=36.7
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -330 0 1 {name=l83 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 2900 -270 0 1 {name=l84 sig_type=std_logic lab=fo}
+C {devices/lab_pin.sym} 2880 -300 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=M16
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -130 0 1 {name=l86 sig_type=std_logic lab=fo}
+C {devices/lab_pin.sym} 2880 -100 0 0 {name=l87 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2920 -70 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 -100 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 -700 0 0 {name=RFH
+L=500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 -730 0 1 {name=l90 sig_type=std_logic lab=hit}
+C {devices/lab_pin.sym} 3500 -670 0 1 {name=l91 sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 3480 -700 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {500 kohm and 60 pF: the rail's 0.35 uV/rtHz at 1 MHz falls under 1 nV/rtHz at vhi. C3 is large so that a vtune step moves vhi by under 3% of the step} 3590 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -550 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=12 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -580 0 1 {name=l93 sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 3500 -520 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -700 0 0 {name=M8
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -730 0 1 {name=l95 sig_type=std_logic lab=hit}
+C {devices/lab_pin.sym} 3880 -700 0 0 {name=l96 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 3920 -670 0 1 {name=l97 sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 3920 -700 0 1 {name=l98 sig_type=std_logic lab=hit}
+T {Bypass switches. PMOS with the body on the tap, so no body effect at 1.05 V} 3990 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 -350 0 0 {name=RFB
+L=300
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 -380 0 1 {name=l99 sig_type=std_logic lab=bgt}
+C {devices/lab_pin.sym} 3500 -320 0 1 {name=l100 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 3480 -350 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {300 kohm and 5 pF. vbg feeds only gates} 3590 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -200 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -230 0 1 {name=l102 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 3500 -170 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -350 0 0 {name=M10
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -380 0 1 {name=l104 sig_type=std_logic lab=bgt}
+C {devices/lab_pin.sym} 3880 -350 0 0 {name=l105 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 3920 -320 0 1 {name=l106 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 3920 -350 0 1 {name=l107 sig_type=std_logic lab=bgt}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 0 0 0 {name=RFL
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 -30 0 1 {name=l108 sig_type=std_logic lab=lot}
+C {devices/lab_pin.sym} 3500 30 0 1 {name=l109 sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {200 kohm and 5 pF} 3590 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 150 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 120 0 1 {name=l111 sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 3500 180 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 0 0 0 {name=M9
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -30 0 1 {name=l113 sig_type=std_logic lab=lot}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l114 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 3920 30 0 1 {name=l115 sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 3920 0 0 1 {name=l116 sig_type=std_logic lab=lot}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 350 0 0 {name=RFM
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 320 0 1 {name=l117 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 3500 380 0 1 {name=l118 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 3480 350 0 0 {name=l119 sig_type=std_logic lab=vss}
+T {400 kohm and 5 pF. vmid carries no DC load, and C5 takes the charge of the bank's off channels when the band changes} 3590 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 470 0 1 {name=l120 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 3500 530 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 350 0 0 {name=M21
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 320 0 1 {name=l122 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 3880 350 0 0 {name=l123 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 3920 380 0 1 {name=l124 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 3920 350 0 1 {name=l125 sig_type=std_logic lab=vss}
+T {lvt NMOS: 0.8 V is too low for a PMOS switch at ss and -40 C} 3990 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 700 0 0 {name=RS
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 670 0 1 {name=l126 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 3500 730 0 1 {name=l127 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 3480 700 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {100 kohm and 20 pF. vsw feeds only inverters and switch gates} 3590 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 850 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 820 0 1 {name=l129 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 3500 880 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 700 0 0 {name=M20
+L=0.15
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 670 0 1 {name=l131 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 3880 700 0 0 {name=l132 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 3920 730 0 1 {name=l133 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 3920 700 0 1 {name=l134 sig_type=std_logic lab=vreg}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -500 0 0 {name=M11
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4720 -530 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4680 -500 0 0 {name=l136 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 4720 -470 0 1 {name=l137 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4720 -500 0 1 {name=l138 sig_type=std_logic lab=vdd}
+T {The bypass stays closed while en is low and for 0.5 to 1.0 us after it rises, until vreg has settled. The filters then keep their charge} 4790 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -300 0 0 {name=M12
+L=4
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4720 -330 0 1 {name=l139 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4680 -300 0 0 {name=l140 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 4720 -270 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4720 -300 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {About 1 uA from nbias into C6} 4790 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -100 0 0 {name=C6 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4700 -130 0 1 {name=l143 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4700 -70 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {1.1 pF} 4790 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -500 0 0 {name=M13
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 -530 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5080 -500 0 0 {name=l146 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 5120 -470 0 1 {name=l147 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5120 -500 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 -300 0 0 {name=M14
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 -330 0 1 {name=l149 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5080 -300 0 0 {name=l150 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 5120 -270 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 -300 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -500 0 0 {name=M22
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5520 -530 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5480 -500 0 0 {name=l154 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5520 -470 0 1 {name=l155 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 5520 -500 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -300 0 0 {name=M23
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5520 -330 0 1 {name=l157 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 5480 -300 0 0 {name=l158 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5520 -270 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5520 -300 0 1 {name=l160 sig_type=std_logic lab=vss}

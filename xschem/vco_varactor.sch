@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=lCHNb sig_type=std_logic lab=vgn_hi}
 C {devices/capa.sym} 1000 0 0 0 {name=CBHN value="'4 * (12.4e-18 * 26.8 * 26.8 + 41e-18 * 4 * 26.8)'" m=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=lCBHNp sig_type=std_logic lab=vgn_hi}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=lCBHNm sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RHP L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RHP L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=lRHPp sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 600 230 0 0 {name=lRHPm sig_type=std_logic lab=vgp_hi}
 C {devices/lab_pin.sym} 580 200 0 0 {name=lRHPb sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=RHN L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=RHN L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 0 {name=lRHNp sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 900 230 0 0 {name=lRHNm sig_type=std_logic lab=vgn_hi}
 C {devices/lab_pin.sym} 880 200 0 0 {name=lRHNb sig_type=std_logic lab=vss}
