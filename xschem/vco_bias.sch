@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 1320 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l52 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {About 0.3 uA} 1390 480 0 0 0.25 0.25 {}
+T {About 1.4 uA} 1390 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=M19
 L=0.5
 W=2
@@ -266,7 +266,7 @@ mult=1}
 C {devices/lab_pin.sym} 2300 -530 0 1 {name=l61 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2300 -470 0 1 {name=l62 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 2280 -500 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {vreg = 1.30 ref at 27 C} 2390 -520 0 0 0.25 0.25 {}
+T {vreg = 1.42 ref at 27 C} 2390 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -300 0 0 {name=RY
 L=87
 model=res_high_po_0p69
@@ -302,7 +302,7 @@ mult=1}
 C {devices/lab_pin.sym} 2900 -730 0 1 {name=l71 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2900 -670 0 1 {name=l72 sig_type=std_logic lab=hit}
 C {devices/lab_pin.sym} 2880 -700 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {Taps at 1.50, 1.15, 1.05 and 0.80 V of the 1.55 V rail, 45 uA} 2990 -720 0 0 0.25 0.25 {}
+T {Taps at 1.50, 1.15, 1.05 and 0.80 V of the 1.55 V rail, 90 uA} 2990 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -600 0 0 {name=RO2
 L=15.4
 model=res_high_po_1p41
@@ -445,15 +445,15 @@ C {devices/lab_pin.sym} 3880 0 0 0 {name=l114 sig_type=std_logic lab=byp}
 C {devices/lab_pin.sym} 3920 30 0 1 {name=l115 sig_type=std_logic lab=vlo}
 C {devices/lab_pin.sym} 3920 0 0 1 {name=l116 sig_type=std_logic lab=lot}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3500 350 0 0 {name=RFM
-L=400
+L=21
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3500 320 0 1 {name=l117 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 3500 380 0 1 {name=l118 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3480 350 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {400 kohm and 5 pF. vmid carries no DC load, and C5 takes the charge of the bank's off channels when the band changes} 3590 330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {22 kohm and 40 pF. A band change draws about 3 pC from vmid into the off channels, so C5 holds the dip near 80 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz} 3590 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 470 0 1 {name=l120 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3500 530 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 350 0 0 {name=M21
@@ -523,7 +523,7 @@ C {devices/lab_pin.sym} 4720 -530 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4680 -500 0 0 {name=l136 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 4720 -470 0 1 {name=l137 sig_type=std_logic lab=slow}
 C {devices/lab_pin.sym} 4720 -500 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {The bypass stays closed while en is low and for 0.5 to 1.0 us after it rises, until vreg has settled. The filters then keep their charge} 4790 -520 0 0 0.25 0.25 {}
+T {The bypass closes for 0.5 to 1.0 us after en rises, until vreg and the taps have settled. The filters then keep their charge} 4790 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -300 0 0 {name=M12
 L=4
 W=0.5
@@ -542,7 +542,7 @@ C {devices/lab_pin.sym} 4720 -330 0 1 {name=l139 sig_type=std_logic lab=slow}
 C {devices/lab_pin.sym} 4680 -300 0 0 {name=l140 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 4720 -270 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4720 -300 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {About 1 uA from nbias into C6} 4790 -320 0 0 0.25 0.25 {}
+T {About 1 uA from nbias out of C6} 4790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -100 0 0 {name=C6 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4700 -130 0 1 {name=l143 sig_type=std_logic lab=slow}
 C {devices/lab_pin.sym} 4700 -70 0 1 {name=l144 sig_type=std_logic lab=vss}
@@ -565,9 +565,28 @@ C {devices/lab_pin.sym} 5120 -530 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5080 -500 0 0 {name=l146 sig_type=std_logic lab=slow}
 C {devices/lab_pin.sym} 5120 -470 0 1 {name=l147 sig_type=std_logic lab=byp}
 C {devices/lab_pin.sym} 5120 -500 0 1 {name=l148 sig_type=std_logic lab=vdd}
+T {NAND of en and slow: the bypass is open while en is low, so the filters keep their charge through short off times} 5190 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -700 0 0 {name=M24
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 -730 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5080 -700 0 0 {name=l150 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 5120 -670 0 1 {name=l151 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5120 -700 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 -300 0 0 {name=M14
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -579,10 +598,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 -330 0 1 {name=l149 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5080 -300 0 0 {name=l150 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 5120 -270 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 5120 -300 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 -330 0 1 {name=l153 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5080 -300 0 0 {name=l154 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 5120 -270 0 1 {name=l155 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 5120 -300 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 -100 0 0 {name=M25
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 -130 0 1 {name=l157 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 5080 -100 0 0 {name=l158 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 5120 -70 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 -100 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 -500 0 0 {name=M22
 L=0.15
 W=1
@@ -597,10 +634,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5520 -530 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5480 -500 0 0 {name=l154 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5520 -470 0 1 {name=l155 sig_type=std_logic lab=bypn}
-C {devices/lab_pin.sym} 5520 -500 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5520 -530 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5480 -500 0 0 {name=l162 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5520 -470 0 1 {name=l163 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 5520 -500 0 1 {name=l164 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 -300 0 0 {name=M23
 L=0.15
 W=0.5
@@ -615,7 +652,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5520 -330 0 1 {name=l157 sig_type=std_logic lab=bypn}
-C {devices/lab_pin.sym} 5480 -300 0 0 {name=l158 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5520 -270 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 5520 -300 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5520 -330 0 1 {name=l165 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 5480 -300 0 0 {name=l166 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5520 -270 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5520 -300 0 1 {name=l168 sig_type=std_logic lab=vss}
