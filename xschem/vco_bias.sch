@@ -476,15 +476,15 @@ C {devices/lab_pin.sym} 3920 380 0 1 {name=l124 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 3920 350 0 1 {name=l125 sig_type=std_logic lab=vss}
 T {lvt NMOS: 0.8 V is too low for a PMOS switch at ss and -40 C} 3990 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3500 700 0 0 {name=RS
-L=100
+L=9
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3500 670 0 1 {name=l126 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 3500 730 0 1 {name=l127 sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 3480 700 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {100 kohm and 20 pF. vsw feeds only inverters and switch gates} 3590 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 850 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
+T {10 kohm and 40 pF. A band change draws about 4 pC from vsw into the switch gates and their decoupling, so C4 holds the dip near 0.1 V and RS restores it within 0.5 us} 3590 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 850 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 820 0 1 {name=l129 sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 3500 880 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 700 0 0 {name=M20
