@@ -361,7 +361,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 -730 0 1 {name=l90 sig_type=std_logic lab=hit}
 C {devices/lab_pin.sym} 3500 -670 0 1 {name=l91 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 3480 -700 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {500 kohm and 60 pF: the rail's 0.35 uV/rtHz at 1 MHz falls under 1 nV/rtHz at vhi. C3 is large so that a vtune step moves vhi by under 3% of the step} 3590 -720 0 0 0.25 0.25 {}
+T {500 kohm and 60 pF: about 0.3 uV/rtHz of rail noise at 1 MHz is under 2 nV/rtHz at vhi. C3 is large because a vtune step moves vhi by about 2% of the step, which then decays over 30 us} 3590 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -550 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 -580 0 1 {name=l93 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 3500 -520 0 1 {name=l94 sig_type=std_logic lab=vss}
@@ -452,7 +452,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 320 0 1 {name=l117 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 3500 380 0 1 {name=l118 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3480 350 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {22 kohm and 40 pF. A band change draws about 3 pC from vmid into the off channels, so C5 holds the dip near 80 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz} 3590 330 0 0 0.25 0.25 {}
+T {22 kohm and 40 pF. A band change draws about 2 pC from vmid into the off channels, so C5 holds the dip near 50 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz} 3590 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 470 0 1 {name=l120 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3500 530 0 1 {name=l121 sig_type=std_logic lab=vss}
