@@ -452,41 +452,22 @@ mult=1}
 C {devices/lab_pin.sym} 3500 320 0 1 {name=l117 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 3500 380 0 1 {name=l118 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3480 350 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {22 kohm and 40 pF. A band change draws about 2 pC from vmid into the off channels, so C5 holds the dip near 50 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz} 3590 330 0 0 0.25 0.25 {}
+T {22 kohm and 40 pF, not bypassed. A band change draws about 2 pC from vmid into the off channels, so C5 holds the dip near 50 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz. At enable vmid relaxes from its off level instead of following the tap while the rail starts} 3590 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 470 0 1 {name=l120 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3500 530 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 350 0 0 {name=M21
-L=0.15
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3920 320 0 1 {name=l122 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 3880 350 0 0 {name=l123 sig_type=std_logic lab=bypn}
-C {devices/lab_pin.sym} 3920 380 0 1 {name=l124 sig_type=std_logic lab=midt}
-C {devices/lab_pin.sym} 3920 350 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {lvt NMOS: 0.8 V is too low for a PMOS switch at ss and -40 C} 3990 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3500 700 0 0 {name=RS
 L=9
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3500 670 0 1 {name=l126 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 3500 730 0 1 {name=l127 sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 3480 700 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3500 670 0 1 {name=l122 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 3500 730 0 1 {name=l123 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 3480 700 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {10 kohm and 40 pF. A band change draws about 4 pC from vsw into the switch gates and their decoupling, so C4 holds the dip near 0.1 V and RS restores it within 0.5 us} 3590 680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 850 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 820 0 1 {name=l129 sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 3500 880 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3500 820 0 1 {name=l125 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 3500 880 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 700 0 0 {name=M20
 L=0.15
 W=20
@@ -501,10 +482,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3920 670 0 1 {name=l131 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 3880 700 0 0 {name=l132 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 3920 730 0 1 {name=l133 sig_type=std_logic lab=vsw}
-C {devices/lab_pin.sym} 3920 700 0 1 {name=l134 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 3920 670 0 1 {name=l127 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 3880 700 0 0 {name=l128 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 3920 730 0 1 {name=l129 sig_type=std_logic lab=vsw}
+C {devices/lab_pin.sym} 3920 700 0 1 {name=l130 sig_type=std_logic lab=vreg}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -500 0 0 {name=M11
 L=0.15
 W=1
@@ -519,10 +500,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 -530 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 4680 -500 0 0 {name=l136 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 4720 -470 0 1 {name=l137 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 4720 -500 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4720 -530 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4680 -500 0 0 {name=l132 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 4720 -470 0 1 {name=l133 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4720 -500 0 1 {name=l134 sig_type=std_logic lab=vdd}
 T {The bypass closes for 0.5 to 1.0 us after en rises, until vreg and the taps have settled. The filters then keep their charge} 4790 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -300 0 0 {name=M12
 L=4
@@ -538,14 +519,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 -330 0 1 {name=l139 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 4680 -300 0 0 {name=l140 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 4720 -270 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4720 -300 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4720 -330 0 1 {name=l135 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4680 -300 0 0 {name=l136 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 4720 -270 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4720 -300 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {About 1 uA from nbias out of C6} 4790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -100 0 0 {name=C6 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 -130 0 1 {name=l143 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 4700 -70 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4700 -130 0 1 {name=l139 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4700 -70 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {1.1 pF} 4790 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 -500 0 0 {name=M13
 L=0.15
@@ -561,10 +542,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 -530 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5080 -500 0 0 {name=l146 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 5120 -470 0 1 {name=l147 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5120 -500 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5120 -530 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5080 -500 0 0 {name=l142 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 5120 -470 0 1 {name=l143 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5120 -500 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {NAND of en and slow: the bypass is open while en is low, so the filters keep their charge through short off times} 5190 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 -700 0 0 {name=M24
 L=0.15
@@ -580,10 +561,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 -730 0 1 {name=l149 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5080 -700 0 0 {name=l150 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 5120 -670 0 1 {name=l151 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5120 -700 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5120 -730 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5080 -700 0 0 {name=l146 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 5120 -670 0 1 {name=l147 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5120 -700 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 -300 0 0 {name=M14
 L=0.15
 W=1
@@ -598,10 +579,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 -330 0 1 {name=l153 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5080 -300 0 0 {name=l154 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 5120 -270 0 1 {name=l155 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 5120 -300 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 -330 0 1 {name=l149 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 5080 -300 0 0 {name=l150 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 5120 -270 0 1 {name=l151 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 5120 -300 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5100 -100 0 0 {name=M25
 L=0.15
 W=1
@@ -616,43 +597,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5120 -130 0 1 {name=l157 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 5080 -100 0 0 {name=l158 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 5120 -70 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 5120 -100 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 5500 -500 0 0 {name=M22
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 5520 -530 0 1 {name=l161 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 5480 -500 0 0 {name=l162 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5520 -470 0 1 {name=l163 sig_type=std_logic lab=bypn}
-C {devices/lab_pin.sym} 5520 -500 0 1 {name=l164 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5500 -300 0 0 {name=M23
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 5520 -330 0 1 {name=l165 sig_type=std_logic lab=bypn}
-C {devices/lab_pin.sym} 5480 -300 0 0 {name=l166 sig_type=std_logic lab=byp}
-C {devices/lab_pin.sym} 5520 -270 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 5520 -300 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 -130 0 1 {name=l153 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 5080 -100 0 0 {name=l154 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 5120 -70 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 -100 0 1 {name=l156 sig_type=std_logic lab=vss}
