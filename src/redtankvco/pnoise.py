@@ -114,7 +114,10 @@ class Source:
     "charge" pumps charge into the nodes of target and takes their measured mean voltage
     as the source, for nodes behind a large RC. density is ("sensor", instance, net) for
     the current that instance drives into net, ("node", nodes...) for the mean voltage of
-    nodes, or ("gate", net) for the gate-referred noise of the pair device on that gate.
+    nodes, ("gate", net) for the gate-referred noise of the pair device on that gate, or
+    ("loop", node, held) for the noise current into the held node referred back to a
+    voltage at node. gap_s, where set, replaces the circuit's gap before this source's
+    windows.
     """
     name: str
     unit: str
@@ -123,6 +126,7 @@ class Source:
     step: float
     density: tuple
     needs: str = ""
+    gap_s: float = 0.0
 
 
 SOURCES = (
@@ -138,15 +142,19 @@ SOURCES = (
            ("node", "xdut.xcore.xvar.vgp_hi", "xdut.xcore.xvar.vgn_hi")),
     Source("pair gate gp", "V", "series", ("xcore", "gp"), 30e-3, ("gate", "gp")),
     Source("pair gate gn", "V", "series", ("xcore", "gn"), 30e-3, ("gate", "gn")),
-    Source("amplitude detector", "V", "charge", ("xdut.xamp.vdet",), 2e-6, ("node", "xdut.xamp.vdet"),
-           needs="vco_amplitude"),
+    Source("amplitude loop at the error amplifier", "V", "charge", ("xdut.xamp.vref",), 10e-6,
+           ("loop", "xdut.xamp.vref", "xdut.xamp.vctl"), needs="vco_amplitude", gap_s=60e-9),
 )
 
 # The amplitude loop's integrator output (vctl) is held at its mean in the noise run, at
 # 1 MHz too, because the loop holds it there within its bandwidth. Its open-loop noise
 # would otherwise count the error amplifier once more through the boost current. The
-# detector's noise enters through the closed-loop step on vdet; the error amplifier's own
-# input noise is not in the estimate.
+# loop's row takes the noise current that the error amplifier drives into vctl, from the
+# detector, the reference and the amplifier itself, and divides it by the amplifier's
+# transconductance from vref. vdet is held at its mean in the oscillation at DC only, so
+# that the amplifier sits at its balanced operating point although the tank is still in
+# the noise run. vref sits outside the loop, so a charge step on it is an error that the
+# loop corrects, and its window waits for the loop to settle.
 
 
 @dataclass(frozen=True)
@@ -158,7 +166,7 @@ class Circuit:
     gap_s: float = 10e-9              # after each step, before its window
     charge_s: float = 8e-9            # charge pumping time of a charge source
     step_s: float = 10e-12
-    holds: tuple = ("xdut.xamp.vctl",)  # nodes the noise run holds at their mean
+    holds: tuple = ("xdut.xamp.vctl", "xdut.xamp.vdet")  # nodes the noise run holds at their mean
     held_at_ac: tuple = ("xdut.xamp.vctl",)  # of those, the ones held at 1 MHz too
 
 
@@ -185,7 +193,7 @@ def load_circuit(path=None):
         try:
             settings["sources"] = tuple(
                 Source(row["name"], row["unit"], row["kind"], tuple(row["target"]), float(row["step"]),
-                       tuple(row["density"]), row.get("needs", ""))
+                       tuple(row["density"]), row.get("needs", ""), float(row.get("gap_s", 0.0)))
                 for row in data.pop("source"))
         except (KeyError, TypeError, ValueError) as error:
             raise PnoiseError(f"{path}: bad source row ({error})") from error
@@ -203,8 +211,12 @@ def check_source(source):
         raise PnoiseError(f"source {source.name}: kind {source.kind!r} with unit {source.unit!r}")
     if source.kind == "series" and (len(source.target) not in (2, 3) or source.target[2:] not in ((), ("net",))):
         raise PnoiseError(f"source {source.name}: a series step needs (instance, net) or (instance, net, \"net\")")
-    if source.density[0] not in ("sensor", "node", "gate"):
+    if source.density[0] not in ("sensor", "node", "gate", "loop"):
         raise PnoiseError(f"source {source.name}: unknown density {source.density[0]!r}")
+    if source.density[0] == "loop" and len(source.density) != 3:
+        raise PnoiseError(f"source {source.name}: a loop density needs (\"loop\", node, held node)")
+    if not (math.isfinite(source.gap_s) and source.gap_s >= 0):
+        raise PnoiseError(f"source {source.name}: gap_s must be zero or positive")
 
 
 # TOP-LEVEL COPIES
@@ -271,13 +283,13 @@ def schedule(circuit, sources):
     time += circuit.window_s
     waves = []
     for index, source in enumerate(sources):
+        gap = source.gap_s or circuit.gap_s
         points = [(0.0, 0.0)]
         changes = []
         for sign in (1, -1):
-            windows.append(Window(source.name, index, sign, time + circuit.gap_s,
-                                  time + circuit.gap_s + circuit.window_s))
+            windows.append(Window(source.name, index, sign, time + gap, time + gap + circuit.window_s))
             changes.append(time)
-            time += circuit.gap_s + circuit.window_s
+            time += gap + circuit.window_s
         changes.append(time)
         if source.kind == "charge":
             # pump +q, then -2q, then +q back to where it started
@@ -419,6 +431,13 @@ def noise_deck(bias, band, cells, top_copy, sources, f0_hz):
             outputs[index] = f"v(pnoise_mean{index})"
         elif kind == "sensor":
             outputs[index] = f"v(xdut.pnoise_i_{args[0]})"
+        elif kind == "loop":
+            held = [number for number, (node, _) in enumerate(bias.get("holds", ()))
+                    if node == args[1] and node in bias.get("held_at_ac", ())]
+            if len(held) != 1:
+                raise PnoiseError(f"source {source.name}: {args[1]} is not held at 1 MHz in the noise run")
+            lines += [f"ipnoise_inject{index} {args[0]} 0 dc 0 ac 1",
+                      f"hpnoise_loop{index} pnoise_loop{index} 0 vpnoise_hold{held[0]} 1"]
     lines += [f"vprobe_drain probe_vdd 0 {bias['drain']:.6g}",
               "vprobe_sense_tp probe_vdd probe_tp 0", "vprobe_sense_tn probe_vdd probe_tn 0",
               "hprobe_tp probe_itp 0 vprobe_sense_tp 1", "hprobe_tn probe_itn 0 vprobe_sense_tn 1",
@@ -461,6 +480,15 @@ def noise_deck(bias, band, cells, top_copy, sources, f0_hz):
             control += noise(f"source{index}", output, driver, OFFSET_HZ, "inoise")[:-1]
             control += ["let value = onoise_spectrum[0] / inoise_spectrum[0]",
                         f'echo "pnoise_bias gm_{args[0]} $&value"', "destroy all"]
+        elif kind == "loop":
+            # Input-referred: the held node's noise current over the current that a test
+            # current into node produces there, times node's impedance to that current.
+            span = f"{OFFSET_HZ:.9g} {OFFSET_HZ * 1.001:.9g}"
+            control += [f"noise v(pnoise_loop{index}) ipnoise_inject{index} lin 2 {span}", "setplot previous",
+                        "let value = inoise_spectrum[0]", "set pnoise_referred = $&value", "destroy all",
+                        f"noise v({args[0]}) ipnoise_inject{index} lin 2 {span}", "setplot previous",
+                        "let value = $pnoise_referred * onoise_spectrum[0] / inoise_spectrum[0]",
+                        f'echo "pnoise_density source{index} $&value"', "destroy all"]
         else:
             control += noise(f"source{index}", outputs[index], "iprobe", OFFSET_HZ, "onoise")
     lines += control + [".endc", ".end", ""]
@@ -700,7 +728,7 @@ def read_ac_table(path):
 # ONE BAND
 
 def stimulus_key(source):
-    return source.kind, tuple(source.target), source.step
+    return source.kind, tuple(source.target), source.step, source.gap_s
 
 
 def stimuli(sources):
