@@ -320,3 +320,54 @@ def test_spice_number():
     assert pnoise.spice_number("1.3u") == pytest.approx(1.3e-6)
     assert pnoise.spice_number("2meg") == pytest.approx(2e6)
     assert pnoise.spice_number("1e-9") == pytest.approx(1e-9)
+
+
+# AMPLITUDE LOOP ROW
+
+def loop_deck(folder, ohms, siemens, held_at_ac=True):
+    """A resistor on the input node and an ideal transconductance into a held output: the
+    row must read the resistor's own noise, whatever the transconductance."""
+    hold = "vpnoise_hold0 held 0 0.5" if held_at_ac else "rhold held 0 1k"
+    lines = ["loop row test", f"rin node 0 {ohms}", f"gamp held 0 node 0 {siemens}", hold,
+             *pnoise.loop_elements(0, "node", "vpnoise_hold0"), ".control",
+             *pnoise.loop_control(0, "node", 1e6), ".endc", ".end", ""]
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join(lines))
+    return pnoise.run_ngspice(deck.read_text(), folder, "loop", [])
+
+
+@pytest.mark.parametrize("ohms, siemens", [(10e3, 1e-3), (10e3, 2e-3), (40e3, 1e-3)])
+def test_loop_row_reads_the_input_noise(tmp_path, ohms, siemens):
+    text = loop_deck(tmp_path, ohms, siemens)
+    density = pnoise.read_densities(text, 1)["source0"]
+    assert density == pytest.approx(math.sqrt(4 * KT300 * ohms), rel=0.02)
+
+
+def test_loop_row_needs_the_held_source(tmp_path):
+    with pytest.raises(pnoise.PnoiseError):
+        loop_deck(tmp_path, 10e3, 1e-3, held_at_ac=False)
+
+
+def test_loop_source_checks():
+    good = pnoise.Source("loop", "V", "charge", ("n",), 1e-5, ("loop", "n", "held"), gap_s=60e-9)
+    pnoise.check_source(good)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.check_source(pnoise.Source("loop", "V", "charge", ("n",), 1e-5, ("loop", "n")))
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.check_source(pnoise.Source("loop", "V", "charge", ("n",), 1e-5, ("loop", "n", "held"), gap_s=-1e-9))
+
+
+def test_source_gap_delays_only_its_own_windows():
+    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9)
+    sources = [pnoise.Source("a", "V", "charge", ("n",), 1e-5, ("node", "n")),
+               pnoise.Source("b", "V", "charge", ("m",), 1e-5, ("loop", "m", "held"), gap_s=60e-9)]
+    windows, waves, _ = pnoise.schedule(circuit, sources)
+    starts = {}
+    for window in windows[1:-1]:
+        starts.setdefault(window.index, []).append(window.start)
+    changes = [[at for at, level in waves[index][1::4]] for index in (0, 1)]
+    assert starts[0][0] - changes[0][0] == pytest.approx(circuit.gap_s)
+    assert starts[1][0] - changes[1][0] == pytest.approx(60e-9)
+    assert starts[1][1] - changes[1][1] == pytest.approx(60e-9)
+    assert pnoise.stimulus_key(sources[1]) != pnoise.stimulus_key(
+        pnoise.Source("b", "V", "charge", ("m",), 1e-5, ("loop", "m", "held")))

@@ -436,8 +436,7 @@ def noise_deck(bias, band, cells, top_copy, sources, f0_hz):
                     if node == args[1] and node in bias.get("held_at_ac", ())]
             if len(held) != 1:
                 raise PnoiseError(f"source {source.name}: {args[1]} is not held at 1 MHz in the noise run")
-            lines += [f"ipnoise_inject{index} {args[0]} 0 dc 0 ac 1",
-                      f"hpnoise_loop{index} pnoise_loop{index} 0 vpnoise_hold{held[0]} 1"]
+            lines += loop_elements(index, args[0], f"vpnoise_hold{held[0]}")
     lines += [f"vprobe_drain probe_vdd 0 {bias['drain']:.6g}",
               "vprobe_sense_tp probe_vdd probe_tp 0", "vprobe_sense_tn probe_vdd probe_tn 0",
               "hprobe_tp probe_itp 0 vprobe_sense_tp 1", "hprobe_tn probe_itn 0 vprobe_sense_tn 1",
@@ -481,18 +480,29 @@ def noise_deck(bias, band, cells, top_copy, sources, f0_hz):
             control += ["let value = onoise_spectrum[0] / inoise_spectrum[0]",
                         f'echo "pnoise_bias gm_{args[0]} $&value"', "destroy all"]
         elif kind == "loop":
-            # Input-referred: the held node's noise current over the current that a test
-            # current into node produces there, times node's impedance to that current.
-            span = f"{OFFSET_HZ:.9g} {OFFSET_HZ * 1.001:.9g}"
-            control += [f"noise v(pnoise_loop{index}) ipnoise_inject{index} lin 2 {span}", "setplot previous",
-                        "let value = inoise_spectrum[0]", "set pnoise_referred = $&value", "destroy all",
-                        f"noise v({args[0]}) ipnoise_inject{index} lin 2 {span}", "setplot previous",
-                        "let value = $pnoise_referred * onoise_spectrum[0] / inoise_spectrum[0]",
-                        f'echo "pnoise_density source{index} $&value"', "destroy all"]
+            control += loop_control(index, args[0], OFFSET_HZ)
         else:
             control += noise(f"source{index}", outputs[index], "iprobe", OFFSET_HZ, "onoise")
     lines += control + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def loop_elements(index, node, hold_source):
+    """A test current into node and a sensor of the current in the source that holds the
+    loop's output."""
+    return [f"ipnoise_inject{index} {node} 0 dc 0 ac 1",
+            f"hpnoise_loop{index} pnoise_loop{index} 0 {hold_source} 1"]
+
+
+def loop_control(index, node, freq):
+    """The held output's noise current referred to a voltage at node: its input-referred
+    current (over the test current's gain) times node's impedance to the test current."""
+    span = f"{freq:.9g} {freq * 1.001:.9g}"
+    return [f"noise v(pnoise_loop{index}) ipnoise_inject{index} lin 2 {span}", "setplot previous",
+            "let value = inoise_spectrum[0]", "set pnoise_referred = $&value", "destroy all",
+            f"noise v({node}) ipnoise_inject{index} lin 2 {span}", "setplot previous",
+            "let value = $pnoise_referred * onoise_spectrum[0] / inoise_spectrum[0]",
+            f'echo "pnoise_density source{index} $&value"', "destroy all"]
 
 
 def sensor_copy(text, sources):
