@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 920 -630 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l38 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Fixed leg, 1.5 mA, under what band 7 needs at ff_cold so the boost keeps control. The long legs put more capacitance on tail, which raises the amplitude a leg current gives} 990 -620 0 0 0.25 0.25 {}
+T {Fixed leg, 1.5 mA, under what band 7 needs at ff_cold so the boost keeps control} 990 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M5
 L=1.5
 W=54
