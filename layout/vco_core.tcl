@@ -3,8 +3,8 @@
 # VARACTOR BIAS RESISTOR LENGTHS (um)
 set xrlp_len 6
 set xrln_len 6
-set xrhp_len 6
-set xrhn_len 6
+set xrhp_len 3
+set xrhn_len 3
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir

@@ -20,7 +20,11 @@ OFFSET_HZ = 1e6
 BANDS = (0, 3, 7)
 VTUNE_V = 0.9
 ROOT = Path(__file__).resolve().parents[2]
+# The core's schematic parent, behind the drawn core in SIGNOFF_NETLIST, and the
+# pair's schematic for its gate-referred noise, which the drawn core's flat
+# netlist does not hold as a cell of its own
 CORE_NETLIST = ROOT / "build" / "netlist" / "vco_core.spice"
+PAIR_NETLIST = ROOT / "build" / "netlist" / "vco_pair.spice"
 
 # A hard-switched pair mixes tail noise near 2f0 down to the carrier's sidebands, after
 # "Physical processes of phase noise in differential LC oscillators" (Rael and Abidi,
@@ -135,11 +139,11 @@ SOURCES = (
            needs="vco_amplitude"),
     Source("vbg", "V", "series", ("xbias", "vbg", "net"), 30e-3, ("node", "xdut.vbg")),
     Source("vlo at the lower varactor gates", "V", "charge",
-           ("xdut.xcore.xvar.vgp_lo", "xdut.xcore.xvar.vgn_lo"), 10e-6,
-           ("node", "xdut.xcore.xvar.vgp_lo", "xdut.xcore.xvar.vgn_lo")),
+           ("xdut.xcore.xvar_vgp_lo", "xdut.xcore.xvar_vgn_lo"), 10e-6,
+           ("node", "xdut.xcore.xvar_vgp_lo", "xdut.xcore.xvar_vgn_lo")),
     Source("vhi at the upper varactor gates", "V", "charge",
-           ("xdut.xcore.xvar.vgp_hi", "xdut.xcore.xvar.vgn_hi"), 10e-6,
-           ("node", "xdut.xcore.xvar.vgp_hi", "xdut.xcore.xvar.vgn_hi")),
+           ("xdut.xcore.xvar_vgp_hi", "xdut.xcore.xvar_vgn_hi"), 10e-6,
+           ("node", "xdut.xcore.xvar_vgp_hi", "xdut.xcore.xvar_vgn_hi")),
     Source("pair gate gp", "V", "series", ("xcore", "gp"), 30e-3, ("gate", "gp")),
     Source("pair gate gn", "V", "series", ("xcore", "gn"), 30e-3, ("gate", "gn")),
     Source("amplitude loop at the error amplifier", "V", "charge", ("xdut.xamp.vref",), 10e-6,
@@ -868,7 +872,7 @@ def cell_files():
     names = [os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")]
     if not all(names):
         raise PnoiseError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    paths = [Path(name).resolve() for name in names] + [CORE_NETLIST]
+    paths = [Path(name).resolve() for name in names] + [CORE_NETLIST, PAIR_NETLIST]
     for path in paths:
         if not path.is_file():
             raise PnoiseError(f"{path} does not exist")
