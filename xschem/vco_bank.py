@@ -101,12 +101,12 @@ def schematic():
         text(-380, -300, "Binary MIM bank. Band code 0 switches every pair in, which gives the lowest band", 0.4),
         text(-380, -270, f"Unit MIM {UNIT_MIM_UM} um square a side: LSB near 0.47 of the varactor swing"),
         text(-380, -250, f"Switch {UNIT_SWITCH_UM} um a unit at L 0.15 um: Q of the switched LSB near 50"),
-        text(-380, -230, "Inverters run from vsw (1.5 to 1.8 V) to keep the switch gates below vdd. An on channel still dips below ground, so at ff_cold an on switch sees up to 2.01 V"),
+        text(-380, -230, "Inverters run from vsw (about 1.54 V) to keep the switch gates below vdd, since an on channel dips about 0.15 V below ground with the swing"),
         text(-380, -210, "CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance"),
         text(-380, -190, "RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)"),
         text(-380, -170, "MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load"),
-        text(-380, -150, "CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn"),
-        text(-380, -130, "CF1 and CF2: fixed part of the tank, bottom plates on opposite ends to keep the tank symmetric"),
+        text(-380, -150, "CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge); the drawn core has the real plates, so its LVS netlist leaves these out"),
+        text(-380, -130, "CF1 and CF2: fixed part of the tank, sized with the drawn core's wiring, bottom plates on opposite ends to keep the tank symmetric"),
     ]
     for index in range(3):
         lines += bit(index)

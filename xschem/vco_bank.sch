@@ -7,12 +7,12 @@ E {}
 T {Binary MIM bank. Band code 0 switches every pair in, which gives the lowest band} -380 -300 0 0 0.4 0.4 {}
 T {Unit MIM 13.5 um square a side: LSB near 0.47 of the varactor swing} -380 -270 0 0 0.3 0.3 {}
 T {Switch 60 um a unit at L 0.15 um: Q of the switched LSB near 50} -380 -250 0 0 0.3 0.3 {}
-T {Inverters run from vsw (1.5 to 1.8 V) to keep the switch gates below vdd. An on channel still dips below ground, so at ff_cold an on switch sees up to 2.01 V} -380 -230 0 0 0.3 0.3 {}
+T {Inverters run from vsw (about 1.54 V) to keep the switch gates below vdd, since an on channel dips about 0.15 V below ground with the swing} -380 -230 0 0 0.3 0.3 {}
 T {CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance} -380 -210 0 0 0.3 0.3 {}
 T {RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)} -380 -190 0 0 0.3 0.3 {}
 T {MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load} -380 -170 0 0 0.3 0.3 {}
-T {CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn} -380 -150 0 0 0.3 0.3 {}
-T {CF1 and CF2: fixed part of the tank, bottom plates on opposite ends to keep the tank symmetric} -380 -130 0 0 0.3 0.3 {}
+T {CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge); the drawn core has the real plates, so its LVS netlist leaves these out} -380 -150 0 0 0.3 0.3 {}
+T {CF1 and CF2: fixed part of the tank, sized with the drawn core's wiring, bottom plates on opposite ends to keep the tank symmetric} -380 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0
 L=0.15
 W=8

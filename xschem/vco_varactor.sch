@@ -9,8 +9,8 @@ T {Lower slice: body on vss, source and drain on vtune, gate near vlo 1.05 V. C-
 T {Upper slice: body, source and drain on vtune in an isolated p-well (deep n-well in layout), gate near vhi 1.5 V} -380 -235 0 0 0.3 0.3 {}
 T {MLP MLN 95/0.5 um and MHP MHN 125/1 um set the split between the slices. The upper slice's 1 um length halves its overlap capacitance for its area, so its capacitance keeps falling up to vtune 1.4 V} -380 -210 0 0 0.3 0.3 {}
 T {MIMs about five times each slice's largest capacitance, so most of the drain swing reaches the gates} -380 -185 0 0 0.3 0.3 {}
-T {Bias resistors about 5.5 kohm: a 37 ns time constant on the upper gates after a vtune step, and over 15 kohm across the tank} -380 -160 0 0 0.3 0.3 {}
-T {CBLP to CBHN: estimated met3 bottom plate of each MIM to substrate (12.4 aF/um2, 41 aF/um of edge), removed once the core is drawn and extracted} -380 -135 0 0 0.3 0.3 {}
+T {Bias resistors about 6.9 kohm (lower, L 6 um) and 4.0 kohm (upper, L 3 um): the shorter upper ones halve their thermal noise at the upper gates} -380 -160 0 0 0.3 0.3 {}
+T {CBLP to CBHN: estimated met3 bottom plate of each MIM to substrate (12.4 aF/um2, 41 aF/um of edge); the drawn core has the real plates, so its LVS netlist leaves these out} -380 -135 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CLP model=cap_mim_m3_1 W=16.4 L=16.4 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lCLPt sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lCLPb sig_type=std_logic lab=vgp_lo}
