@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SWEEPS := benches/sweeps.toml
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlists
+all: netlists layout
 
 setup:
 	python3 -m pip install -q --disable-pip-version-check -e ".[test]"

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each design failure met while building the first cut, with its cause and
-the fix. Figures are from single runs at one corner while designing, unless
+Each design failure met while building the circuit and drawing its core,
+with its cause and the fix. Figures are from single runs at one corner while designing, unless
 a note names a recorded run.
 
 MIM multiplier ignored
@@ -308,31 +308,133 @@ ten minutes a corner. The cycle amplitude masked the whole record once for
 every cycle. It now finds each cycle's samples by index, and the tune post
 takes about 20 s.
 
-Bank switch stress at a band change (open)
-------------------------------------------
+Bank switch stress at a band change
+-----------------------------------
 
-At ff_cold the tune run gives 2.011 V from the gate of bank switch 0 to
-its b0 node, over the 2.0 V row. A trace of the same deck (``runs/stress``)
-shows the cause. While the switch is on, its channel is held at 0 V and
-dips 0.09 to 0.16 V below ground with the tank's swing, and its gate sits
-on vsw, which reaches 1.72 to 1.81 V at ff_cold in the whole circuit. The
-sizing runs, with an ideal tail and one band a run, gave at most 1.76 V.
-The plan's fix for this finding also held the on channel off ground, which
-the bank does not do yet. The row stands open in the pending list.
+At ff_cold the tune run gave 2.011 V from the gate of bank switch 0 to its
+b0 node, over the 2.0 V row. A trace of the same deck (``runs/stress``)
+showed the cause. While the switch is on, its channel is held at 0 V and
+dips 0.09 to 0.16 V below ground with the tank's swing, and its gate sat on
+vsw, which reached 1.72 to 1.81 V at ff_cold. vsw is now the bias cell's
+regulated 1.54 V rail (see below), and the same switch sees 1.74 V in the
+tune run at ff_cold on the schematic core.
 
-Amplitude target on the poly corner (open)
-------------------------------------------
+Amplitude target on the poly corner
+-----------------------------------
 
-The crossings (``runs/crossings``) show the held amplitude at 0.69 V with
-ss transistors and res low, where the boost is off, and at 1.42 V with ff
-transistors and res high. The detector's reference is a current mirrored
+The crossings (``runs/crossings``) showed the held amplitude at 0.69 V with
+ss transistors and res low, where the boost was off, and at 1.42 V with ff
+transistors and res high. The detector's reference was a current mirrored
 from ibias through a poly resistor, and ibias does not follow the poly
-corner, so the target moves with the resistor. At the four signed-off
-corners the transistor and resistor corners pull the other way and the
-amplitude stays within 15%. The reference must become a voltage over a
-resistor of the same kind. vbg and vhi also move with the supply through
-the Vgs multiplier's mirror, to 1.254 V and 1.631 V at ss, -40 C and 1.98 V.
-Both stand open in the pending list.
+corner, so the target moved with the resistor. The loop now holds the
+detector's peak above the replica by 0.164 of vbg, set by poly and MIM
+ratios alone. The main bench on the schematic core gives 0.91 to 1.02 V at
+ss with res low and 0.99 to 1.06 V at ff with res high.
+
+Reference resistor on vbg
+-------------------------
+
+The first ratio-metric reference hung its resistor straight on vbg. While en
+was low the bias cell's weak hold let it pull vbg from 0.80 to 0.37 V, which
+delayed start-up and let the integrator wind up, and the tank overshot to
+1.64 V. A 20 uA unity buffer now feeds vbg into the reference network.
+
+Amplitude target crept after enable
+-----------------------------------
+
+With a capacitor on the vbg branch of the reference divider alone, the
+target crept with a 1.6 us time constant after enable. Every resistor of
+both divider networks now has a capacitor across it in proportion to its
+conductance, so the dividers are flat in frequency and their resistor noise
+is filtered.
+
+Error amplifier out of balance in the noise run
+-----------------------------------------------
+
+The first noise run held the tank at its DC point, where the error
+amplifier sat 0.14 to 0.18 V out of balance, and read 93 nV/rtHz at its
+input. The noise run now holds vdet at its mean over the oscillation (at DC
+only), and the amplifier's input noise reads 11.7 nV/rtHz.
+
+Error amplifier short of the boost gate at ss_hot
+-------------------------------------------------
+
+At ss_hot the boost gate needed 0.86 V against 0.97 V on the amplifier's
+source node, so the loop ran out of range with vdet 29 mV above the
+reference and the amplitude at 1.21 V. The amplifier's inputs now take 15%
+of their level from the vbg buffer, which lifts them 0.14 V.
+
+Detector reading rises with temperature
+---------------------------------------
+
+Without the old replica at eight times the detector's density, the held
+amplitude measured 0.87 to 0.95 V at ss_cold against 1.05 to 1.09 V at
+ss_hot. The cause was not isolated. The target (0.164 of vbg) is centred
+between the two.
+
+Long tail legs slow at enable
+-----------------------------
+
+Tail legs at L = 2 um put about 38 pF on the mirror gate, which the 100 uA
+reference took about 0.3 us to charge, so nbias and vbg came up late. The
+legs are now 1.5 um long and the reference diode 51.2/4 um. The copy that
+makes nbias from the long diode's current was in triode at W/L 8 and left
+nbias 13 mV low, so it is now W/L 96. A pfet_01v8 with 2 um fingers at
+L = 2 um fails the model's parameter check (negative Vsat), so it is one
+8 um finger.
+
+Bias cell followed the supply
+-----------------------------
+
+The mirror into the old Vgs multiplier ran out of headroom at 1.62 V, which
+hid the multiplier's own process spread of about 84 mV. The bias cell now
+regulates one 1.54 V rail from a bandgap core (a 1:8 vertical PNP pair, an
+error amplifier and a PMOS pass device), and vhi, vbg, vlo and vmid are taps
+of a resistor chain on it, with vsw the rail itself. The rail is 1.54 V
+rather than 1.6 V so that the pass device still regulates at 1.62 V; at
+1.6 V it dropped out and pulled vbg to 1.078 V. The bias bench gives vbg
+1.139 to 1.148 V over the four corners and the four crossings.
+
+Bandgap start-up
+----------------
+
+At enable the output chains pulled the reference below a VBE before the
+amplifier acted, and the core rested at zero current. A start-up gated by
+the enable timer then held the rail at 1.75 V, because it offset the loop.
+The start-up now senses the reference node and pulls the pass gate down
+only until the reference rises.
+
+Bias cell filters
+-----------------
+
+Filter capacitors hung on the reference divider's taps dragged the
+reference and overshot vsw to 1.75 V, so the outputs now come from a chain
+of their own. The bypass switches that speed the filters at enable had
+their bodies at vdd, and the body effect left vbg and vlo unsettled when
+the bypass opened, so each body is tied to its tap. With the bypass closed
+while en was low, the floating chain pulled vmid to 1.25 V; the bypass is
+now open while en is low. The legs' current through the chain's top
+resistor added a PTAT term to the rail, which the top resistor's value now
+cancels.
+
+vmid and vsw after a band change
+--------------------------------
+
+A band change dumps 2 to 3 pC into vmid and vsw. vmid fell to 0.47 V on a
+weak filter, and vsw stayed 0.2 V low for microseconds behind 100 kohm. vmid
+is now filtered by 22 kohm and 40 pF with no start-up bypass, and vsw by
+10 kohm and 40 pF. The modes run at tt then holds vmid between 0.755 and
+0.932 V over the whole record, against 0.59 V before.
+
+Noise at the upper varactor gates
+---------------------------------
+
+vhi carried 25 nV/rtHz at 1 MHz, about 17 of it the tail reference diode's
+flicker through the Vgs multiplier and about 14 the bias cell's own
+devices. The bandgap rail with a 500 kohm and 60 pF filter removed both.
+The varactor's own bias resistors then gave about 6 nV/rtHz at the gates,
+so the upper slice's resistors went from L = 6 to L = 3 um. vhi's term in
+the estimate is -123.9 to -125.2 dBc/Hz in band 7 at every corner.
 
 Drawn core wiring lowered the bands
 -----------------------------------
@@ -355,4 +457,9 @@ against 1.5 on the schematic. Parallel fingers with the same nets, length
 and width are now merged back into one device with nf fingers and their
 diffusion areas added (``python3 -m redtankvco.extract``, run by
 ``make layout``), and every wiring capacitor is kept. The bench takes the
-same time as on the schematic.
+same time as on the schematic. The one run of the unmerged netlist (core
+bench at tt) did not start in band 0 within the 1.1 us before its band
+change, and started in band 7 after it; the merged netlist starts in both.
+The cause was not traced. Magic also gives the pair's dummy finger the tail
+node's whole diffusion (96.65 um2) on top of each finger's share; a run with
+that area zeroed moved the amplitude in bands 6 and 7 at ff_cold by 1%.

@@ -12,9 +12,10 @@ tank reaches 1.0 V peak differential, so the swing holds from the slow hot
 corner to the fast cold one. A resistor-loaded CML buffer on the secondary
 clocks the first CML latch of the synthesizer's divider.
 
-Every block is a transistor schematic, and the corners are closed on the
-schematic except the rows listed in `signoff/pending`. The drawn core, the
-Verilog-A model, the band search logic and the datasheet come next.
+Every block is a transistor schematic. The core (pair, varactors and bank) is
+drawn in Magic, and every row is judged with the drawn core extracted, except
+those listed in `signoff/pending`. The Verilog-A model, the band search logic
+and the datasheet come next.
 
 ```
                 vdd
@@ -88,18 +89,22 @@ open stand in `signoff/pending`.
 | vco_pair | xschem | nfet_01v8 cross-coupled pair, 330/0.15 um a side |
 | vco_varactor | xschem | two slices a side, MIM-coupled and fed through poly: a lower one (95/0.5 um, body on vss) from vlo and an upper one (125/1 um, body on vtune in an isolated p-well) from vhi |
 | vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, band inverters on vsw with decoupled gates, fixed capacitor; written by `xschem/vco_bank.py` |
-| vco_core | xschem | pair, varactors and bank on the drains tp and tn |
-| vco_tail | xschem | reference diode, gate RC, fixed leg and three drain-switched band legs, band inverters on vsw, enable |
-| vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, integrating error amplifier held discharged while disabled, boost leg into tail |
-| vco_bias | xschem | vbg, vlo and vhi as multiples of one Vgs, vhi filtered, vsw from a shunt clamp, vmid = vsw / 2, vbg held at vmid while disabled |
+| vco_core | xschem, layout/vco_core.tcl | pair, varactors and bank on the drains tp and tn, drawn in Magic (161 x 260 um) |
+| vco_tail | xschem | long reference diode, gate RC, 1.5 mA fixed leg and three drain-switched band legs at L = 1.5 um, band inverters on vsw, nbias from a copy of the reference, enable |
+| vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, target 0.164 of vbg from poly and MIM ratios, integrating error amplifier held discharged while disabled, boost leg into tail |
+| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg, vlo and vmid as filtered taps of a resistor chain on it, filters bypassed for about 1 us after en, vbg held at vmid while disabled |
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
 | xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
 | redtankvco | spice/redtankvco.spice | top level with estimated leads (met5 resistance and capacitance) |
 
-Every tank MIM carries an estimate of its met3 bottom plate to substrate,
-because the kit's model has none; these estimates go once the core is drawn
-and extracted.
+Every tank MIM in the schematic carries an estimate of its met3 bottom plate
+to substrate, because the kit's model has none. The drawn core carries the
+real plates, so its LVS netlist (`build/netlist/vco_core_drawn.spice`) leaves
+the estimates out. The benches simulate Magic's extraction of the core with
+each device's fingers merged back into one (`make layout`), which runs as fast
+as the schematic. `doc/vco_core_layout.png` shows the layout
+(`layout/plot_core.py`).
 
 The transformer model follows Section II and Fig. 1 of "Performance
 Investigation of Different Topologies of 1-100 GHz on-chip Transformers using
@@ -109,11 +114,12 @@ and Q and the minimum insertion loss from the Z-parameters with scikit-rf.
 
 ## Use
 
-The tools come with the machine: ngspice 45, xschem, the sky130A PDK under
-`$PDK_ROOT`, Python 3.10 or later, and `signoff`, the project's sign-off
-command. `make` installs the Python package (numpy, scikit-rf, pytest) and
-builds the netlists from the schematics, so two commands serve a fresh
-machine:
+The tools come with the machine: ngspice 45, xschem, Magic, the sky130A PDK
+under `$PDK_ROOT`, Python 3.10 or later, and `signoff`, the project's sign-off
+command, which runs KLayout, Magic and netgen for DRC, LVS and extraction.
+`make` installs the Python package (numpy, scikit-rf, pytest), builds the
+netlists from the schematics and the core's layout from its script, so two
+commands serve a fresh machine:
 
 ```
 make main    # the whole circuit at tt: frequency, amplitude, supply current, divide ratio
