@@ -78,9 +78,9 @@ C {devices/lab_pin.sym} 920 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {Tail, about 25 uA from nbias} 990 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M2
-L=2
-W=20
-nf=4
+L=4
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,11 +95,11 @@ C {devices/lab_pin.sym} 920 -130 0 1 {name=l20 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l21 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l22 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {lvt pair, because its gates sit at VBE (0.55 to 0.85 V over temperature). 20/2 um for low flicker noise} 990 -120 0 0 0.25 0.25 {}
+T {lvt pair, because its gates sit at VBE (0.55 to 0.85 V over temperature). 80/4 um: the rail multiplies its offset by about 14, so the area holds vbg within about 25 mV at 3 sigma} 990 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M3
-L=2
-W=20
-nf=4
+L=4
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,9 +115,9 @@ C {devices/lab_pin.sym} 1280 -100 0 0 {name=l25 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l26 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M4
-L=1
-W=20
-nf=4
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,11 +132,11 @@ C {devices/lab_pin.sym} 1320 -330 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l29 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l30 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l31 sig_type=std_logic lab=vdd}
-T {Wide mirror: low Vsg leaves the pair its drain headroom at 1.62 V and -40 C} 1390 -320 0 0 0.25 0.25 {}
+T {Wide mirror: low Vsg leaves the pair its drain headroom at 1.62 V and -40 C. 80/2 um for its share of the offset} 1390 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M5
-L=1
-W=20
-nf=4
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
