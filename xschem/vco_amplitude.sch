@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 700 270 0 1 {name=l50 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 700 330 0 1 {name=l51 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 500 0 0 {name=R6
-L=3272
+L=2222
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -201,21 +201,21 @@ C {devices/lab_pin.sym} 700 470 0 1 {name=l53 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 700 530 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 700 0 0 {name=R7
-L=436
+L=466
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l56 sig_type=std_logic lab=vbuf}
 C {devices/lab_pin.sym} 700 730 0 1 {name=l57 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 680 700 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {vref = 0.7 vrep + 0.265 vbg: the loop holds vpk - vrep at 0.164 vbg, a ratio of poly resistors and of MIM areas} 790 280 0 0 0.25 0.25 {}
+T {vref = 0.7 vrep + 0.248 vbg: the loop holds vpk - vrep at 0.140 vbg, a ratio of poly resistors and of MIM areas. Set on the drawn core, whose primary swing is highest in bands 6 and 7 at low vtune} 790 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C7 model=cap_mim_m3_1 W=25 L=25 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l59 sig_type=std_logic lab=vrep}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l60 sig_type=std_logic lab=vref}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C8 model=cap_mim_m3_1 W=16.8 L=16.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C8 model=cap_mim_m3_1 W=20.4 L=20.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l61 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 700 0 0 {name=C9 model=cap_mim_m3_1 W=46.1 L=46.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 700 0 0 {name=C9 model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 670 0 1 {name=l63 sig_type=std_logic lab=vbuf}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l64 sig_type=std_logic lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=M19
