@@ -385,3 +385,74 @@ vdd at 1.62 V, a single operating point of the multiplier once nbias is up,
 no current with en low apart from the reference, the multiplier's phase
 margin, the vmid follower's stability, and the string's mismatch (about
 3.4 mV sigma on vbg).
+
+Changes of the second step
+--------------------------
+
+The second step changed the plan in four places, and a reviewer who had no
+part in them read the specification, the plan, the changed cells and the
+recorded runs. The reviewer ran the bias bench at the four corners and the
+four crossings, operating points of vco_bias alone (with a 2 mV offset on
+its error amplifier, and 40 mismatch samples at tt), and no whole-circuit,
+stability or noise run. The amplitude loop, the tail and the merged
+extraction were read by hand only.
+
+- vco_bias regulates one 1.54 V rail from a bandgap core, and vhi, vbg, vlo
+  and vmid are filtered taps of a resistor chain on it, with vsw the rail
+  itself. The Vgs multiplier of the plan followed the supply and the
+  process (see the notes).
+- vco_amplitude holds the detector's peak above the replica by a fraction
+  of vbg set by poly and MIM ratios, in place of a current from ibias
+  through poly, which followed the poly corner.
+- vco_tail has long legs and a long reference diode for less flicker noise,
+  and nbias comes from a copy of the reference current.
+- The drawn core is simulated as Magic extracts it, with each device's
+  fingers merged back into one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E1
+     - The bandgap's error amplifier offset (sigma 1.97 mV with a 20/2 um
+       pair) moves vbg by about 10 V/V: 40 mismatch samples at tt gave vbg
+       a sigma of 22.6 mV (1.090 to 1.198 V) and vhi up to 1.560 V.
+     - serious
+     - Amplifier pair 80/4 um and mirror 80/2 um, eight times the area.
+     - runs/review/bias_mismatch.tt.txt: vbg sigma 9.8 mV (1.114 to
+       1.167 V), vhi at most 1.519 V over the same 40 seeds. The bias
+       bench still settles within 0.3 us at the four corners. Met.
+   * - E2
+     - With en low the cell draws 6.6 to 13.2 uA through its 87 kohm
+       keep-alive resistor, which the plan's "en low removes every bias
+       current" does not allow.
+     - minor
+     - Switch the keep-alive off with en, or state the current.
+     - Open and listed (review_bias_off_current).
+   * - E3
+     - The filter bypass opens while vbg and vlo are still 5 to 10 mV off
+       their settled values, and the residue decays through the filters
+       over about a millisecond, about 0.1 to 0.3 MHz of drift by hand.
+     - minor
+     - Hold the bypass until the rail has settled.
+     - Open and listed (review_bias_bypass_residue).
+   * - E4
+     - The unmerged Magic netlist did not start in band 0 within 1.1 us in
+       one core run at tt, while the merged one does, and the merge drops
+       nrd, nrs, sa, sb and sd to their defaults.
+     - serious until traced
+     - Compare the two netlists' pair gm, capacitances and loop gain at
+       the start-up bias, and run start-up on the unmerged netlist.
+     - Open and listed (review_merged_extraction).
+
+The reviewer found these sound: vbg from 1.139 to 1.148 V over the corners
+and crossings before mismatch, regulation at 1.62 V, the bandgap's start-up
+at every corner run, the recovery of vmid and vsw from charge kicks, and the
+amplitude target's ratio to vbg (vbg anywhere in its window moves the
+amplitude by 4.3% at most). The bandgap loop's stability is not shown by a
+bench yet (review_bias_stability in the pending list).

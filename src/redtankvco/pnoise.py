@@ -19,7 +19,9 @@ BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 BANDS = (0, 3, 7)
 VTUNE_V = 0.9
-ROOT = Path(__file__).resolve().parents[2]
+# signoff starts a command in the root of the project it judges, which for a
+# planted fault is a patched copy, not the tree this package was installed from
+ROOT = Path.cwd() if (Path.cwd() / "spice" / "redtankvco.spice").is_file() else Path(__file__).resolve().parents[2]
 # The core's schematic parent, behind the drawn core in SIGNOFF_NETLIST, and the
 # pair's schematic for its gate-referred noise, which the drawn core's flat
 # netlist does not hold as a cell of its own
