@@ -1,6 +1,8 @@
-# ci
+# ci-schematic
 
-`.ci/run` on a clean clone of commit e8c7f04 with an empty HOME and the
+The CI run of the schematic core, before the core was drawn, with the first
+bias cell (a Vgs multiplier) and the first amplitude loop (a reference from
+ibias). `.ci/run` on a clean clone of commit e8c7f04 with an empty HOME and the
 shared folder beside it, followed by `make record RUN=ci` in that clone.
 CI took 33.8 minutes on 8 cores (188 CPU-minutes in all) and ended with
 `SIGNOFF OPEN` on both configurations, every failure standing in
