@@ -5,14 +5,17 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and found
 nine faults, all serious, and the plan was fixed for each. A second reading
 of the plan added three cases (R1 to R3). The changes made since, to vbg and
-to the tail legs, were reviewed again (C1 onwards).
+to the tail legs, were reviewed again (C1 onwards), and so were the changes
+of the second step (E1 onwards).
 
 Each finding below keeps its failing case, its severity, the fix, and the
 test or run that covers it. A run named ``review/BENCH.CORNER`` is one of the
 single runs of ``make review``, kept in ``runs/review``. A run named
 ``first-cut`` is the whole ``signoff run`` whose output is kept in
-``runs/first-cut``, and ``ci`` the one inside CI, kept in ``runs/ci``.
-Every figure is from the schematic.
+``runs/first-cut``. ``ci-schematic`` is the CI run of the schematic core,
+kept in ``runs/ci-schematic``, and ``ci`` the CI run with the drawn core
+extracted, kept in ``runs/ci``. Figures of the other runs are from the
+schematic.
 
 Findings on the plan
 --------------------
@@ -34,7 +37,7 @@ Findings on the plan
      - Tail about 7 mA in band 0, sized at ss_hot; loop gain of at least 2.
      - Superseded by the amplitude loop (D2, D12). review/loop.ss_hot: the
        small-signal loop gain of the 330/0.15 um pair is 2.05 at 14.7 mA in
-       band 0. ci: startup t90 0.51 to 0.59 us at ss_cold and ss_hot,
+       band 0. ci-schematic: startup t90 0.51 to 0.59 us at ss_cold and ss_hot,
        main.idd_ma 10.3 mA at tt.
    * - 2
      - With the varactor body on the substrate, the threshold rises by about
@@ -86,7 +89,7 @@ Findings on the plan
        low-frequency term from each slow source's density and sensitivity.
      - The pnoise bench is built, and ``tests/test_pnoise.py`` holds the
        estimator's known answer (-129.2 dBc/Hz), which a Ps off by 2 fails.
-       ci: pn_dbc is -94.9 to -100.1 dBc/Hz, unmet at every corner and
+       ci-schematic: pn_dbc is -94.9 to -100.1 dBc/Hz, unmet at every corner and
        listed, dominated by the amplitude loop's reference noise.
    * - 7
      - With the phase-noise estimate inside the model bench, a fault aimed
@@ -146,7 +149,7 @@ Cases from the second reading
      - serious
      - The amplitude loop holds 1.0 V peak differential at every corner
        (D2), and the two slices keep every bias at most 1.55 V (D1).
-     - ci: the KVCO ratio is at most 1.92 at every corner. review/bias:
+     - ci-schematic: the KVCO ratio is at most 1.92 at every corner. review/bias:
        vhi is at most 1.54 V.
    * - R3
      - The phase-noise estimate takes the pair only as a differential
@@ -168,9 +171,10 @@ together with the waveforms of a whole ``signoff run``. Two studies were
 simulated on copies outside the project to choose the repairs, and the
 transformer extractor was run against analytic cases. The plan was changed
 for each finding below (D1 to D8), and the revised plan was read again by a
-fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
-``signoff run`` recorded in ``runs/ci``; ``review/BENCH.CORNER`` is a run of
-``make review``; every figure is from the schematic.
+fresh reviewer (D9 to D12). Figures named ``ci-schematic`` are from the
+CI run of the schematic core recorded in ``runs/ci-schematic``, with the
+first bias cell and amplitude loop; ``review/BENCH.CORNER`` is a run of
+``make review``. The figures of the drawn core follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +192,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - Two slices: the lower one with its body on vss near 1.05 V (vlo),
        the upper one with its body on vtune near 1.5 V (vhi), both fed
        through poly from vco_bias; the upper slice at 125/1 um.
-     - ci: lin.kvco_ratio is at most 1.92 over the four corners (bands 0 and 7),
+     - ci-schematic: lin.kvco_ratio is at most 1.92 over the four corners (bands 0 and 7),
        against 2.5, and meets the 1.6 stretch at tt, ss_cold and ss_hot.
        review/cv at ss_cold, ss_hot and ff_cold: 322 to 333 fF of
        differential swing, varactor gates at most 1.63 V. Every varactor
@@ -200,7 +204,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - Amplitude loop: mirror legs of 2.0 mA plus 1.5 mA stepped by the band
        code, and a boost leg driven by a peak detector against a replica at
        vbg and an integrating error amplifier, to 1.0 V peak differential.
-     - ci: tune.amp_v is 0.865 to 1.107 V over every band, tuning point
+     - ci-schematic: tune.amp_v is 0.865 to 1.107 V over every band, tuning point
        and corner, so 1.0 V within 15% everywhere; aac.overshoot_pct is at
        most 1.2% (row aac_stability, 20%); startup.t90_us is 0.51 to 0.59 us
        at ss_cold and ss_hot. runs/crossings: ff at 1.62 V and 85 C holds
@@ -213,7 +217,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - Band inverters on the vsw rail (a resistor from vdd and a two-Vgs
        shunt clamp), 5 kohm and a MIM on each switch gate. The channel is
        not yet held off ground.
-     - ci: at ff_cold the bank switch 0 reaches 2.011 V gate to b0 over the
+     - ci-schematic: at ff_cold the bank switch 0 reaches 2.011 V gate to b0 over the
        tune run; at the other corners the worst device is at most 1.85 V.
        runs/stress traces it to the on channel, held at 0 V, dipping 0.09 to
        0.16 V below ground against a gate on vsw at up to 1.81 V, so the
@@ -226,7 +230,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - The tune bench sweeps bands 0 and 7 over the whole range and judges
        the whole record of 79 gate-terminal pairs listed in the bench; the
        tail's band inverters run on vsw with a MIM on each output.
-     - ci: tune.vgate_v covers every state of bands 0 and 7 from 0.3 to
+     - ci-schematic: tune.vgate_v covers every state of bands 0 and 7 from 0.3 to
        1.5 V in 0.2 V steps, over the whole record from en; see D3 for the
        figure.
    * - D5
@@ -235,7 +239,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - serious
      - Winding resistance scaled by the corner's rm5; leads of 50 um of
        20 um met5 (drains) and 10 um met5 (gates) with their resistance.
-     - ci: xfmr at tt still gives 1.500 nH, Q 12.01 and K 0.750. The
+     - ci-schematic: xfmr at tt still gives 1.500 nH, Q 12.01 and K 0.750. The
        amplitude holds at ss_hot and ff_cold with the corner applied (D2).
    * - D6
      - The top band edge had 3.8 MHz of margin, and the MIM bottom plates,
@@ -243,7 +247,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - serious
      - Bottom-plate estimates on every tank MIM; bands centred with margin
        at both edges.
-     - ci: tune.f_low_ghz is at most 2.268 (ff_cold) and tune.f_high_ghz at
+     - ci-schematic: tune.f_low_ghz is at most 2.268 (ff_cold) and tune.f_high_ghz at
        least 2.645 (ss_hot), against 2.30 and 2.60 GHz. The rows on the
        extracted core wait for the drawn core (listed).
    * - D7
@@ -252,7 +256,7 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - serious
      - The tail bench runs the whole circuit from en, oscillating, and
        averages the mirror gate over whole tank cycles.
-     - ci: tail.settle_us is 0.12 to 0.20 us over the four corners with the
+     - ci-schematic: tail.settle_us is 0.12 to 0.20 us over the four corners with the
        tank running, and the settled ripple on the mirror gate 4 to 6 mV
        peak to peak.
    * - D8
@@ -287,8 +291,8 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
        vtune state (26 states), lin steps vtune in one run a band, main
        moves from band 0 to band 7 while running; seed currents held for
        50 and 100 ps; a 4 ps step only where frequency must hold to 0.05%.
-     - ci: 33.8 minutes on 8 cores and 188 CPU-minutes in all (CPU per
-       bench in runs/ci/cpu.txt). Each tune run takes about 1050 CPU-s and
+     - ci-schematic: 33.8 minutes on 8 cores and 188 CPU-minutes in all (CPU per
+       bench in runs/ci-schematic/cpu.txt). Each tune run takes about 1050 CPU-s and
        is the longest single job; the time-step study is in
        runs/timestep.
    * - D11
@@ -297,15 +301,35 @@ fresh reviewer (D9 to D12). Figures named ``ci`` are from the whole
      - serious
      - Bands re-centred with a bank LSB near half the varactor swing and
        less fixed capacitance.
-     - ci: see D6. Band overlap is at least 41.5% at every corner.
+     - ci-schematic: see D6. Band overlap is at least 41.5% at every corner.
    * - D12
      - The boost was sized without met5 high at ss_hot: 14.7 mA needed,
        loop gain 1.83 at full boost.
      - serious
      - Boost leg 900/0.5 um; pair 330/0.15 um; the aac step in band 0.
      - review/loop.ss_hot: small-signal loop gain 2.05 at 14.7 mA in band 0.
-       ci: main.idd_ma at ss_hot in band 0 is 14.8 mA, with the amplitude
+       ci-schematic: main.idd_ma at ss_hot in band 0 is 14.8 mA, with the amplitude
        held.
+
+On the drawn core (``ci``, every other block on its schematic, with the
+bandgap bias cell and the ratio-metric amplitude loop):
+
+- D1: lin.kvco_ratio is at most 2.10 (ss_cold) against the 2.5 row; the
+  1.6 stretch is missed at ss_cold.
+- D2, D9, D12: the amplitude is 0.758 to 1.233 V over the tune runs, held
+  above the 0.5 V row but not within 15% of 1.0 V (listed as
+  amplitude_spread). startup.t90_us is 0.74 to 0.85 us at the slow corners.
+  aac overshoot is 0.0 to 1.7% at tt, ss_cold and ss_hot and gives no value
+  at ff_cold, where the boost is nearly off in band 0 (listed).
+- D3, D4: tune.vgate_v is at most 1.986 V (ff_cold), set by a tail band
+  inverter whose input is its pin at vdd; the bank switch that gave 2.011 V
+  now sits on the 1.54 V rail.
+- D6, D11: f_low_ghz at most 2.254 (ff_cold), f_high_ghz at least 2.663
+  (ss_hot), overlap at least 40.3%.
+- D7: tail.settle_us is at most 0.21 us.
+- D8: vmid is held by the new bias cell's filters; make modes is still to
+  be run again and recorded (listed).
+- Phase noise: pn_dbc is -116.7 to -118.7 dBc/Hz over the four corners.
 
 Changes since the plan
 ----------------------

@@ -463,3 +463,19 @@ change, and started in band 7 after it; the merged netlist starts in both.
 The cause was not traced. Magic also gives the pair's dummy finger the tail
 node's whole diffusion (96.65 um2) on top of each finger's share; a run with
 that area zeroed moved the amplitude in bands 6 and 7 at ff_cold by 1%.
+
+Gate stress on the drawn core (open in part)
+--------------------------------------------
+
+The first whole run with the drawn core gave 2.063 V from the pair's gate to
+tp at ff_cold, over the 2.0 V row, with the primary swing at 1.28 to 1.39 V
+in bands 6 and 7 at vtune 0.3 V (tt and ff_cold) against about 1.0 V in
+band 0. The loop holds the secondary's peak, not the primary's, and halving
+the fixed leg moved that swing from 1.31 to 1.24 V while the supply current
+rose, so the boost was still in control there. The loop's target went from
+0.164 to 0.140 of vbg, which brings the whole tune run to at most 1.233 V and its gate
+stress at ff_cold to 1.986 V (runs/ci), set by a band inverter whose
+input is its pin at vdd. With the lower target the fixed and band legs alone
+nearly reach it in band 0 at ff_cold, so the aac step there moves the boost
+by 1.7 uA and gives no settled value. A smaller fixed leg, so that the boost
+keeps control in every band at ff_cold, is the next attempt.
