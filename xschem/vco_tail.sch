@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {5 kohm, keeps buffer and latch kick-back off the reference} 590 780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M4
 L=1.5
-W=390
-nf=58
+W=242
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 920 -630 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l38 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Fixed leg, 1.5 mA, under what band 7 needs at ff_cold so the boost keeps control} 990 -620 0 0 0.25 0.25 {}
+T {Fixed leg, 0.93 mA, so the boost keeps about 0.9 mA of control in band 0 at ff_cold} 990 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M5
 L=1.5
 W=54

@@ -93,8 +93,8 @@ stand in `signoff/pending`.
 | vco_varactor | xschem | two slices a side, MIM-coupled and fed through poly: a lower one (95/0.5 um, body on vss) from vlo and an upper one (125/1 um, body on vtune in an isolated p-well) from vhi |
 | vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, band inverters on vsw with decoupled gates, fixed capacitor; written by `xschem/vco_bank.py` |
 | vco_core | xschem, layout/vco_core.tcl | pair, varactors and bank on the drains tp and tn, drawn in Magic (161 x 260 um) |
-| vco_tail | xschem | long reference diode, gate RC, 1.5 mA fixed leg and three drain-switched band legs at L = 1.5 um, band inverters on vsw, nbias from a copy of the reference, enable |
-| vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, target 0.164 of vbg from poly and MIM ratios, integrating error amplifier held discharged while disabled, boost leg into tail |
+| vco_tail | xschem | long reference diode, gate RC, 0.93 mA fixed leg and three drain-switched band legs at L = 1.5 um, band inverters on vsw, nbias from a copy of the reference, enable |
+| vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, target 0.140 of vbg from poly and MIM ratios, integrating error amplifier held discharged while disabled, boost leg into tail |
 | vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg, vlo and vmid as filtered taps of a resistor chain on it, filters bypassed for about 1 us after en, vbg held at vmid while disabled |
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
