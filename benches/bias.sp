@@ -1,4 +1,4 @@
-bias: vco_bias outputs with en low and high, settling after en, kicks on vmid and vsw, noise at 1 MHz
+bias: vco_bias outputs with en low and high, settling after en, filter release, kicks on vmid and vsw, noise at 1 MHz
 
 * SUPPLY AND ENABLE
 vdd vdd 0 {vdd} ac 1
@@ -23,7 +23,7 @@ ivsw vsw 0 pwl(0 0 6u 0 6.001u 100u 6.01u 100u 6.011u 0)
 
 .control
 set num_threads=1
-save v(vbg) v(vlo) v(vhi) v(vmid) v(vsw) i(vdd)
+save v(vbg) v(vlo) v(vhi) v(vmid) v(vsw) i(vdd) v(xbias.byp) v(xbias.bgt) v(xbias.lot) v(xbias.hit) v(xbias.vreg) v(vdd)
 tran 1n 8u 0 2n
 
 * EN LOW
@@ -66,6 +66,33 @@ let vbg_error_mv = (vbg_early - vbg_v) * 1e3
 let vlo_error_mv = (vlo_early - vlo_v) * 1e3
 let vhi_error_mv = (vhi_early - vhi_v) * 1e3
 print vbg_error_mv vlo_error_mv vhi_error_mv
+
+* FILTER RELEASE
+* The bypass is released when byp rises through half the supply. Each filter
+* settles towards its tap, so the residue is taken against the tap's final
+* value, 20 ns after byp has risen to 95% of the supply.
+meas tran vdd_level avg v(vdd) from=4.8u to=4.9u
+let byp_half = 0.5 * vdd_level
+let byp_high = 0.95 * vdd_level
+meas tran byp_rise when v(xbias.byp) = $&byp_half td=1.01u rise=1
+meas tran byp_off when v(xbias.byp) = $&byp_high td=1.01u rise=1
+let release_us = (byp_rise - 1u) * 1e6
+let residue_time = byp_off + 20n
+meas tran vbg_release find v(vbg) at=$&residue_time
+meas tran vlo_release find v(vlo) at=$&residue_time
+meas tran vhi_release find v(vhi) at=$&residue_time
+meas tran bgt_final avg v(xbias.bgt) from=4.8u to=4.9u
+meas tran lot_final avg v(xbias.lot) from=4.8u to=4.9u
+meas tran hit_final avg v(xbias.hit) from=4.8u to=4.9u
+let vbg_residue_mv = (vbg_release - bgt_final) * 1e3
+let vlo_residue_mv = (vlo_release - lot_final) * 1e3
+let vhi_residue_mv = (vhi_release - hit_final) * 1e3
+print release_us vbg_residue_mv vlo_residue_mv vhi_residue_mv
+
+* RAIL PEAK AFTER EN
+meas tran vreg_peak_v max v(xbias.vreg) from=1u to=4.9u
+meas tran vsw_peak_v max v(vsw) from=1u to=4.9u
+print vreg_peak_v vsw_peak_v
 
 * KICKED
 meas tran vmid_kick_v min v(vmid) from=5u to=5.9u
