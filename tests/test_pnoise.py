@@ -1,14 +1,17 @@
 import math
 import os
+import shutil
 import stat
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from redtankvco import pnoise
+from redtankvco import measure, pnoise
 from redtankvco.measure import MeasureError
 
 KT300 = pnoise.BOLTZMANN * 300.0
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # ESTIMATOR
@@ -87,7 +90,7 @@ def drifting_cycles(steps, windows, f0=2.4e9, drift=3e6, seed=1):
 
 
 def test_fit_steps_recovers_steps_under_drift():
-    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9)
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
     sources = [pnoise.Source(f"s{n}", "V", "series", ("x", "n"), 1e-2, ("node", "n")) for n in range(3)]
     windows, _, _ = pnoise.schedule(circuit, sources)
     steps = [0.5e6, -2.0e6, 0.1e6]
@@ -97,7 +100,7 @@ def test_fit_steps_recovers_steps_under_drift():
 
 
 def test_fit_steps_needs_fifty_cycles():
-    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9, window_s=15e-9)
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9, window_s=15e-9)
     sources = [pnoise.Source("s", "V", "series", ("x", "n"), 1e-2, ("node", "n"))]
     windows, _, _ = pnoise.schedule(circuit, sources)
     edges, frequencies = drifting_cycles([1e6], windows)
@@ -106,7 +109,7 @@ def test_fit_steps_needs_fifty_cycles():
 
 
 def test_schedule_windows_follow_steps():
-    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9)
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
     sources = [pnoise.Source("a", "A", "current", ("n",), 1e-4, ("node", "n")),
                pnoise.Source("b", "V", "charge", ("n",), 1e-5, ("node", "n"))]
     windows, waves, stop = pnoise.schedule(circuit, sources)
@@ -165,16 +168,17 @@ def test_analyse_ac_rejects_no_resonance():
         pnoise.analyse_ac(table)
 
 
-def test_read_ac_table(tmp_path):
-    path = tmp_path / "z.txt"
-    path.write_text("frequency zr zi\n1e9 1 2\n2e9 3 -4\n3e9 5 -6\n")
-    table = pnoise.read_ac_table(path)
-    assert list(table["zi"]) == [2, -4, -6]
-    path.write_text("frequency zr zi\n1e9 1 2\n2e9 x -4\n")
+def test_analyse_ac_from_a_written_table(tmp_path):
+    table = rlc_table(rp=240.0)
+    path = tmp_path / "pnoise_z.txt"
+    rows = [f"{f:.10e} {zr:.10e} {zi:.10e}" for f, zr, zi in zip(table["frequency"], table["zr"], table["zi"])]
+    path.write_text(" frequency zr zi\n" + "\n".join(rows) + "\n")
+    tank = pnoise.analyse_ac(measure.read_table(path))
+    assert tank["rp"] == pytest.approx(240.0, rel=2e-3)
+    assert tank["f_res"] == pytest.approx(1 / (2 * math.pi * math.sqrt(1.5e-9 * 2.9e-12)), rel=1e-3)
+    path.write_text(" frequency zr\n" + "\n".join(row.rsplit(" ", 1)[0] for row in rows) + "\n")
     with pytest.raises(MeasureError):
-        pnoise.read_ac_table(path)
-    with pytest.raises(MeasureError):
-        pnoise.read_ac_table(tmp_path / "missing.txt")
+        pnoise.analyse_ac(measure.read_table(path))
 
 
 # SIMULATOR OUTPUT
@@ -193,7 +197,7 @@ def test_read_densities():
 # TOP-LEVEL COPIES
 
 def test_reroute_one_net_of_one_instance():
-    text = (pnoise.ROOT / "spice" / "redtankvco.spice").read_text()
+    text = (ROOT / "spice" / "redtankvco.spice").read_text()
     copy = pnoise.reroute(text, "xcore", "gp", "moved_gp", ["vstep moved_gp gp 0"])
     core = [line for line in copy.splitlines() if line.startswith("xcore")][0]
     assert core.split()[3] == "moved_gp" and core.split()[4] == "gn"
@@ -206,7 +210,7 @@ def test_reroute_one_net_of_one_instance():
 
 
 def test_default_sources_match_the_top_level():
-    text = (pnoise.ROOT / "spice" / "redtankvco.spice").read_text()
+    text = (ROOT / "spice" / "redtankvco.spice").read_text()
     cells = pnoise.instances(text)
     assert cells["vco_amplitude"] == ["xamp"]
     for source in pnoise.SOURCES:
@@ -225,6 +229,20 @@ def fake_ngspice(folder, script):
     path.chmod(path.stat().st_mode | stat.S_IEXEC)
 
 
+def fake_project(folder):
+    """The project's top level and benches, with empty netlists and corner files."""
+    (folder / "spice").mkdir(parents=True)
+    (folder / "benches").mkdir()
+    (folder / "build" / "netlist").mkdir(parents=True)
+    shutil.copy(ROOT / "spice" / "redtankvco.spice", folder / "spice")
+    for name in ("fixture.inc", "bands.inc"):
+        shutil.copy(ROOT / "benches" / name, folder / "benches")
+    for path in (folder / "build" / "netlist" / "vco_core.spice", folder / "build" / "netlist" / "vco_pair.spice",
+                 folder / "header.spice", folder / "cells.spice"):
+        path.write_text("* empty\n")
+    return folder
+
+
 @pytest.mark.parametrize("script", [
     "exit 0\n",                                                   # writes nothing
     "echo 'Error: unknown subckt: vco_amplitude'\nexit 0\n",      # fails in its log
@@ -236,15 +254,12 @@ def test_failed_simulation_fails_the_bench(tmp_path, monkeypatch, capsys, script
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake_ngspice(bin_dir, script)
-    header, cells, core = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "core.spice"
-    for path in (header, cells, core):
-        path.write_text("* empty\n")
-    monkeypatch.setattr(pnoise, "CORE_NETLIST", core)
+    project = fake_project(tmp_path / "project")
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(project / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(project / "cells.spice"))
     monkeypatch.delenv("REDTANKVCO_PNOISE_CIRCUIT", raising=False)
-    status = pnoise.main(["bench", "--dir", str(tmp_path / "run"), "--circuit", ""])
+    status = pnoise.main(["bench", "--root", str(project), "--dir", str(tmp_path / "run"), "--circuit", ""])
     out = capsys.readouterr()
     assert status != 0
     assert "pn_dbc" not in out.out
@@ -252,20 +267,54 @@ def test_failed_simulation_fails_the_bench(tmp_path, monkeypatch, capsys, script
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    project = fake_project(tmp_path / "project")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(project / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(project / "cells.spice"))
+    (project / "build" / "netlist" / "vco_pair.spice").unlink()
+    assert pnoise.main(["bench", "--root", str(project), "--dir", str(tmp_path), "--circuit", ""]) != 0
+    out = capsys.readouterr()
+    assert "pn_dbc" not in out.out
+    assert "vco_pair.spice does not exist" in out.err
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
-    assert pnoise.main(["bench", "--dir", str(tmp_path), "--circuit", ""]) != 0
-    assert "pn_dbc" not in capsys.readouterr().out
+    assert pnoise.main(["bench", "--root", str(project), "--dir", str(tmp_path), "--circuit", ""]) != 0
+
+
+def test_root_must_be_given_and_be_a_project(tmp_path, monkeypatch, capsys):
+    project = fake_project(tmp_path / "project")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(project / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(project / "cells.spice"))
+    with pytest.raises(SystemExit) as stopped:
+        pnoise.main(["bench", "--dir", str(tmp_path / "run"), "--circuit", ""])
+    assert stopped.value.code != 0
+    assert "--root" in capsys.readouterr().err
+    assert pnoise.main(["bench", "--root", str(tmp_path), "--dir", str(tmp_path / "run"), "--circuit", ""]) != 0
+    out = capsys.readouterr()
+    assert "is not the project's root" in out.err and "pn_dbc" not in out.out
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.project_root(tmp_path / "missing")
+
+
+def test_paths_follow_the_given_root(tmp_path):
+    project = fake_project(tmp_path / "project")
+    (project / "spice" / "other.spice").write_text("* other\n")
+    circuit = pnoise.load_circuit(pnoise.project_root(project))
+    assert circuit.top == project.resolve() / "spice" / "redtankvco.spice"
+    path = tmp_path / "circuit.toml"
+    path.write_text('top = "spice/other.spice"\n')
+    assert pnoise.load_circuit(project.resolve(), path).top == project.resolve() / "spice" / "other.spice"
+    deck, _ = pnoise.tran_deck(circuit, pnoise.SOURCES[:1], 0, [project / "header.spice"], circuit.top)
+    assert f'.include "{project.resolve() / "benches" / "fixture.inc"}"' in deck
+    assert str(ROOT / "benches") not in deck
 
 
 def test_garbled_circuit_file_fails(tmp_path):
     path = tmp_path / "circuit.toml"
     path.write_text("top = \n")
     with pytest.raises(pnoise.PnoiseError):
-        pnoise.load_circuit(path)
+        pnoise.load_circuit(ROOT, path)
     path.write_text('[[source]]\nname = "x"\n')
     with pytest.raises(pnoise.PnoiseError):
-        pnoise.load_circuit(path)
+        pnoise.load_circuit(ROOT, path)
 
 
 def test_sources_on_one_node_share_a_stimulus():
@@ -302,24 +351,14 @@ def test_insignificant_step_becomes_a_bound():
     assert pnoise.bounded(-1e6, 1e6) == (3e6, True)
 
 
-def test_seed_keeps_tank_density():
-    line = pnoise.seed_params(".param tank_step=20p divider_step=10p divider_noise=10u tank_noise=1.3u\n")
-    values = dict(word.split("=") for word in line.split()[1:])
-    step, noise = float(values["tank_step"]), float(values["tank_noise"])
-    assert step == pytest.approx(pnoise.SEED_HOLD_S)
-    assert 2 * noise ** 2 * step == pytest.approx(2 * 1.3e-6 ** 2 * 20e-12, rel=1e-5)
-    assert float(values["divider_step"]) == pytest.approx(pnoise.DIVIDER_HOLD_S)
-    with pytest.raises(pnoise.PnoiseError):
-        pnoise.seed_params(".param tank_step=20p\n")
-    with pytest.raises(pnoise.PnoiseError):
-        pnoise.seed_params(".param tank_step=20x tank_noise=1.3u\n")
-
-
-def test_spice_number():
-    assert pnoise.spice_number("20p") == pytest.approx(20e-12)
-    assert pnoise.spice_number("1.3u") == pytest.approx(1.3e-6)
-    assert pnoise.spice_number("2meg") == pytest.approx(2e6)
-    assert pnoise.spice_number("1e-9") == pytest.approx(1e-9)
+def test_transient_holds_the_divider_seed_and_keeps_the_tank_seed():
+    circuit = pnoise.Circuit(root=ROOT, top=ROOT / "spice" / "redtankvco.spice", sources=pnoise.SOURCES)
+    deck, _ = pnoise.tran_deck(circuit, pnoise.SOURCES[:1], 0, [ROOT / "header.spice"], circuit.top)
+    params = [line for line in deck.splitlines() if line.startswith(".param")]
+    assert f".param divider_step={pnoise.DIVIDER_HOLD_S:g}" in params
+    # the tank's seed and its density are the fixture's own
+    assert not any("tank_step" in line or "tank_noise" in line for line in params)
+    assert deck.index("fixture.inc") < deck.index("divider_step")
 
 
 # AMPLITUDE LOOP ROW
@@ -358,7 +397,7 @@ def test_loop_source_checks():
 
 
 def test_source_gap_delays_only_its_own_windows():
-    circuit = pnoise.Circuit(top=None, sources=(), settle_s=300e-9)
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
     sources = [pnoise.Source("a", "V", "charge", ("n",), 1e-5, ("node", "n")),
                pnoise.Source("b", "V", "charge", ("m",), 1e-5, ("loop", "m", "held"), gap_s=60e-9)]
     windows, waves, _ = pnoise.schedule(circuit, sources)

@@ -280,6 +280,28 @@ def test_aac_fails_on_a_bad_record(tmp_path, damage):
     assert "overshoot_pct" not in out.getvalue()
 
 
+# EDGES
+
+def test_edges_at_half_swing_of_a_signal_off_zero():
+    t = np.linspace(0, 10e-9, 1001)
+    # 1.0 V to 1.2 V in a 1 ns ramp from 3 ns, down again at 7 ns; half the maximum is never crossed
+    x = 1.0 + 0.2 * np.clip(t / 1e-9 - 3, 0, 1) - 0.2 * np.clip(t / 1e-9 - 7, 0, 1)
+    assert post.half_swing_edges(t, x) == pytest.approx([3.5e-9])
+    assert post.half_swing_edges(t, x, edge="fall") == pytest.approx([7.5e-9])
+    assert post.single_rise(t, x, "en") == pytest.approx(3.5e-9)
+    assert post.single_rise(t, x[::-1], "en") == pytest.approx(2.5e-9)
+
+
+@pytest.mark.parametrize("shape", ["twice", "never", "flat"])
+def test_single_rise_needs_exactly_one(shape):
+    t = np.linspace(0, 10e-9, 1001)
+    x = {"twice": np.where((t > 2e-9) & (t < 4e-9) | (t > 6e-9), 1.8, 0.0),
+         "never": np.where(t < 5e-9, 1.8, 0.0),
+         "flat": np.full_like(t, 1.8)}[shape]
+    with pytest.raises(MeasureError):
+        post.single_rise(t, x, "en")
+
+
 def test_modes_from_a_synthetic_run(tmp_path):
     step = 10e-12
     t = np.arange(0, 4.0e-6, step)

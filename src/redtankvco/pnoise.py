@@ -19,14 +19,6 @@ BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 BANDS = (0, 3, 7)
 VTUNE_V = 0.9
-# signoff starts a command in the root of the project it judges, which for a
-# planted fault is a patched copy, not the tree this package was installed from
-ROOT = Path.cwd() if (Path.cwd() / "spice" / "redtankvco.spice").is_file() else Path(__file__).resolve().parents[2]
-# The core's schematic parent, behind the drawn core in SIGNOFF_NETLIST, and the
-# pair's schematic for its gate-referred noise, which the drawn core's flat
-# netlist does not hold as a cell of its own
-CORE_NETLIST = ROOT / "build" / "netlist" / "vco_core.spice"
-PAIR_NETLIST = ROOT / "build" / "netlist" / "vco_pair.spice"
 
 # A hard-switched pair mixes tail noise near 2f0 down to the carrier's sidebands, after
 # "Physical processes of phase noise in differential LC oscillators" (Rael and Abidi,
@@ -40,8 +32,7 @@ DRIFT_DEGREE = 4
 # A fitted step smaller than this many standard errors is replaced by a bound
 SIGNIFICANT = 3.0
 
-# Holds of the fixture's seed currents in the transient
-SEED_HOLD_S = 50e-12
+# Hold of the divider's seed current in the transient
 DIVIDER_HOLD_S = 1e-9
 
 
@@ -165,6 +156,7 @@ SOURCES = (
 
 @dataclass(frozen=True)
 class Circuit:
+    root: Path
     top: Path
     sources: tuple
     settle_s: float = 1100e-9         # from t = 0: the loop and the varactor biases
@@ -176,9 +168,18 @@ class Circuit:
     held_at_ac: tuple = ("xdut.xamp.vctl",)  # of those, the ones held at 1 MHz too
 
 
-def load_circuit(path=None):
+def project_root(path):
+    """The project whose files are simulated. For a planted fault this is signoff's
+    patched copy, not the tree that this package was installed from."""
+    root = Path(path).resolve()
+    if not (root / "spice" / "redtankvco.spice").is_file():
+        raise PnoiseError(f"{root} is not the project's root: it has no spice/redtankvco.spice")
+    return root
+
+
+def load_circuit(root, path=None):
     """The top level and source table, from a TOML file that overrides the defaults."""
-    circuit = Circuit(top=ROOT / "spice" / "redtankvco.spice", sources=SOURCES)
+    circuit = Circuit(root=root, top=root / "spice" / "redtankvco.spice", sources=SOURCES)
     if not path:
         return circuit
     path = Path(path)
@@ -194,7 +195,7 @@ def load_circuit(path=None):
         settings["holds"] = tuple(str(node) for node in data.pop("holds"))
     if "top" in data:
         top = Path(data.pop("top"))
-        settings["top"] = top if top.is_absolute() else ROOT / top
+        settings["top"] = top if top.is_absolute() else root / top
     if "source" in data:
         try:
             settings["sources"] = tuple(
@@ -329,33 +330,15 @@ def includes(cells, top, *more):
     return [f'.include "{path}"' for path in (header, top, *rest, *more)]
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise PnoiseError(f"{text!r} is not a SPICE number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return float(match[1]) * scale.get(match[2], 1.0)
-
-
-def seed_params(fixture_text):
-    """The fixture's seed currents with longer holds, the tank's at the same density."""
-    values = dict(re.findall(r"(?m)\b(tank_step|tank_noise)=(\S+)", fixture_text))
-    if len(values) != 2:
-        raise PnoiseError("the fixture has no tank_step and tank_noise parameters")
-    step, noise = spice_number(values["tank_step"]), spice_number(values["tank_noise"])
-    noise *= math.sqrt(step / SEED_HOLD_S)            # one-sided density 2 sigma^2 Ts kept
-    return f".param tank_step={SEED_HOLD_S:g} tank_noise={noise:.6g} divider_step={DIVIDER_HOLD_S:g}"
-
-
 def tran_deck(circuit, sources, band, cells, top_copy):
     windows, waves, stop = schedule(circuit, sources)
-    fixture = ROOT / "benches" / "fixture.inc"
+    benches = circuit.root / "benches"
     lines = [f"pnoise: oscillating circuit in band {band}, small steps of each slow source"]
-    lines += includes(cells, top_copy, fixture, ROOT / "benches" / "bands.inc")
+    lines += includes(cells, top_copy, benches / "fixture.inc", benches / "bands.inc")
     bits = band_bits(band)
     lines += ["* Each change of a seed current is a breakpoint that can set the time step, so",
-              "* the seeds are held at least this long.",
-              seed_params(fixture.read_text()),
+              "* the divider's seed is held longer than in the fixture.",
+              f".param divider_step={DIVIDER_HOLD_S:g}",
               f".param band0_v={bits[0]} band1_v={bits[1]} band2_v={bits[2]}",
               f"vtune_source vtune_drive 0 {VTUNE_V}", "", "* STEPS"]
     probes = {"tp": "v(xdut.tp)", "tn": "v(xdut.tn)", "gp": "v(xdut.gp)", "gn": "v(xdut.gn)",
@@ -723,24 +706,6 @@ def analyse_ac(table):
     return {"f_res": float(f_res), "rp": float(rp), "q": float(q)}
 
 
-def read_ac_table(path):
-    """wrdata of complex vectors: frequency, then a real and an imaginary column per vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path}: not a number") from None
-    if data.ndim != 2 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: expected frequency, zr and zi columns")
-    # with wr_singlescale a real vector is one column, so zr and zi come as the last two
-    return {"frequency": data[:, 0], "zr": data[:, -2], "zi": data[:, -1]}
-
-
 # ONE BAND
 
 def stimulus_key(source):
@@ -795,7 +760,7 @@ def run_band(circuit, band, cells, workdir, temp_k):
     densities = read_densities(text, 2 + len(sensors) + len(sources))
     gates = sum(source.density[0] == "gate" for source in sources)
     densities["bias"] = read_densities(text, len(sensors) + gates, "bias")
-    tank = analyse_ac(read_ac_table(workdir / "pnoise_z.txt"))
+    tank = analyse_ac(measure.read_table(workdir / "pnoise_z.txt"))
     result = estimate(band, tran, tank, densities, sources, skipped, temp_k)
     result["cpu"] = {deck: seconds for (deck, folder), seconds in CPU_SECONDS.items() if folder == str(workdir)}
     return result
@@ -870,11 +835,15 @@ def report(result):
 
 # COMMAND LINE
 
-def cell_files():
+def cell_files(root):
     names = [os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")]
     if not all(names):
         raise PnoiseError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    paths = [Path(name).resolve() for name in names] + [CORE_NETLIST, PAIR_NETLIST]
+    # The core's schematic parent goes behind the drawn core in SIGNOFF_NETLIST. The
+    # pair's schematic gives its gate-referred noise, because the drawn core's flat
+    # netlist does not hold the pair as a cell of its own.
+    netlists = root / "build" / "netlist"
+    paths = [Path(name).resolve() for name in names] + [netlists / "vco_core.spice", netlists / "vco_pair.spice"]
     for path in paths:
         if not path.is_file():
             raise PnoiseError(f"{path} does not exist")
@@ -885,6 +854,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m redtankvco.pnoise")
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("bench", help="simulate bands 0, 3 and 7 and print pn_dbc")
+    bench.add_argument("--root", required=True, help="the project's root, whose files are simulated")
     bench.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else build/pnoise)")
     bench.add_argument("--circuit", default=os.environ.get("REDTANKVCO_PNOISE_CIRCUIT"),
                        help="TOML file with another top level and source table")
@@ -893,8 +863,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        circuit = load_circuit(args.circuit)
-        cells = cell_files()
+        root = project_root(args.root)
+        circuit = load_circuit(root, args.circuit)
+        cells = cell_files(root)
         workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/pnoise").resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15

@@ -118,6 +118,19 @@ def overlap_percent(lower, upper):
     return 100 * (lower[1] - upper[0]) / span
 
 
+def half_swing_edges(t, x, edge="rise"):
+    """Times at which x passes halfway between its lowest and highest values."""
+    return measure.crossings(t, x - 0.5 * (x.min() + x.max()), edge=edge)
+
+
+def single_rise(t, x, name):
+    """The time of the one rising edge of a stepped or switched signal."""
+    rises = half_swing_edges(t, x)
+    if len(rises) != 1:
+        raise MeasureError(f"{name} rises {len(rises)} times, need once")
+    return rises[0]
+
+
 def step_overshoot(t, x, step_at, window):
     """Overshoot of a step response as a share of its change, in percent.
 
@@ -151,8 +164,8 @@ def modes(folder, figures):
         t = table["time"]
         vd = measure.column(table, "vd")
         en = measure.column(table, "v(en)")
-        edges = measure.crossings(t, en - 0.5 * en.max(), edge="rise")
-        falls = measure.crossings(t, en - 0.5 * en.max(), edge="fall")
+        edges = half_swing_edges(t, en)
+        falls = half_swing_edges(t, en, edge="fall")
         if len(edges) != 2 or len(falls) != 1:
             raise MeasureError(f"en rises {len(edges)} and falls {len(falls)} times, need 2 and 1")
         stretches = measure.plateaus(t, measure.column(table, "band"), tolerance=1e-3)
@@ -263,11 +276,8 @@ def startup(folder, figures):
             t = table["time"]
             vd = measure.column(table, "vd")
             final = measure.amplitude(t, vd, t[-1] - STARTUP_FINAL_WINDOW)
-            en = measure.column(table, "v(en)")
-            enable = measure.crossings(t, en - 0.5 * en.max())
-            if len(enable) != 1:
-                raise MeasureError(f"en crosses half supply {len(enable)} times")
-            t90 = measure.time_to_fraction(t, vd, enable[0], final)
+            enable = single_rise(t, measure.column(table, "v(en)"), "en")
+            t90 = measure.time_to_fraction(t, vd, enable, final)
         except MeasureError as error:
             figures.fail(f"start-up at {label}", error)
             continue
@@ -282,14 +292,11 @@ def tail(folder, figures):
         t = table["time"]
         vd = measure.column(table, "vd")
         gate = measure.column(table, "tailgate")
-        en = measure.column(table, "v(en)")
-        enable = measure.crossings(t, en - 0.5 * en.max())
-        if len(enable) != 1:
-            raise MeasureError(f"en crosses half supply {len(enable)} times")
+        enable = single_rise(t, measure.column(table, "v(en)"), "en")
         period = 1 / measure.frequency(t, vd, t[-1] - TAIL_FINAL_WINDOW)
         grid, averaged = measure.period_average(t, gate, period)
         final = averaged[grid >= grid[-1] - TAIL_FINAL_WINDOW].mean()
-        settle = measure.settle_time(grid, averaged, enable[0], final=final)
+        settle = measure.settle_time(grid, averaged, enable, final=final)
         late = t >= t[-1] - TAIL_FINAL_WINDOW
         ripple = gate[late].max() - gate[late].min()
     except MeasureError as error:
@@ -339,10 +346,9 @@ def aac(folder, figures):
         t = table["time"]
         vd = measure.column(table, "vd")
         reference = measure.column(table, "iref")
-        steps = measure.crossings(t, reference - 0.5 * (reference.min() + reference.max()))
-        if len(steps) != 1 or not reference[-1] > reference[0]:
-            raise MeasureError(f"ibias rises {len(steps)} times")
-        step_at = steps[0]
+        step_at = single_rise(t, reference, "ibias")
+        if not reference[-1] > reference[0]:
+            raise MeasureError("ibias ends no higher than it starts")
         period = 1 / measure.frequency(t, vd, step_at - AAC_WINDOW, stop=step_at)
         grid, boost = measure.period_average(t, measure.column(table, "iboost"), period)
         overshoot, before, after = step_overshoot(grid, boost, step_at, AAC_WINDOW)
