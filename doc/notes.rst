@@ -479,3 +479,29 @@ input is its pin at vdd. With the lower target the fixed and band legs alone
 nearly reach it in band 0 at ff_cold, so the aac step there moves the boost
 by 1.7 uA and gives no settled value. A smaller fixed leg, so that the boost
 keeps control in every band at ff_cold, is the next attempt.
+
+Boost out of control at ff_cold
+-------------------------------
+
+With the loop's target at 0.140 of vbg, the fixed leg (1.5 mA) and the band
+legs (1.47 mA in band 0) alone nearly reached the target in band 0 at
+ff_cold. The boost sat in weak inversion, moved by 1.7 uA for the 10% ibias
+step, and the aac post found no settled change. The fixed leg is now
+0.93 mA (242/1.5 um, 36 fingers). Single aac runs in band 0 give the boost
+0.87 mA at ff_cold and 8.37 mA at ss_hot, and an overshoot of 0.04% (tt),
+0.21% (ss_cold), 2.5% (ss_hot) and 0.19% (ff_cold). The tune run at ff_cold
+still peaks at 1.161 V in band 7 at vtune 0.3 V, so the boost was already in
+control there. startup.t90_us at ss_hot is 0.74 us.
+
+Bench time
+----------
+
+A whole CI run took 42.7 minutes on 8 cores, against the plan's 30, and the
+tune bench alone 1320 to 1356 CPU-s a corner. A 0.2 V step of vtune settles
+to 0.01% in frequency and 1.5% in amplitude within 110 ns at every corner
+(read from the tune records of that run), while a band change or a step
+across the whole range still needs about 200 ns. The tune and lin benches
+now hold each 0.2 V step for 140 ns and keep 230 ns for the others, which
+took the tune run at ss_hot from 1337 to 942 CPU-s. Its frequencies moved by
+0.005 to 0.074%, mostly from the smaller fixed leg, which was changed in the
+same run.

@@ -304,16 +304,24 @@ def test_single_rise_needs_exactly_one(shape):
 
 def test_modes_from_a_synthetic_run(tmp_path):
     step = 10e-12
-    t = np.arange(0, 4.0e-6, step)
+    t = np.arange(0, 4.2e-6, step)
     enabled = ((t > 20e-9) & (t < 1.2e-6)) | (t > 1.6e-6)
-    band = np.where((t > 2.8e-6) & (t < 3.4e-6), 7.0, 0.0)
-    frequency = np.where(band > 0, 2.7e9, 2.2e9)
+    band = np.select([(t > 2.8e-6) & (t < 3.2e-6), (t > 3.2e-6) & (t < 3.6e-6)], [4.0, 7.0], 0.0)
+    frequency = 2.2e9 + 0.07e9 * band
     phase = 2 * np.pi * np.cumsum(frequency) * step
     # the envelope grows for 100 ns after each rise of en
     since = np.where(t > 1.6e-6, t - 1.6e-6, t - 20e-9)
     envelope = np.where(enabled, np.clip(since / 100e-9, 0.02, 1.0), 0.0)
-    columns = {"time": t, "vd": envelope * np.where(band > 0, 0.9, 1.0) * np.sin(phase),
+    scale = np.select([band == 4, band == 7], [0.95, 0.9], 1.0)
+    columns = {"time": t, "vd": envelope * scale * np.sin(phase),
                "vmid": np.full_like(t, 0.8), "v(en)": np.where(enabled, 1.8, 0.0), "band": band}
+    swing = 0.3 * np.sin(phase)
+    for bit in range(3):
+        high = (np.floor(band + 0.5).astype(int) >> bit) & 1
+        columns[f"bit{bit}"] = high.astype(float)
+        columns[f"sw{bit}"] = np.where(high, 0.0, 1.6)
+        columns[f"a{bit}"] = 0.8 + swing - 0.1 * bit
+        columns[f"b{bit}"] = 0.8 - swing
     np.savetxt(tmp_path / "modes.txt", np.column_stack(list(columns.values())),
                header=" ".join(columns), comments="")
     out, err = io.StringIO(), io.StringIO()
@@ -322,6 +330,37 @@ def test_modes_from_a_synthetic_run(tmp_path):
     for line in out.getvalue().splitlines():
         name, value = line.split("  *")[0].split(" = ")
         figures.setdefault(name, []).append(float(value))
-    assert figures["amp_v"] == pytest.approx([1.0, 1.0, 0.9, 1.0], rel=1e-2)
+    assert figures["amp_v"] == pytest.approx([1.0, 1.0, 0.95, 0.9, 1.0], rel=1e-2)
     assert figures["t90_us"] == pytest.approx([0.09], abs=0.01)
     assert figures["vmid_min_v"] == pytest.approx([0.8])
+    assert figures["off_vgs_v"] == pytest.approx([-0.5, -0.4, -0.3], abs=1e-3)
+
+
+# BANK SWITCH WHILE OFF
+
+def switch_record():
+    t = np.linspace(0, 1e-6, 10001)
+    bit = ((t > 0.3e-6) & (t < 0.7e-6)).astype(float)
+    gate = np.where(bit > 0.5, 0.0, 1.6)
+    a = 0.8 + 0.5 * np.sin(2 * np.pi * 2.4e9 * t)
+    b = 0.8 - 0.5 * np.sin(2 * np.pi * 2.4e9 * t)
+    return t, bit, gate, a, b
+
+
+def test_off_switch_drive_known_answer():
+    t, bit, gate, a, b = switch_record()
+    b = np.where((t > 0.5e-6) & (t < 0.51e-6), -0.25, b)   # a dip below ground while off
+    assert post.off_switch_drive(t, bit, gate, a, b) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_off_switch_drive_ignores_the_on_stretches_and_the_gate_fall():
+    t, bit, gate, a, b = switch_record()
+    gate = np.where((t > 0.3e-6) & (t < 0.32e-6), 1.6, gate)   # falls within the settle time
+    a = np.where(t < 0.3e-6, -1.0, a)                          # switch on: not judged
+    assert post.off_switch_drive(t, bit, gate, a, b) == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_off_switch_drive_fails_when_the_bit_never_switches():
+    t, bit, gate, a, b = switch_record()
+    with pytest.raises(MeasureError):
+        post.off_switch_drive(t, np.zeros_like(t), gate, a, b)

@@ -30,6 +30,9 @@ STARTUP_FINAL_WINDOW = 200e-9
 # The tail bench's final mirror gate is its mean over this last stretch.
 TAIL_FINAL_WINDOW = 100e-9
 
+# A bank switch's gate has this long to fall after its band bit rises.
+OFF_SETTLE = 30e-9
+
 # aac compares the boost current just before the ibias step with its mean
 # over the end of the record.
 AAC_WINDOW = 100e-9
@@ -195,6 +198,35 @@ def modes(folder, figures):
             figures.fail("restart", error)
     figures.put("vmid_min_v", vmid.min(), "whole record")
     figures.put("vmid_max_v", vmid.max(), "whole record")
+    for bit in range(3):
+        try:
+            drive = off_switch_drive(t, *(measure.column(table, f"{name}{bit}")
+                                          for name in ("bit", "sw", "a", "b")))
+        except MeasureError as error:
+            figures.fail(f"bank switch {bit} while off", error)
+            continue
+        figures.put("off_vgs_v", drive, f"bank switch {bit}, gate over its lower channel end while off")
+
+
+def off_switch_drive(t, bit, gate, a, b, settle=OFF_SETTLE):
+    """Largest gate voltage over the lower of a bank switch's channel ends, while its band bit is high.
+
+    The bit turns the switch off, and each stretch is judged once its gate has
+    had settle to fall.
+    """
+    t, bit = np.asarray(t, dtype=float), np.asarray(bit, dtype=float)
+    if bit.max() - bit.min() < 0.5:
+        raise MeasureError("the band bit never switches")
+    off = np.zeros(len(t), dtype=bool)
+    rises = half_swing_edges(t, bit)
+    falls = half_swing_edges(t, bit, edge="fall")
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else t[-1]
+        off |= (t >= rise + settle) & (t <= end)
+    if not off.any():
+        raise MeasureError("the band bit never holds the switch off")
+    return float(np.max(gate[off] - np.minimum(a[off], b[off])))
 
 
 def tune(folder, figures):
