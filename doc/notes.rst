@@ -503,5 +503,5 @@ to 0.01% in frequency and 1.5% in amplitude within 110 ns at every corner
 across the whole range still needs about 200 ns. The tune and lin benches
 now hold each 0.2 V step for 140 ns and keep 230 ns for the others, which
 took the tune run at ss_hot from 1337 to 942 CPU-s. Its frequencies moved by
-0.005 to 0.074%, mostly from the smaller fixed leg, which was changed in the
-same run.
+0.005 to 0.074%. The smaller fixed leg came in the same run, so the two
+causes were not separated.
