@@ -108,10 +108,10 @@ record:
 
 # SWEEPS OUTSIDE CI
 # Each keeps the bench output and its figure tables under runs/NAME, with the
-# exit status, whatever the outcome.
+# exit status, whatever the outcome. JOBS=N limits the cores.
 define sweep
 	@mkdir -p runs/$(1)
-	-signoff sim $(SWEEPS) $(2) --out build/sweeps/$(1) > runs/$(1)/signoff-sim.txt 2>&1; \
+	-signoff sim $(SWEEPS) $(2) $(if $(JOBS),-j $(JOBS)) --out build/sweeps/$(1) > runs/$(1)/signoff-sim.txt 2>&1; \
 	  echo "exit status $$?" >> runs/$(1)/signoff-sim.txt
 	-cp build/sweeps/$(1)/spec/table.md build/sweeps/$(1)/spec/values.csv runs/$(1)/
 endef
