@@ -584,27 +584,39 @@ proc bias_res {x cy len line_y} {
     stack m1 m2 [expr {$x - 0.3}] [expr {$line_y - 0.3}] [expr {$x + 0.3}] [expr {$line_y + 0.3}]
 }
 
-# lower slice in the substrate, coupled by 4 + 4 16.4 um MIMs
-set lo_top -166.0
-set lo_bottom [varactor_pair $lo_top 0.5 20]
-tap_ring -8.8 [expr {$lo_bottom - 1.1}] 8.8 [expr {$lo_top + 0.1}]
-lassign [mim_group -50.0 [expr {$lo_top - 0.2 - 34.0}] 2 2 16.4] clp_plate clp_top
-lassign [mim_group 16.0 [expr {$lo_top - 0.2 - 34.0}] 2 2 16.4] cln_plate cln_top
-group_to_m5 $clp_top e
-group_to_m5 $cln_top w
-rect m3 -16.0 $lo_bottom -7.19 [expr {$lo_top - 1.0}]
-rect m3 7.19 $lo_bottom 16.0 [expr {$lo_top - 1.0}]
-set vlo_y [expr {$lo_bottom - 1.8}]
-bias_res -11.5 [expr {$lo_top - 8.0}] $xrlp_len $vlo_y
-bias_res 11.5 [expr {$lo_top - 8.0}] $xrln_len $vlo_y
-rect m2 -75.0 [expr {$vlo_y - 0.3}] 11.8 [expr {$vlo_y + 0.3}]
-label_port vlo m2 -75.0 [expr {$vlo_y - 0.3}] -74.4 [expr {$vlo_y + 0.3}]
+# One slice below its top edge yt: the device pair and its substrate ring, a
+# 2 by 2 group of coupling capacitors of side a on each side hanging from
+# cap_top, and the bias resistors at +-res_x down to a met2 line drop um
+# below the devices, which runs to the west edge as the port. Returns the
+# devices' bottom, the line and both met3 plates.
+proc varactor_slice {yt l nstrips ring_x ring_top cap_top a res_x len_p len_n drop port} {
+    set bottom [varactor_pair $yt $l $nstrips]
+    tap_ring -$ring_x [expr {$bottom - 1.1}] $ring_x [expr {$yt + $ring_top}]
+    set w [expr {2 * $a + 1.2}]
+    lassign [mim_group [expr {-16.0 - $w}] [expr {$cap_top - 0.2 - $w}] 2 2 $a] west_plate west_top
+    lassign [mim_group 16.0 [expr {$cap_top - 0.2 - $w}] 2 2 $a] east_plate east_top
+    group_to_m5 $west_top e
+    group_to_m5 $east_top w
+    rect m3 -16.0 $bottom -7.19 [expr {$yt - 1.0}]
+    rect m3 7.19 $bottom 16.0 [expr {$yt - 1.0}]
+    set line_y [expr {$bottom - $drop}]
+    bias_res -$res_x [expr {$yt - 8.0}] $len_p $line_y
+    bias_res $res_x [expr {$yt - 8.0}] $len_n $line_y
+    rect m2 -75.0 [expr {$line_y - 0.3}] [expr {$res_x + 0.3}] [expr {$line_y + 0.3}]
+    label_port $port m2 -75.0 [expr {$line_y - 0.3}] -74.4 [expr {$line_y + 0.3}]
+    return [list $bottom $line_y $west_plate $east_plate]
+}
 
-# upper slice in an isolated p-well on deep n-well; body, well ring and
-# strips all on vtune
+# lower slice in the substrate, coupled by 4 + 4 16.4 um MIMs
+lassign [varactor_slice -166.0 0.5 20 8.8 0.1 -166.0 16.4 11.5 $xrlp_len $xrln_len 1.8 vlo] \
+    lo_bottom vlo_y clp_plate cln_plate
+
+# upper slice, coupled by 4 + 4 26.8 um MIMs, in an isolated p-well on deep
+# n-well; body, well ring and strips all on vtune
 set hi_top -203.5
-set hi_len [expr {0.12 + 26 * 0.17 + 25 * 1.11}]
-set dnw_bottom [expr {$hi_top - 4.0 - $hi_len - 3.5}]
+lassign [varactor_slice [expr {$hi_top - 3.0}] 1.0 26 9.4 0.7 $hi_top 26.8 14.3 $xrhp_len $xrhn_len 5.0 vhi] \
+    hi_bottom vhi_y chp_plate chn_plate
+set dnw_bottom [expr {$hi_bottom - 3.5}]
 rect dnwell -12.5 $dnw_bottom 12.5 $hi_top
 foreach {x1 y1 x2 y2} [list -12.9 [expr {$dnw_bottom - 0.4}] 12.9 [expr {$dnw_bottom + 1.5}] \
                            -12.9 [expr {$hi_top - 1.5}] 12.9 [expr {$hi_top + 0.4}] \
@@ -612,22 +624,9 @@ foreach {x1 y1 x2 y2} [list -12.9 [expr {$dnw_bottom - 0.4}] 12.9 [expr {$dnw_bo
                            11.0 [expr {$dnw_bottom - 0.4}] 12.9 [expr {$hi_top + 0.4}]] {
     rect nwell $x1 $y1 $x2 $y2
 }
-set hi_bottom [varactor_pair [expr {$hi_top - 3.0}] 1.0 26]
 tap_ring -12.45 [expr {$dnw_bottom - 0.05}] 12.45 [expr {$hi_top - 0.05}] 0.5 nsd nsc
-tap_ring -9.4 [expr {$hi_bottom - 1.1}] 9.4 [expr {$hi_top - 2.4 + 0.1}]
 stack li m3 -0.6 [expr {$hi_top - 0.55}] 0.6 [expr {$hi_top + 0.05}]
 stack li m3 -0.6 [expr {$hi_top - 2.8}] 0.6 [expr {$hi_top - 2.3}]
-lassign [mim_group -70.8 [expr {$hi_top - 0.2 - 54.8}] 2 2 26.8] chp_plate chp_top
-lassign [mim_group 16.0 [expr {$hi_top - 0.2 - 54.8}] 2 2 26.8] chn_plate chn_top
-group_to_m5 $chp_top e
-group_to_m5 $chn_top w
-rect m3 -16.0 $hi_bottom -7.19 [expr {$hi_top - 4.0}]
-rect m3 7.19 $hi_bottom 16.0 [expr {$hi_top - 4.0}]
-set vhi_y [expr {$dnw_bottom - 1.5}]
-bias_res -14.3 [expr {$hi_top - 11.0}] $xrhp_len $vhi_y
-bias_res 14.3 [expr {$hi_top - 11.0}] $xrhn_len $vhi_y
-rect m2 -75.0 [expr {$vhi_y - 0.3}] 14.6 [expr {$vhi_y + 0.3}]
-label_port vhi m2 -75.0 [expr {$vhi_y - 0.3}] -74.4 [expr {$vhi_y + 0.3}]
 
 # vtune down the centre line in met3, from the lower slice to the south edge
 set south [expr {min([lindex $chp_plate 1], $vhi_y - 0.3) - 1.5}]
