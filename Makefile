@@ -49,13 +49,12 @@ DRAWN_LEAVES := build/netlist/vco_core.spice build/netlist/vco_pair.spice build/
 build/netlist/vco_core_drawn.spice: $(DRAWN_LEAVES)
 	cat $(DRAWN_LEAVES) | awk '!/^C(B|P)[A-Z0-9]* /' > $@
 
-# Magic's extraction with each device's fingers merged back into one, which
+# Magic's extraction with its identical fingers written once with m, which
 # the benches simulate about seven times faster. signoff extract refuses a
-# configuration whose extracted netlist is not there yet, so it reads a copy
-# without that key.
+# configuration whose extracted netlist is not there yet, so the merged
+# netlist's path is emptied for it.
 build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/netlist/vco_core_drawn.spice src/redtankvco/extract.py
-	grep -v '^extracted = ' signoff/vco_core.toml > build/layout/vco_core_magic.toml
-	signoff extract build/layout/vco_core_magic.toml vco_core
+	signoff extract -D merged= signoff/vco_core.toml vco_core
 	python3 -m redtankvco.extract build/extracted/vco_core.spice $@
 
 pytest:
