@@ -1,11 +1,13 @@
-"""Magic's flat extraction of the drawn core with its transistor fingers merged.
+"""Magic's flat extraction of the drawn core with its identical transistor fingers merged.
 
 Magic writes every finger as a transistor of its own, which makes the drawn core
 about seven times slower in ngspice than the schematic. Fingers with the same
-model, length, finger width and nets (drain and source either way round) are
-written back as one device with nf fingers, the width summed and the diffusion
-areas and perimeters added up, as the schematic draws them. Every other line,
-the wiring capacitors included, is copied unchanged.
+model, nets (drain and source either way round) and every parameter equal are
+written back as one finger with m set to their count, so ngspice evaluates the
+model once for the group and multiplies it. Each finger keeps its own areas,
+perimeters and BSIM4 body-resistance network, exactly as Magic wrote it, and
+mult is set with m so that a mismatch draw has the sigma of the whole group.
+Every other line, the wiring capacitors included, is copied unchanged.
 
     python3 -m redtankvco.extract MAGIC_NETLIST OUT
 """
@@ -18,6 +20,9 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 AREAS = ("ad", "as", "pd", "ps")
+# drain-side and source-side parameters, exchanged when a finger is turned round
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd", "sa": "sb", "sb": "sa"}
+MULTIPLIERS = ("nf", "m", "mult")
 
 
 class ExtractError(Exception):
@@ -46,7 +51,7 @@ def parse_transistor(line):
     for key in ("w", "l") + AREAS:
         if key not in params:
             raise ExtractError(f"no {key} in: {line.strip()}")
-    if params.get("nf", 1) != 1 or params.get("m", 1) != 1:
+    if any(params.get(key, 1) != 1 for key in MULTIPLIERS):
         raise ExtractError(f"already merged: {line.strip()}")
     return fields[0], fields[1:5], fields[5], params
 
@@ -56,10 +61,13 @@ def is_transistor(line):
     return len(fields) > 5 and fields[0][0] in "Xx" and "fet" in fields[5]
 
 
+def turned(params):
+    return {SWAPPED.get(key, key): value for key, value in params.items()}
+
+
 def merge(lines):
-    """The netlist's lines with parallel fingers merged, in the order of first appearance."""
+    """The netlist's lines with identical fingers merged, in the order of first appearance."""
     groups = {}
-    order = []
     out = []
     for line in lines:
         device = parse_transistor(line)
@@ -67,29 +75,26 @@ def merge(lines):
             out.append(line)
             continue
         name, (drain, gate, source, body), model, params = device
+        params = {key: value for key, value in params.items() if key not in MULTIPLIERS}
         if source < drain:
             drain, source = source, drain
-            params = dict(params, ad=params["as"], pd=params["ps"], **{"as": params["ad"], "ps": params["pd"]})
-        key = (model, drain, gate, source, body, round(params["l"], 6), round(params["w"], 6))
+            params = turned(params)
+        key = (model, drain, gate, source, body,
+               tuple(sorted((param, float(f"{value:.6g}")) for param, value in params.items())))
         if key not in groups:
-            groups[key] = {"name": name, "count": 0, **{area: 0.0 for area in AREAS}}
-            order.append(key)
+            groups[key] = {"name": name, "count": 0}
             out.append(key)
-        group = groups[key]
-        group["count"] += 1
-        for area in AREAS:
-            group[area] += params[area]
+        groups[key]["count"] += 1
     text = []
     for item in out:
         if isinstance(item, str):
             text.append(item)
             continue
-        model, drain, gate, source, body, length, width = item
+        model, drain, gate, source, body, params = item
         group = groups[item]
+        values = " ".join(f"{param}={value:.6g}" for param, value in params)
         count = group["count"]
-        text.append(f"{group['name']} {drain} {gate} {source} {body} {model} w={width * count:.6g} "
-                    f"l={length:.6g} nf={count} ad={group['ad']:.6g} as={group['as']:.6g} "
-                    f"pd={group['pd']:.6g} ps={group['ps']:.6g}\n")
+        text.append(f"{group['name']} {drain} {gate} {source} {body} {model} {values} m={count} mult={count}\n")
     return text
 
 
