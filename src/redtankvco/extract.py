@@ -7,6 +7,10 @@ written back as one finger with m set to their count, so ngspice evaluates the
 model once for the group and multiplies it. Each finger keeps its own areas,
 perimeters and BSIM4 body-resistance network, exactly as Magic wrote it, and
 mult is set with m so that a mismatch draw has the sigma of the whole group.
+Fingers are not written as one device with nf: the kit's body resistances are
+fixed per instance, so such a device would put 50 ohm behind the junctions of
+all its fingers, which damps a common-mode oscillation of the core near 19 GHz
+that the fingers themselves show.
 Every other line, the wiring capacitors included, is copied unchanged.
 
     python3 -m redtankvco.extract MAGIC_NETLIST OUT
