@@ -505,3 +505,28 @@ now hold each 0.2 V step for 140 ns and keep 230 ns for the others, which
 took the tune run at ss_hot from 1337 to 942 CPU-s. Its frequencies moved by
 0.005 to 0.074%. The smaller fixed leg came in the same run, so the two
 causes were not separated.
+
+Merged extraction hid a common-mode oscillation
+-----------------------------------------------
+
+The first merge wrote each group of parallel fingers as one device with nf
+fingers. The kit's nfet_01v8 has a body-resistance network of fixed 50 ohm
+resistors per instance, which BSIM4 does not divide by nf, so the merged
+pair had one 50 ohm network where Magic's 66 fingers have 66 in parallel
+(about 0.76 ohm). The 50 ohm behind the pair's junction capacitance damped a
+common-mode oscillation near 19 GHz on the gates, the tail and vbg, through
+the secondary's centre tap. In Magic's own netlist that mode grows and holds
+the differential mode at noise level: the core bench did not start in band 0
+at tt, ss_hot or ff_cold, and started late at ss_cold. The summed W, nf and
+diffusion areas and the pair's gm, gds and capacitances at the operating
+point agreed within 2 ppm, and a 2 ps step gave the same mode, so neither
+the areas nor the step were the cause. The merge now writes identical
+fingers once with m and mult, each keeping its own areas, perimeters and
+body network (31 lines for 293 fingers), and agrees with the unmerged
+netlist within 0.03% in frequency and 0.02% in amplitude at tt.
+
+The circuit itself is mended with 30.6 ohm of poly (res_generic_po, 1 by
+0.6 um) between vbg and the secondary's centre tap, which the differential
+mode sees as a virtual ground. The core bench on the faithful netlist then
+starts in band 0 and band 7 at the four corners (single runs: 0.770 to
+1.167 V). 100 ohm of high-resistance poly also started at the four corners.

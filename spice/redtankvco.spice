@@ -3,7 +3,11 @@
 
 * TANK
 xcore tp tn gp gn tail vtune vlo vhi vmid vsw band0 band1 band2 vss vco_core
-xxfmr p1 p2 vdd s1 s2 vbg vss xfmr rsheet={rm5}
+xxfmr p1 p2 vdd s1 s2 sct vss xfmr rsheet={rm5}
+* The secondary's centre tap, the pair's gate capacitance and the tail make a
+* Colpitts loop near 19 GHz in common mode. About 30 ohm in the centre-tap feed
+* damps it; the differential mode sees a virtual ground there.
+xrct sct vbg sky130_fd_pr__res_generic_po w=1 l=0.6
 xleads tp tn gp gn p1 p2 s1 s2 tail vss core_leads rsheet={rm5}
 
 * BIAS
