@@ -472,7 +472,13 @@ extraction were read by hand only.
      - serious until traced
      - Compare the two netlists' pair gm, capacitances and loop gain at
        the start-up bias, and run start-up on the unmerged netlist.
-     - Open and listed (review_merged_extraction).
+     - Traced (see the notes): the nf merge gave the pair one 50 ohm body
+       network for 66 fingers, which damped a 19 GHz common-mode
+       oscillation through the secondary's centre tap. The merge now keeps
+       each finger's network (m form) and agrees with Magic's netlist
+       within 0.03% in frequency at tt; 30.6 ohm in the centre-tap feed
+       damps the mode, and the core bench starts in bands 0 and 7 at the
+       four corners. Met.
 
 The reviewer found these sound: vbg from 1.139 to 1.148 V over the corners
 and crossings before mismatch, regulation at 1.62 V, the bandgap's start-up
