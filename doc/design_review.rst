@@ -484,5 +484,8 @@ The reviewer found these sound: vbg from 1.139 to 1.148 V over the corners
 and crossings before mismatch, regulation at 1.62 V, the bandgap's start-up
 at every corner run, the recovery of vmid and vsw from charge kicks, and the
 amplitude target's ratio to vbg (vbg anywhere in its window moves the
-amplitude by 4.3% at most). The bandgap loop's stability is not shown by a
-bench yet (review_bias_stability in the pending list).
+amplitude by 4.3% at most). The bandgap loop's stability was not shown by
+a bench. The biasloop bench now breaks the loop at the reference node by
+Tian's method with the outputs loaded, and the project's row
+bias_phase_margin (at least 45 degrees) holds it at every corner (single
+runs: 57.7 degrees at ff_cold to 83.4 degrees at ss_hot).
