@@ -45,7 +45,7 @@ takes gp, so the secondary closes the cross-coupling.
 
 The figures below come from the `ci` run, the whole `signoff run` of CI on a
 clean clone, kept in `runs/ci`. The core (pair, varactors and bank) is the
-drawn one, as Magic extracts it with its fingers merged, and every other
+drawn one, as Magic extracts it with its identical fingers merged, and every other
 block is its transistor schematic. The phase noise is an estimate from
 .noise and tank loss made by the pnoise bench in the same run. The worst
 corner is the worst of tt, ss_cold, ss_hot and ff_cold (ss at 1.62 V and ff
@@ -105,8 +105,9 @@ Every tank MIM in the schematic carries an estimate of its met3 bottom plate
 to substrate, because the kit's model has none. The drawn core carries the
 real plates, so its LVS netlist (`build/netlist/vco_core_drawn.spice`) leaves
 the estimates out. The benches simulate Magic's extraction of the core with
-each device's fingers merged back into one (`make layout`), which runs as fast
-as the schematic. `doc/vco_core_layout.png` shows the layout
+identical fingers written once with m (`make layout`), each keeping its own
+diffusion areas and body-resistance network, which runs as fast as the
+schematic. `doc/vco_core_layout.png` shows the layout
 (`layout/plot_core.py`).
 
 The transformer model follows Section II and Fig. 1 of "Performance
