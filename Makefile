@@ -7,7 +7,10 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch crossings timestep clean
+# Benches of make mismatch
+MISMATCH := main aac bias
+
+.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch $(addprefix mismatch-,$(MISMATCH)) crossings timestep clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 # Extra corners and sample rows for the sweeps outside CI
@@ -120,9 +123,11 @@ modes: setup netlists
 	$(call sweep,modes,modes --corner tt$(COMMA)ff_cold --samples 0)
 
 # 100 mismatch samples of the whole circuit, of the amplitude loop's step and
-# of the bias cell at tt
-mismatch: setup netlists
-	$(call sweep,mismatch,main aac bias --corner tt --samples 100)
+# of the bias cell at tt, each its own sweep so that make -j runs them side by side
+mismatch: $(addprefix mismatch-,$(MISMATCH))
+
+$(addprefix mismatch-,$(MISMATCH)): mismatch-%: setup netlists
+	$(call sweep,mismatch/$*,$* --corner tt --samples 100)
 
 # Each block's shortest bench at the crossings that the ranges allow, and the
 # main run at ss_hot with vbg at the bottom of its window
