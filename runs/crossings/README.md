@@ -1,12 +1,13 @@
 # crossings
 
-`make crossings` once, outside CI, on the schematic: the benches tail, aac,
+`make crossings` once, outside CI, on commit 1bd1369: the benches tail, aac,
 main, bias, tank, cv and divider at the four crossings of
-`benches/sweeps.toml`. `signoff-sim.txt` is the command's output (exit
-status 1 because the supply current row, which the specification gives at
-tt alone, is missed at ff_rc_high), and `BENCH.CORNER.txt` the figures of
-the whole-circuit benches. The crossing with vbg at its lower bound has no
-bench yet.
+`benches/sweeps.toml`, with the drawn core as Magic extracts it and every
+other block on its schematic. `signoff-sim.txt` is the command's output
+(exit status 0), and `BENCH.CORNER.txt` the figures of the whole-circuit
+benches. The run with vbg held at the bottom of its window is in
+`runs/vbgfloor`. The first crossings run, on the first bias cell and
+amplitude loop, is in the history of this folder.
 
 | Crossing | Process | Supply | Temperature | Res and cap |
 |---|---|---|---|---|
@@ -18,26 +19,29 @@ bench yet.
 | Figure | ss_cold_high_supply | ff_hot_low_supply | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
 | Divide ratio, bands 0 and 7 | 2.000 | 2.000 | 2.000 | 2.000 |
-| Amplitude, band 0 at 0.3 V and band 7 at 1.5 V | 0.93 to 1.00 V | 1.03 to 1.11 V | 0.69 to 0.72 V | 1.31 to 1.42 V |
-| Supply current, latch excluded | 6.7 to 9.8 mA | 6.7 to 9.8 mA | 4.3 to 5.7 mA | 11.7 to 12.6 mA |
-| Boost current, aac bench | 3.68 mA | 3.76 mA | 0 | 6.33 mA |
-| aac overshoot | 1.2% | 0.7% | 4.7% (boost off) | 1.3% |
-| Tail gate settling | 0.18 us | 0.14 us | 0.12 us | 0.19 us |
-| vbg | 1.254 V | 1.086 V | 1.173 V | 1.199 V |
-| vhi | 1.631 V | 1.412 V | 1.526 V | 1.560 V |
+| Amplitude, band 0 at 0.3 V and band 7 at 1.5 V | 0.864 to 1.034 V | 1.054 to 1.200 V | 0.835 to 0.990 V | 0.837 to 0.916 V |
+| Supply current, latch excluded | 6.76 to 9.07 mA | 7.49 to 10.19 mA | 6.48 to 6.69 mA | 5.84 to 8.71 mA |
+| Boost current, aac bench, band 0 | 3.55 mA | 3.99 mA | 0.91 mA | 3.17 mA |
+| aac overshoot | 0.58% | 5.8% | 0.13% | 0.11% |
+| Amplitude change over the aac step | +0.5% | +5.3% | +0.2% | +0.2% |
+| Tail gate settling | 0.41 us | 0.19 us | 0.19 us | 0.16 us |
+| vbg | 1.139 V | 1.144 V | 1.136 V | 1.140 V |
+| vlo, vhi | 1.039, 1.480 V | 1.044, 1.493 V | 1.036, 1.479 V | 1.039, 1.479 V |
+| vsw | 1.528 V | 1.538 V | 1.528 V | 1.528 V |
+| Bias cell current with en low | 10.3 uA | 10.2 uA | 8.5 uA | 10.5 uA |
 
-What the crossings show:
-- The held amplitude follows the poly resistor corner, because the
-  detector's reference is a current from ibias through a poly resistor.
-  With res low it falls to 0.69 V, where the fixed legs alone exceed the
-  target and the boost is off, and with res high it rises to 1.42 V, 42%
-  over the target. The supply current at ff_rc_high (12.6 mA in band 0) is
-  over the 12 mA that the specification sets at tt.
-- vbg and vhi move with the supply: vbg is 1.254 V at ss, -40 C and 1.98 V
-  (above 1.20 V) and 1.086 V at ff, 85 C and 1.62 V (below 1.10 V), and vhi
-  is 1.631 V (above 1.55 V) at the first of those.
-- The divider, the tail's settling and the loop's step response work at
-  every crossing.
+Every row of the configuration that these benches print holds at every
+crossing. The amplitude target is now a ratio of vbg, so the held amplitude
+no longer follows the poly corner (0.69 to 1.42 V on the first loop), and
+the bandgap holds vbg within 8 mV. What stands out:
+- At ff_hot_low_supply the boost rose by 0.05 mA for the 10% ibias step
+  where the other crossings give 0.25 to 0.27 mA of fall, and the held
+  amplitude moved by 5.3%. The loop still settles (5.8% overshoot against
+  the 20% row).
+- The tail gate settles in 0.41 us at ss_cold_high_supply against 0.16 to
+  0.21 us elsewhere, within the 0.5 us row.
+- With en low the bias cell draws 8.5 to 10.5 uA through its keep-alive
+  resistor (listed as review_bias_off_current).
 
-These stand in `signoff/pending`. Gate stress was not measured at the
-crossings, because the tune bench is not among the shortest benches.
+Gate stress was not measured at the crossings, because the tune bench is
+not among the shortest benches.
