@@ -6,7 +6,7 @@ forced to 1.10 V, the bottom of its window, through the bench's own source
 (`benches/vbgfloor.sp`). That is where the tail node has the least headroom
 for the mirror and boost legs. `vbgfloor.ss_hot.txt` holds the figures and
 `signoff-sim.txt` the command's output (exit status 0). The bench has no
-row of its own, so the tables are empty.
+row of its own, so no table is kept.
 
 | Figure | Band 0 at 0.3 V | Band 7 at 1.5 V |
 |---|---|---|
