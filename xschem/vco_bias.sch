@@ -14,7 +14,7 @@ C {devices/opin.sym} -300 -340 0 0 {name=p7 lab=vsw}
 C {devices/iopin.sym} -300 -300 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 -260 0 0 {name=p9 lab=vss}
 T {vbg, vlo, vhi, vmid and vsw are fixed fractions of one regulated rail, vreg, which a bandgap core holds against supply, process and temperature} -300 -900 0 0 0.3 0.3 {}
-T {vreg is 1.55 V so that the pass device still regulates at 1.62 V. Each output reaches its pin through a long RC, bypassed while en is low and for a while after it rises} -300 -860 0 0 0.3 0.3 {}
+T {vreg is 1.55 V so that the pass device still regulates at 1.62 V. Each output reaches its pin through a long RC, which is bypassed for 0.6 to 1.0 us after en rises. With en low the cell draws under 1 uA} -300 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pnp_05v5.sym} 100 -100 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
 m=1
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {5.4 kohm: VT ln 8 / R1 = 10 uA a leg at 27 C} 590 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M1
 L=1
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l16 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {Tail, about 25 uA from nbias} 990 80 0 0 0.25 0.25 {}
+T {Tail from nbias. It sits in triode at 85 C, where the pair's gates are at 0.65 V, so its width sets the loop's speed at 1.62 V} 990 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M2
 L=4
 W=80
@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 920 -500 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {Holds the pass device off while en is low} 990 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M7
 L=0.35
-W=120
-nf=12
+W=360
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,14 +188,14 @@ C {devices/lab_pin.sym} 1720 -530 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l41 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 -470 0 1 {name=l42 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1720 -500 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {Pass device, 120/0.35 um: still regulates with 70 mV across it at 1.62 V} 1790 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {Pass device, 360/0.35 um. At 1.62 V it works in triode with 70 mV across it, and its width keeps the loop gain near 25 dB there} 1790 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -330 0 1 {name=l44 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 1700 -270 0 1 {name=l45 sig_type=std_logic lab=out}
-T {Miller capacitor, 0.45 pF} 1790 -320 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1700 -270 0 1 {name=l45 sig_type=std_logic lab=cz}
+T {Miller capacitor, 1.25 pF, with RZ. While the bypass is closed the rail carries about 110 pF of filter capacitors, which pulled the output pole under the unity-gain frequency. RZ puts a zero on it: 58 deg margin at 20 MHz with the bypass open at 1.98 V and -40 C, 63 deg with it closed} 1790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M17
-L=0.5
-W=2
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,9 +209,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l46 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l47 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l48 sig_type=std_logic lab=sx}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {Start-up. The core also rests at zero current, so M17 pulls the pass gate down until ref passes one threshold} 1390 280 0 0 0.25 0.25 {}
+T {Start-up. The core also rests at zero current, so M17 pulls the pass gate down until ref passes one threshold. M26 and M18's gate on enb hold it idle while en is low, where it would otherwise oscillate against M6} 1390 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=M18
 L=8
 W=0.42
@@ -227,7 +227,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 500 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l51 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l52 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l53 sig_type=std_logic lab=vdd}
 T {About 1.4 uA} 1390 480 0 0 0.25 0.25 {}
@@ -249,15 +249,6 @@ C {devices/lab_pin.sym} 1320 670 0 1 {name=l54 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1280 700 0 0 {name=l55 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 700 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -100 0 0 {name=R7
-L=212
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1700 -130 0 1 {name=l58 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 -70 0 1 {name=l59 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {100 kohm keep-alive: vreg, vsw and vmid sit near 1 V while en is low} 1790 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -500 0 0 {name=RU
 L=19.4
 model=res_high_po_0p69
@@ -302,7 +293,7 @@ mult=1}
 C {devices/lab_pin.sym} 2900 -730 0 1 {name=l71 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2900 -670 0 1 {name=l72 sig_type=std_logic lab=hit}
 C {devices/lab_pin.sym} 2880 -700 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {Taps at 1.50, 1.15, 1.05 and 0.80 V of the 1.55 V rail, 90 uA} 2990 -720 0 0 0.25 0.25 {}
+T {Taps at 1.50, 1.15 and 1.05 V of the 1.55 V rail, 90 uA} 2990 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -600 0 0 {name=RO2
 L=15.4
 model=res_high_po_1p41
@@ -325,14 +316,14 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2900 -430 0 1 {name=l80 sig_type=std_logic lab=lot}
-C {devices/lab_pin.sym} 2900 -370 0 1 {name=l81 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 2900 -370 0 1 {name=l81 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -300 0 0 {name=RO5
 L=36.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2900 -330 0 1 {name=l83 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 2900 -330 0 1 {name=l83 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 2900 -270 0 1 {name=l84 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 2880 -300 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=M16
@@ -452,7 +443,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 320 0 1 {name=l117 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 3500 380 0 1 {name=l118 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3480 350 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {22 kohm and 40 pF, not bypassed. A band change draws about 2 pC from vmid into the off channels, so C5 holds the dip near 50 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz. At enable vmid relaxes from its off level instead of following the tap while the rail starts} 3590 330 0 0 0.25 0.25 {}
+T {22 kohm and 40 pF on its own chain, not bypassed. A band change draws about 2 pC from vmid into the off channels, so C5 holds the dip near 50 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz. At enable vmid relaxes from its off level instead of following the tap while the rail starts} 3590 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 470 0 1 {name=l120 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3500 530 0 1 {name=l121 sig_type=std_logic lab=vss}
@@ -506,8 +497,8 @@ C {devices/lab_pin.sym} 4720 -470 0 1 {name=l133 sig_type=std_logic lab=slow}
 C {devices/lab_pin.sym} 4720 -500 0 1 {name=l134 sig_type=std_logic lab=vdd}
 T {The bypass closes for 0.5 to 1.0 us after en rises, until vreg and the taps have settled. The filters then keep their charge} 4790 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 -300 0 0 {name=M12
-L=4
-W=0.5
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,15 +510,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 -330 0 1 {name=l135 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 4680 -300 0 0 {name=l136 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 4720 -330 0 1 {name=l135 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 4680 -300 0 0 {name=l136 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 4720 -270 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4720 -300 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {About 1 uA from nbias out of C6} 4790 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 -100 0 0 {name=C6 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4700 -130 0 1 {name=l139 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 4700 -70 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {1.1 pF} 4790 -120 0 0 0.25 0.25 {}
+T {Discharges C6 through RT once en is high. An RC against the NAND's threshold does not track vdd, where a current from nbias did (0.63 to 1.24 us)} 4790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 -500 0 0 {name=M13
 L=0.15
 W=1
@@ -601,3 +588,228 @@ C {devices/lab_pin.sym} 5120 -130 0 1 {name=l153 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 5080 -100 0 0 {name=l154 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 5120 -70 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5120 -100 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -200 0 0 {name=RZ
+L=104.5
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -230 0 1 {name=l401 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1700 -170 0 1 {name=l402 sig_type=std_logic lab=cz}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l403 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M26
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 270 0 1 {name=l404 sig_type=std_logic lab=sx}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l405 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1720 330 0 1 {name=l406 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 300 0 1 {name=l407 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=M27
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 470 0 1 {name=l408 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 500 0 0 {name=l409 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1720 530 0 1 {name=l410 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1720 500 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=M28
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 670 0 1 {name=l412 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1680 700 0 0 {name=l413 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1720 730 0 1 {name=l414 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 700 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=M29
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 270 0 1 {name=l416 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=l417 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2320 330 0 1 {name=l418 sig_type=std_logic lab=kf}
+C {devices/lab_pin.sym} 2320 300 0 1 {name=l419 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 500 0 0 {name=RK
+L=2000
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 470 0 1 {name=l420 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2300 530 0 1 {name=l421 sig_type=std_logic lab=kf}
+C {devices/lab_pin.sym} 2280 500 0 0 {name=l422 sig_type=std_logic lab=vss}
+T {Holds vreg, and with it every output, near one VBE (0.50 to 0.77 V) while en is low, so no pair gate sees more than about 1.5 V against its drain. RK is about 2 Mohm and the core's PNPs take its 0.4 to 0.7 uA} 2390 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2900 100 0 0 {name=RB1
+L=52
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 70 0 1 {name=l423 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2900 130 0 1 {name=l424 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l425 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2900 200 0 0 {name=RB2
+L=55
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 170 0 1 {name=l426 sig_type=std_logic lab=midt}
+C {devices/lab_pin.sym} 2900 230 0 1 {name=l427 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2880 200 0 0 {name=l428 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 400 0 0 {name=M31
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 370 0 1 {name=l429 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2880 400 0 0 {name=l430 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2920 430 0 1 {name=l431 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 400 0 1 {name=l432 sig_type=std_logic lab=vss}
+T {vmid has a chain of its own, about 50 kohm and 30 uA. After en it relaxes from the off level through RFM, and on the main chain that current pulled vbg and vlo by about 4 mV while the bypass was released} 2990 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 300 0 0 {name=M36
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 270 0 1 {name=l433 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4280 300 0 0 {name=l434 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 4320 330 0 1 {name=l435 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 4320 300 0 1 {name=l436 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 500 0 0 {name=M37
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 470 0 1 {name=l437 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 4280 500 0 0 {name=l438 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 4320 530 0 1 {name=l439 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4320 500 0 1 {name=l440 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 700 0 0 {name=M38
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 670 0 1 {name=l441 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 4280 700 0 0 {name=l442 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 4320 730 0 1 {name=l443 sig_type=std_logic lab=bgt}
+C {devices/lab_pin.sym} 4320 700 0 1 {name=l444 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 900 0 0 {name=M39
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 870 0 1 {name=l445 sig_type=std_logic lab=vlo}
+C {devices/lab_pin.sym} 4280 900 0 0 {name=l446 sig_type=std_logic lab=bypn}
+C {devices/lab_pin.sym} 4320 930 0 1 {name=l447 sig_type=std_logic lab=lot}
+C {devices/lab_pin.sym} 4320 900 0 1 {name=l448 sig_type=std_logic lab=vss}
+T {NMOS halves beside M9 and M10. At 1.62 V and -40 C the PMOS alone left vlo 20 mV short at release, and the NMOS charge partly cancels the PMOS charge as the bypass opens} 4390 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -100 0 0 {name=C6
+L=10
+W=26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4720 -130 0 1 {name=l449 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4680 -100 0 0 {name=l450 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4720 -70 0 1 {name=l451 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4720 -100 0 1 {name=l452 sig_type=std_logic lab=vss}
+T {MOS capacitor, about 2 pF, so that the timer does not add the MIM corner to the resistor's} 4790 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4500 -300 0 0 {name=RT
+L=500
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4500 -330 0 1 {name=l453 sig_type=std_logic lab=slow}
+C {devices/lab_pin.sym} 4500 -270 0 1 {name=l454 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 4480 -300 0 0 {name=l455 sig_type=std_logic lab=vss}
+T {About 500 kohm} 4390 -380 0 0 0.25 0.25 {}
