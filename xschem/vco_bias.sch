@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {5.4 kohm: VT ln 8 / R1 = 10 uA a leg at 27 C} 590 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M1
 L=1
-W=8
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l16 sig_type=std_logic lab=tailn}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {Tail from nbias. It sits in triode at 85 C, where the pair's gates are at 0.65 V, so its width sets the loop's speed at 1.62 V} 990 80 0 0 0.25 0.25 {}
+T {Tail from nbias. It sits in triode at 85 C, where the pair's gates are at 0.65 V, so its width sets the loop's speed at 1.62 V. W 10 um settles vbg within 1 mV by 0.8 us at ss and 85 C. It also raises vbg at ss and -40 C by 24 mV over tt through the mirror's Vds difference} 990 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M2
 L=4
 W=80
@@ -192,7 +192,7 @@ T {Pass device, 360/0.35 um. At 1.62 V it works in triode with 70 mV across it, 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -330 0 1 {name=l44 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1700 -270 0 1 {name=l45 sig_type=std_logic lab=cz}
-T {Miller capacitor, 1.25 pF, with RZ. While the bypass is closed the rail carries about 110 pF of filter capacitors, which pulled the output pole under the unity-gain frequency. RZ puts a zero on it: 58 deg margin at 20 MHz with the bypass open at 1.98 V and -40 C, 63 deg with it closed} 1790 -320 0 0 0.25 0.25 {}
+T {Miller capacitor, 1.25 pF, with RZ. While the bypass is closed the rail carries about 110 pF of filter capacitors, which pulled the output pole under the unity-gain frequency. RZ, about 50 kohm, puts a zero on it. Margin 68 to 111 deg at the four corners with the bypass open and 70 to 93 deg with it closed, 47 deg at 1.98 V with high poly} 1790 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M17
 L=1
 W=1
@@ -250,14 +250,14 @@ C {devices/lab_pin.sym} 1280 700 0 0 {name=l55 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 700 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -500 0 0 {name=RU
-L=19.4
+L=18.9
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 -530 0 1 {name=l61 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2300 -470 0 1 {name=l62 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 2280 -500 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {vreg = 1.42 ref at 27 C} 2390 -520 0 0 0.25 0.25 {}
+T {vreg = 1.42 ref at 27 C. RU is 0.5 um shorter than the zero-TC length because the wider tail's offset raised the rail about 10 mV} 2390 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2300 -300 0 0 {name=RY
 L=87
 model=res_high_po_0p69
