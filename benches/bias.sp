@@ -33,8 +33,10 @@ meas tran vsw_off_v avg v(vsw) from=0.8u to=0.95u
 meas tran vbg_off_v avg v(vbg) from=0.8u to=0.95u
 meas tran vlo_off_v avg v(vlo) from=0.8u to=0.95u
 meas tran vhi_off_v avg v(vhi) from=0.8u to=0.95u
+meas tran vdd_off avg v(vdd) from=0.8u to=0.95u
 let idd_off_ua = -idd_off * 1e6
-print idd_off_ua vmid_off_v vsw_off_v vbg_off_v vlo_off_v vhi_off_v
+let pair_gate_drain_off_v = vdd_off - vbg_off_v
+print idd_off_ua vmid_off_v vsw_off_v vbg_off_v vlo_off_v vhi_off_v pair_gate_drain_off_v
 
 * EN HIGH
 meas tran vbg_v avg v(vbg) from=4.8u to=4.9u
