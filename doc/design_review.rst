@@ -457,14 +457,23 @@ extraction were read by hand only.
        current" does not allow.
      - minor
      - Switch the keep-alive off with en, or state the current.
-     - Open and listed (review_bias_off_current).
+     - The keep-alive is gone. While en is low about 2 Mohm of poly holds
+       the rail near one VBE, so vbg sits at 0.50 to 0.77 V and no pair
+       gate sees over 1.21 V against its drain, and the start-up is held
+       idle. Single bias runs: 0.40 to 0.71 uA with en low at the four
+       corners and four crossings. Met.
    * - E3
      - The filter bypass opens while vbg and vlo are still 5 to 10 mV off
        their settled values, and the residue decays through the filters
        over about a millisecond, about 0.1 to 0.3 MHz of drift by hand.
      - minor
      - Hold the bypass until the rail has settled.
-     - Open and listed (review_bias_bypass_residue).
+     - The residue came mostly from vmid relaxing through the main chain,
+       which now has a chain of its own; nfet halves beside the bypass
+       switches and an RC timer on a MOS capacitor followed (see the
+       notes). Single bias runs: release 0.63 to 0.95 us after en and
+       every residue within 0.82 mV at the four corners and four
+       crossings. Met.
    * - E4
      - The unmerged Magic netlist did not start in band 0 within 1.1 us in
        one core run at tt, while the merged one does, and the merge drops

@@ -530,3 +530,42 @@ The circuit itself is mended with 30.6 ohm of poly (res_generic_po, 1 by
 mode sees as a virtual ground. The core bench on the faithful netlist then
 starts in band 0 and band 7 at the four corners (single runs: 0.770 to
 1.167 V). 100 ohm of high-resistance poly also started at the four corners.
+
+Bias cell off current and filter release
+----------------------------------------
+
+With en low the bias cell drew 6.6 to 13.2 uA through an 87 kohm
+keep-alive resistor, which held vbg near vmid so that the pair's gates did
+not sit at 0 V against drains at vdd. The filter bypass also opened while
+vbg and vlo were still 4 to 12 mV off, because vmid relaxed from its
+off level through its filter into the main chain and pulled every tap. The
+attempts, each with its cause and fix:
+
+- Removing the keep-alive alone drew 18 uA with en low. The start-up pull-down
+  fought the enable pull-up in a relaxation oscillation. The start-up is now
+  held idle while en is low.
+- The rail then overshot to 1.73 V at tt and 1.90 V at ff_cold after enable,
+  because about 110 pF of filter capacitors hang on the rail while the bypass
+  is closed and pulled the output pole under the unity-gain frequency (43
+  degrees). A 1.25 pF Miller capacitor with a 50 kohm zero gives 62 to 93
+  degrees with the bypass closed.
+- A separate switched precharge divider for vmid sagged the rail by 6 mV, and
+  vmid bypassed from the main chain dragged vbg and vlo by 2 to 5 mV. vmid now
+  has a chain of its own.
+- An RC timer on a MIM spread the release from 0.58 to 1.09 us over the poly
+  and MIM corners, and the old timer's current from nbias tracked vdd (1.24 us
+  at ss_cold_high_supply). The timer capacitor is now a MOS gate.
+- 5 um bypass switches left vlo and vbg 10 to 20 mV short at ss_cold. They are
+  20 um pfets with 10 um nfet halves, whose charge partly cancels as the bypass
+  opens.
+- At 1.62 V and 85 C the amplifier tail runs in triode, and the residue was 2
+  to 4 mV. The tail is 10 um wide and the pass device 360/0.35 um.
+
+With en low about 2 Mohm of poly now holds the rail near one VBE (vbg 0.50 to
+0.77 V), and the cell draws 0.40 to 0.71 uA. The bypass releases 0.63 to
+0.95 us after en with every residue within 0.82 mV, and the regulator's
+phase margin is at least 68 degrees at the four corners and 47.3 degrees at
+ss_cold_high_supply and ff_rc_high (single bias and biasloop runs at the
+four corners and four crossings). The cell draws 240 uA against 168 uA
+before, and vbg is 1.166 V at ss_cold against 1.142 V at tt, because the
+wider tail moved the amplifier's offset.

@@ -95,7 +95,7 @@ stand in `signoff/pending`.
 | vco_core | xschem, layout/vco_core.tcl | pair, varactors and bank on the drains tp and tn, drawn in Magic (161 x 260 um) |
 | vco_tail | xschem | long reference diode, gate RC, 0.93 mA fixed leg and three drain-switched band legs at L = 1.5 um, band inverters on vsw, nbias from a copy of the reference, enable |
 | vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, target 0.140 of vbg from poly and MIM ratios, integrating error amplifier held discharged while disabled, boost leg into tail |
-| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg, vlo and vmid as filtered taps of a resistor chain on it, filters bypassed for about 1 us after en, vbg held at vmid while disabled |
+| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg and vlo as filtered taps of a resistor chain on it and vmid on a chain of its own, filters bypassed for 0.6 to 1.0 us after en, under 1 uA with en low while 2 Mohm of poly holds the rail near one VBE |
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
 | xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
