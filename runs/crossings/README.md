@@ -1,6 +1,6 @@
 # crossings
 
-`make crossings` once, outside CI, on commit 1bd1369: the benches tail, aac,
+`make crossings` once, outside CI, on commit 2a909cd: the benches tail, aac,
 main, bias, tank, cv and divider at the four crossings of
 `benches/sweeps.toml`, with the drawn core as Magic extracts it and every
 other block on its schematic. `signoff-sim.txt` is the command's output
@@ -19,29 +19,28 @@ amplitude loop, is in the history of this folder.
 | Figure | ss_cold_high_supply | ff_hot_low_supply | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
 | Divide ratio, bands 0 and 7 | 2.000 | 2.000 | 2.000 | 2.000 |
-| Amplitude, band 0 at 0.3 V and band 7 at 1.5 V | 0.864 to 1.034 V | 1.054 to 1.200 V | 0.835 to 0.990 V | 0.837 to 0.916 V |
-| Supply current, latch excluded | 6.76 to 9.07 mA | 7.49 to 10.19 mA | 6.48 to 6.69 mA | 5.84 to 8.71 mA |
-| Boost current, aac bench, band 0 | 3.55 mA | 3.99 mA | 0.91 mA | 3.17 mA |
-| aac overshoot | 0.58% | 5.8% | 0.13% | 0.11% |
-| Amplitude change over the aac step | +0.5% | +5.3% | +0.2% | +0.2% |
-| Tail gate settling | 0.41 us | 0.19 us | 0.19 us | 0.16 us |
-| vbg | 1.139 V | 1.144 V | 1.136 V | 1.140 V |
-| vlo, vhi | 1.039, 1.480 V | 1.044, 1.493 V | 1.036, 1.479 V | 1.039, 1.479 V |
-| vsw | 1.528 V | 1.538 V | 1.528 V | 1.528 V |
-| Bias cell current with en low | 10.3 uA | 10.2 uA | 8.5 uA | 10.5 uA |
+| Amplitude, band 0 at 0.3 V and band 7 at 1.5 V | 0.855 to 1.012 V | 1.059 to 1.225 V | 0.834 to 0.982 V | 0.826 to 0.916 V |
+| Supply current, latch excluded | 7.51 to 9.09 mA | 7.70 to 10.28 mA | 6.56 to 7.65 mA | 5.94 to 8.69 mA |
+| Boost current, aac bench, band 0 | 3.49 mA | 4.01 mA | 0.87 mA | 3.10 mA |
+| aac overshoot | 2.5% | 3.4% | 0.08% | 1.6% |
+| Amplitude change over the aac step | +0.5% | +5.2% | +0.6% | +0.4% |
+| Tail gate settling | 0.13 us | 0.22 us | 0.26 us | 0.13 us |
+| vbg | 1.134 V | 1.145 V | 1.164 V | 1.133 V |
+| vlo, vhi | 1.035, 1.477 V | 1.045, 1.490 V | 1.061, 1.515 V | 1.034, 1.476 V |
+| vsw | 1.527 V | 1.539 V | 1.566 V | 1.526 V |
+| Bias cell current with en low | 0.57 uA | 0.64 uA | 0.54 uA | 0.53 uA |
+| Pair gate to drain with en low | 1.21 V | 1.12 V | 0.86 V | 1.21 V |
 
 Every row of the configuration that these benches print holds at every
 crossing. The amplitude target is now a ratio of vbg, so the held amplitude
 no longer follows the poly corner (0.69 to 1.42 V on the first loop), and
-the bandgap holds vbg within 8 mV. What stands out:
-- At ff_hot_low_supply the boost rose by 0.05 mA for the 10% ibias step
-  where the other crossings give 0.25 to 0.27 mA of fall, and the held
-  amplitude moved by 5.3%. The loop still settles (5.8% overshoot against
-  the 20% row).
-- The tail gate settles in 0.41 us at ss_cold_high_supply against 0.16 to
-  0.21 us elsewhere, within the 0.5 us row.
-- With en low the bias cell draws 8.5 to 10.5 uA through its keep-alive
-  resistor (listed as review_bias_off_current).
+vbg stays between 1.133 and 1.164 V. What stands out:
+- At ff_hot_low_supply the boost rose by 0.04 mA for the 10% ibias step
+  where the other crossings give 0.25 to 0.26 mA of fall, and the held
+  amplitude moved by 5.2%. The loop still settles (3.4% overshoot against
+  the 20% row). This is listed as amplitude_on_ibias.
+- vbg is 1.164 V at ss_rc_low, the highest of the crossings, inside its
+  1.10 to 1.20 V window.
 
 Gate stress was not measured at the crossings, because the tune bench is
 not among the shortest benches.
