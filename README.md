@@ -25,7 +25,7 @@ and the datasheet come next.
            |   xfmr    |
   gp ------+ secondary +------ gn        gp, gn: gates, buffer and detector inputs
         s1 +-----+-----+ s2
-                 | sct <---- vbg (vco_bias)
+                 | sct <-- 30 ohm <-- vbg (vco_bias)
    +-------------+--------------------+
    | vco_core                         |
    |   vco_pair      tp tn gp gn tail |          +------------+   outp   +----------------+
@@ -141,8 +141,11 @@ the last `signoff run` under `runs/NAME`. Sweeps too long for CI run from
 `benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
 outcome: `make timestep` (frequency against the largest time step, recorded
 in `runs/timestep`), `make modes` (recorded in `runs/modes`), `make
-crossings` (recorded in `runs/crossings`) and `make mismatch` (written, not
-run yet; listed in `signoff/pending`).
+crossings` (recorded in `runs/crossings` and `runs/vbgfloor`), `make
+crossings-stress` (the tune bench at the two crossings at 1.98 V, recorded
+in `runs/crossings-stress`) and `make mismatch` (100 samples of main, aac
+and bias at tt, recorded in `runs/mismatch`). `JOBS=N` limits a sweep's
+cores.
 
 ## Documents
 
