@@ -5,9 +5,10 @@
 xcore tp tn gp gn tail vtune vlo vhi vmid vsw band0 band1 band2 vss vco_core
 xxfmr p1 p2 vdd s1 s2 sct vss xfmr rsheet={rm5}
 * The secondary's centre tap, the pair's gate capacitance and the tail make a
-* Colpitts loop near 19 GHz in common mode. About 30 ohm in the centre-tap feed
-* damps it; the differential mode sees a virtual ground there.
-xrct sct vbg sky130_fd_pr__res_generic_po w=1 l=0.6
+* Colpitts loop near 19 GHz in common mode. About 100 ohm in the centre-tap
+* feed damps it (the tank started with 10 ohm to 1 kohm at tt and ff_cold),
+* and the differential mode sees a virtual ground there.
+xrct sct vbg vss sky130_fd_pr__res_high_po_5p73 L=0.6 mult=1 m=1
 xleads tp tn gp gn p1 p2 s1 s2 tail vss core_leads rsheet={rm5}
 
 * BIAS

@@ -286,16 +286,16 @@ C {devices/lab_pin.sym} 2320 -70 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {Feet of both chains, open while en is low} 2390 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -700 0 0 {name=RO1
-L=1.2
+L=1.87
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2900 -730 0 1 {name=l71 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2900 -670 0 1 {name=l72 sig_type=std_logic lab=hit}
 C {devices/lab_pin.sym} 2880 -700 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {Taps at 1.50, 1.15 and 1.05 V of the 1.55 V rail, 90 uA} 2990 -720 0 0 0.25 0.25 {}
+T {Taps at 1.47, 1.14 and 1.04 V of the 1.54 V rail, 90 uA. vhi sits 15 mV under 1.5 V because vbg's offset at 1.62 V and -40 C and its mismatch together reach 1.55 V at vhi} 2990 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -600 0 0 {name=RO2
-L=15.4
+L=14.73
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
