@@ -485,9 +485,9 @@ extraction were read by hand only.
        network for 66 fingers, which damped a 19 GHz common-mode
        oscillation through the secondary's centre tap. The merge now keeps
        each finger's network (m form) and agrees with Magic's netlist
-       within 0.03% in frequency at tt; 30.6 ohm in the centre-tap feed
-       damps the mode, and the core bench starts in bands 0 and 7 at the
-       four corners. Met.
+       within 0.03% in frequency at tt; about 100 ohm of poly in the
+       centre-tap feed damps the mode (see F3), and the core bench starts
+       in bands 0 and 7 at the four corners. Met.
 
 The reviewer found these sound: vbg from 1.139 to 1.148 V over the corners
 and crossings before mismatch, regulation at 1.62 V, the bandgap's start-up

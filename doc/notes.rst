@@ -525,11 +525,17 @@ fingers once with m and mult, each keeping its own areas, perimeters and
 body network (31 lines for 293 fingers), and agrees with the unmerged
 netlist within 0.03% in frequency and 0.02% in amplitude at tt.
 
-The circuit itself is mended with 30.6 ohm of poly (res_generic_po, 1 by
-0.6 um) between vbg and the secondary's centre tap, which the differential
-mode sees as a virtual ground. The core bench on the faithful netlist then
-starts in band 0 and band 7 at the four corners (single runs: 0.770 to
-1.167 V). 100 ohm of high-resistance poly also started at the four corners.
+The circuit itself is mended with poly between vbg and the secondary's
+centre tap, which the differential mode sees as a virtual ground. With
+30.6 ohm (res_generic_po, 1 by 0.6 um) and with about 100 ohm
+(res_high_po_5p73, 0.6 um long) the core bench on the faithful netlist
+started in band 0 and band 7 at the four corners (single runs, 0.770 to
+1.167 V). A sweep of generic poly from 10 ohm to 1 kohm started the tank in
+band 0 within 0.6 us at tt and ff_cold at every value. At ss_cold the tank
+was still growing at 0.6 us and at ss_hot it had not started yet, alike at
+every value, since start-up there takes about 0.7 us. The top level carries the 100 ohm
+of high-resistance poly, whose contacts the kit's model includes; 1 um of
+generic poly would be dominated by its contacts once drawn.
 
 Bias cell off current and filter release
 ----------------------------------------

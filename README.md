@@ -25,7 +25,7 @@ and the datasheet come next.
            |   xfmr    |
   gp ------+ secondary +------ gn        gp, gn: gates, buffer and detector inputs
         s1 +-----+-----+ s2
-                 | sct <-- 30 ohm <-- vbg (vco_bias)
+                 | sct <-- 100 ohm <-- vbg (vco_bias)
    +-------------+--------------------+
    | vco_core                         |
    |   vco_pair      tp tn gp gn tail |          +------------+   outp   +----------------+
@@ -99,7 +99,7 @@ stand in `signoff/pending`.
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
 | xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
-| redtankvco | spice/redtankvco.spice | top level with estimated leads (met5 resistance and capacitance) and 30 ohm of poly in the secondary's centre-tap feed |
+| redtankvco | spice/redtankvco.spice | top level with estimated leads (met5 resistance and capacitance) and 100 ohm of poly in the secondary's centre-tap feed |
 
 Every tank MIM in the schematic carries an estimate of its met3 bottom plate
 to substrate, because the kit's model has none. The drawn core carries the
