@@ -498,3 +498,95 @@ a bench. The biasloop bench now breaks the loop at the reference node by
 Tian's method with the outputs loaded, and the project's row
 bias_phase_margin (at least 45 degrees) holds it at every corner (single
 runs: 57.7 degrees at ff_cold to 83.4 degrees at ss_hot).
+
+Review of the bias cell, the centre-tap resistor and the merge
+--------------------------------------------------------------
+
+A second reviewer who had no part in them read the changes that followed:
+the centre-tap resistor, the merge that keeps each finger, the reworked
+bias cell, the 0.93 mA fixed leg and the shorter vtune holds. The reviewer
+ran the bias and biasloop benches at the four corners and four crossings,
+40 seeded mismatch operating points of vco_bias alone at ss_cold and tt,
+biasloop with the bypass forced closed, and operating points of the
+resistor alone, and no whole-circuit bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - F1
+     - At 1.62 V the regulator's amplifier has no headroom (its pair in
+       triode at ss_cold), so the DC loop gain is 19 to 28 dB against 45
+       to 48 dB at 1.8 and 1.98 V, and vbg spans 1.132 to 1.166 V over
+       the corners and crossings before mismatch.
+     - serious
+     - Give the amplifier headroom at 1.62 V and -40 C, for at least
+       40 dB there.
+     - An lvt mirror gave 35 to 43 dB but moved vbg to 1.10 V and left
+       the bandgap unstarted at ss_rc_low (single bias runs), so the cell
+       is to be re-centred. Open and listed (bias_loop_gain_low_supply).
+   * - F2
+     - With that offset, vhi at ss_cold was 1.518 V, and 40 mismatch
+       points gave it a sigma of 12.7 mV, so 3 sigma reached 1.556 V over
+       the 1.55 V limit.
+     - serious
+     - Mostly F1; beyond it, lower the vhi tap by about 15 mV.
+     - The vhi tap is 15 mV lower: single bias runs give vhi 1.461 to
+       1.504 V over the four corners and four crossings, 1.542 V at 3
+       sigma at ss_cold with the reviewer's sigma. make mismatch runs the
+       bias bench at tt only (runs/mismatch).
+   * - F3
+     - The 30 ohm of generic poly had no shown range, its model has no
+       contacts (which would dominate 1 um once drawn), and the vbg
+       route's inductance to the centre tap is not modelled.
+     - serious until shown
+     - Sweep the resistor, draw a value the contacts do not dominate,
+       model the route.
+     - Swept from 10 ohm to 1 kohm: the tank started in band 0 at tt
+       and ff_cold at every value (see the notes). The top level now
+       carries about 100 ohm of high-resistance poly whose model includes
+       its contacts. The route's inductance is open and listed
+       (centre_tap_route).
+   * - F4
+     - The resistor lets the tail's 2f0 ripple into the gates' common
+       mode, which adds to the detector's reading and to the gate stress.
+     - minor
+     - Record the ripple and the gate-to-drain peak with the resistor.
+     - ci: tune.vgate_v and the pair's own gate-to-drain peak at ff_cold
+       with the resistor (README results). The ripple across the resistor
+       is not recorded.
+   * - F5
+     - The 140 ns hold of a 0.2 V vtune step was read from records taken
+       before this step's changes, with no margin over the 110 ns it
+       needs.
+     - serious until shown
+     - Measure again on the final circuit, or hold 170 ns.
+     - lin at ss_cold on the final circuit with 140 ns and with 230 ns
+       holds (see the notes, "Bench time").
+   * - F6
+     - With the bypass open the regulator's margin is 47.3 degrees at
+       ss_cold_high_supply and ff_rc_high, against the 45 degree row;
+       with it closed, 64.0 to 89.3 degrees.
+     - minor
+     - About 10 degrees more margin.
+     - The row holds at the four corners (68.3 degrees at least, single
+       runs) and at the crossings. Not mended.
+   * - F7
+     - The review record marked E2 to E4 met on single runs, and no
+       whole-circuit record of this step existed.
+     - minor
+     - Record one CI run of the final tree.
+     - ci (runs/ci) is that run.
+
+The reviewer found these sound: the m form of the merge (one mismatch draw
+of the whole group's sigma, each finger's areas and body network kept), the
+bias cell with en low (0.40 to 0.71 uA, outputs at 0.50 to 0.77 V, the
+pair's gate to drain at most 1.21 V), its start-up at every corner and
+crossing and through quick toggles of en, vmid and vsw under their kicks,
+the 0.93 mA fixed leg against the vbg floor at ss_hot, and the resistor's
+noise, which the pnoise bench includes.
