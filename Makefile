@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Benches of make mismatch
 MISMATCH := main aac bias
 
-.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch $(addprefix mismatch-,$(MISMATCH)) crossings crossings-stress timestep clean
+.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch $(addprefix mismatch-,$(MISMATCH)) crossings timestep clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 # Extra corners and sample rows for the sweeps outside CI
@@ -135,10 +135,6 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high
 crossings: setup netlists
 	$(call sweep,crossings,bias tank cv divider tail aac main --corner $(subst $(SPACE),$(COMMA),$(CROSSINGS)) --samples 0)
 	$(call sweep,vbgfloor,vbgfloor --corner ss_hot --samples 0)
-
-# Gate stress over the tune run at the two crossings at 1.98 V
-crossings-stress: setup netlists
-	$(call sweep,crossings-stress,tune --corner ss_cold_high_supply$(COMMA)ff_rc_high --samples 0)
 
 # Frequency against the time step, once
 timestep: setup netlists

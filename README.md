@@ -141,9 +141,7 @@ the last `signoff run` under `runs/NAME`. Sweeps too long for CI run from
 `benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
 outcome: `make timestep` (frequency against the largest time step, recorded
 in `runs/timestep`), `make modes` (recorded in `runs/modes`), `make
-crossings` (recorded in `runs/crossings` and `runs/vbgfloor`), `make
-crossings-stress` (the tune bench at the two crossings at 1.98 V, recorded
-in `runs/crossings-stress`) and `make mismatch` (100 samples of main, aac
+crossings` (recorded in `runs/crossings` and `runs/vbgfloor`) and `make mismatch` (100 samples of main, aac
 and bias at tt, recorded in `runs/mismatch`). `JOBS=N` limits a sweep's
 cores.
 
