@@ -24,7 +24,7 @@ at tt, 420 s at ff_cold.
 The tank restarts after en falls and rises, and the loop holds the
 amplitude through the band changes. vmid starts from the bias cell's
 off level (0.63 V at tt) and rises through its 0.9 us filter, and each band
-change takes about 20 to 30 mV from it, which the filter gives back slowly:
+change takes about 20 to 35 mV from it, which the filter gives back slowly:
 0.731 V at tt and 0.756 V at ff_cold after the step to 7.
 
 A bank switch just turned off partly conducts. Its channel ends come up
