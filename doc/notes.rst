@@ -575,3 +575,15 @@ ss_cold_high_supply and ff_rc_high (single bias and biasloop runs at the
 four corners and four crossings). The cell draws 240 uA against 168 uA
 before, and vbg is 1.166 V at ss_cold against 1.142 V at tt, because the
 wider tail moved the amplifier's offset.
+
+Main bench too short after the band change
+------------------------------------------
+
+The main bench held band 7 for 0.45 us after the step from band 0. With the
+0.93 mA fixed leg the boost changes more over that step, and the amplitude
+overshoots by up to 15% and settles in about 1 us (single 2.5 us runs at tt,
+ff_cold and ss_hot). 100 mismatch samples at tt on the short record gave 11
+runs whose band-7 amplitude was still drifting by 2.0 to 2.2% over the last
+60 ns, so their post gave no figures (runs/mismatch). The main and core
+benches now end 1.0 us after the band change, which costs about a third
+more CPU.
