@@ -312,24 +312,26 @@ first bias cell and amplitude loop; ``review/BENCH.CORNER`` is a run of
        held.
 
 On the drawn core (``ci``, every other block on its schematic, with the
-bandgap bias cell and the ratio-metric amplitude loop):
+final bias cell, the 0.93 mA fixed leg and the centre-tap resistor):
 
-- D1: lin.kvco_ratio is at most 2.10 (ss_cold) against the 2.5 row; the
-  1.6 stretch is missed at ss_cold.
-- D2, D9, D12: the amplitude is 0.758 to 1.233 V over the tune runs, held
+- D1: lin.kvco_ratio is at most 2.24 (ff_cold) against the 2.5 row, over
+  the 2.0 target of this step; the 1.6 stretch is missed at ss_cold and
+  ff_cold.
+- D2, D9, D12: the amplitude is 0.745 to 1.221 V over the tune runs, held
   above the 0.5 V row but not within 15% of 1.0 V (listed as
-  amplitude_spread). startup.t90_us is 0.74 to 0.85 us at the slow corners.
-  aac overshoot is 0.0 to 1.7% at tt, ss_cold and ss_hot and gives no value
-  at ff_cold, where the boost is nearly off in band 0 (listed).
+  amplitude_spread). startup.t90_us is 0.68 to 0.80 us at the slow corners,
+  and aac overshoot is at most 2.7% at the four corners.
 - D3, D4: tune.vgate_v is at most 1.986 V (ff_cold), set by a tail band
-  inverter whose input is its pin at vdd; the bank switch that gave 2.011 V
-  now sits on the 1.54 V rail.
-- D6, D11: f_low_ghz at most 2.254 (ff_cold), f_high_ghz at least 2.663
-  (ss_hot), overlap at least 40.3%.
-- D7: tail.settle_us is at most 0.21 us.
-- D8: vmid is held by the new bias cell's filters; make modes is still to
-  be run again and recorded (listed).
-- Phase noise: pn_dbc is -116.7 to -118.7 dBc/Hz over the four corners.
+  inverter whose input is its pin at vdd; the pair's own gate to drain peak
+  is 1.910 V at ff_cold and 1.728 V at tt.
+- D6, D11: f_low_ghz at most 2.257 (ff_cold), f_high_ghz at least 2.662
+  (ss_cold), overlap at least 37.8% (ss_hot).
+- D7: tail.settle_us is at most 0.16 us.
+- D8: runs/modes holds the amplitude through en off and on and two band
+  changes at tt and ff_cold, with vmid between 0.61 and 0.88 V; a bank
+  switch just turned off partly conducts for some hundreds of ns (listed
+  as bank_switch_release).
+- Phase noise: pn_dbc is -117.6 to -120.1 dBc/Hz over the four corners.
 
 Changes since the plan
 ----------------------
@@ -557,17 +559,19 @@ resistor alone, and no whole-circuit bench.
        mode, which adds to the detector's reading and to the gate stress.
      - minor
      - Record the ripple and the gate-to-drain peak with the resistor.
-     - ci: tune.vgate_v and the pair's own gate-to-drain peak at ff_cold
-       with the resistor (README results). The ripple across the resistor
-       is not recorded.
+     - ci: tune.vgate_v is 1.986 V at ff_cold (a band inverter) and the
+       pair's own gate to drain peak 1.910 V there, against 1.896 V in a
+       single run with 30 ohm and the earlier bias cell. The ripple across the resistor is
+       not recorded.
    * - F5
      - The 140 ns hold of a 0.2 V vtune step was read from records taken
        before this step's changes, with no margin over the 110 ns it
        needs.
      - serious until shown
      - Measure again on the final circuit, or hold 170 ns.
-     - lin at ss_cold on the final circuit with 140 ns and with 230 ns
-       holds (see the notes, "Bench time").
+     - lin at ss_cold on the final circuit (single runs): kvco_ratio 1.9075
+       and 2.1130 with 140 ns holds against 1.9099 and 2.1169 with 230 ns,
+       within 0.2%. Met.
    * - F6
      - With the bypass open the regulator's margin is 47.3 degrees at
        ss_cold_high_supply and ff_rc_high, against the 45 degree row;

@@ -56,20 +56,21 @@ stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst corner, drawn core | Worst corner, schematic core | Status |
 |---|---|---|---|---|---|
-| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.156 GHz | 2.254 GHz (ff_cold) | 2.268 GHz (ff_cold) | met |
-| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.773 GHz | 2.663 GHz (ss_hot) | 2.645 GHz (ss_hot) | met |
-| Band overlap | at least 30% | 43.5% | 40.3% (ss_hot) | 41.5% (ss_hot) | met |
-| Peak differential amplitude | at least 0.5 V | 0.898 to 1.233 V | 0.758 V (ss_cold); at most 1.233 V (tt) | 0.865 V (ff_cold) | met |
-| Gate stress of any 1.8 V device | at most 2.0 V | 1.820 V | 1.986 V (ff_cold) | 2.011 V (ff_cold) | met |
-| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | 1.57 | 2.10 (ss_cold) | 1.92 (ff_cold) | met |
-| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.85 us (ss_cold) | 0.59 us (ss_hot) | met |
-| Tail gate settling | at most 0.5 us | 0.21 us | 0.21 us (tt) | 0.20 us (ss_hot) | met |
-| Boost overshoot after a 10% ibias step | at most 20% | 0.0% | 1.7% (ss_hot), no value at ff_cold | 1.2% (ss_hot) | open |
-| Supply current, latch excluded | at most 12 mA | 9.89 mA | tt only | 10.29 mA | met |
+| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.158 GHz | 2.257 GHz (ff_cold) | 2.268 GHz (ff_cold) | met |
+| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.769 GHz | 2.662 GHz (ss_cold) | 2.645 GHz (ss_hot) | met |
+| Band overlap | at least 30% | 40.0% | 37.8% (ss_hot) | 41.5% (ss_hot) | met |
+| Peak differential amplitude | at least 0.5 V | 0.882 to 1.221 V | 0.745 V (ss_cold); at most 1.221 V (tt) | 0.865 V (ff_cold) | met |
+| Gate stress of any 1.8 V device | at most 2.0 V | 1.907 V | 1.986 V (ff_cold) | 2.011 V (ff_cold) | met |
+| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | 1.54 | 2.24 (ff_cold) | 1.92 (ff_cold) | met |
+| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.80 us (ss_cold) | 0.59 us (ss_hot) | met |
+| Tail gate settling | at most 0.5 us | 0.13 us | 0.16 us (ss_hot) | 0.20 us (ss_hot) | met |
+| Boost overshoot after a 10% ibias step | at most 20% | 1.6% | 2.7% (ss_hot) | 1.2% (ss_hot) | met |
+| Bias regulator phase margin | at least 45 degrees | 76.6 degrees | 68.3 degrees (ff_cold) | | met |
+| Supply current, latch excluded | at most 12 mA | 9.65 mA | tt only | 10.29 mA | met |
 | Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | 2.000 | met |
 | Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | same | met |
-| Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | -117.6 dBc/Hz | -116.7 dBc/Hz (ff_cold) | -94.9 dBc/Hz (ff_cold) | met |
-| Amplitude on the drawn core alone (vco_core configuration) | at least 0.5 V | 0.784 to 1.047 V over four corners | | | met |
+| Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | -119.0 dBc/Hz | -117.6 dBc/Hz (ss_cold) | -94.9 dBc/Hz (ff_cold) | met |
+| Amplitude on the drawn core alone (vco_core configuration) | at least 0.5 V | see runs/ci | | | met |
 | Model agreement | at most 0.5% | | | | not built |
 | Band search logic and flow | | | | | not built |
 
