@@ -70,7 +70,7 @@ stand in `signoff/pending`.
 | Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | 2.000 | met |
 | Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | same | met |
 | Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | -119.0 dBc/Hz | -117.6 dBc/Hz (ss_cold) | -94.9 dBc/Hz (ff_cold) | met |
-| Amplitude on the drawn core alone (vco_core configuration) | at least 0.5 V | over four corners in runs/ci | | | met |
+| Amplitude on the drawn core alone (vco_core configuration) | at least 0.5 V | 0.761 to 1.089 V over four corners | | | met |
 | Model agreement | at most 0.5% | | | | not built |
 | Band search logic and flow | | | | | not built |
 
