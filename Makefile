@@ -74,14 +74,14 @@ pending:
 test: setup netlists layout pytest signoff pending
 
 # The whole circuit at the typical corner: frequency, amplitude and supply current
-main: setup netlists
+main: setup netlists layout
 	signoff sim signoff/redtankvco.toml main --corner tt --samples 0
 
 # Single runs owed to the design review, one bench at one corner each, kept
 # under runs/review whatever their outcome
 REVIEW_RUNS := loop:ss_hot cv:ss_cold cv:ff_cold tank:ss_cold tank:ff_cold tank:tt bias:ss_cold bias:ss_hot bias:ff_cold
 
-review: setup netlists
+review: setup netlists layout
 	@mkdir -p runs/review
 	@for run in $(REVIEW_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
@@ -119,25 +119,25 @@ define sweep
 endef
 
 # en off and on, and the band code changed while running
-modes: setup netlists
+modes: setup netlists layout
 	$(call sweep,modes,modes --corner tt$(COMMA)ff_cold --samples 0)
 
 # 100 mismatch samples of the whole circuit, of the amplitude loop's step and
 # of the bias cell at tt, each its own sweep so that make -j runs them side by side
 mismatch: $(addprefix mismatch-,$(MISMATCH))
 
-$(addprefix mismatch-,$(MISMATCH)): mismatch-%: setup netlists
+$(addprefix mismatch-,$(MISMATCH)): mismatch-%: setup netlists layout
 	$(call sweep,mismatch/$*,$* --corner tt --samples 100)
 
 # Each block's shortest bench at the crossings that the ranges allow, and the
 # main run at ss_hot with vbg at the bottom of its window
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high
-crossings: setup netlists
+crossings: setup netlists layout
 	$(call sweep,crossings,bias tank cv divider tail aac main --corner $(subst $(SPACE),$(COMMA),$(CROSSINGS)) --samples 0)
 	$(call sweep,vbgfloor,vbgfloor --corner ss_hot --samples 0)
 
 # Frequency against the time step, once
-timestep: setup netlists
+timestep: setup netlists layout
 	$(call sweep,timestep,timestep --corner tt --samples 0)
 
 clean:

@@ -587,3 +587,24 @@ runs whose band-7 amplitude was still drifting by 2.0 to 2.2% over the last
 60 ns, so their post gave no figures (runs/mismatch). The main and core
 benches now end 1.0 us after the band change, which costs about a third
 more CPU.
+
+Bias regulator short of gain at 1.62 V (open)
+---------------------------------------------
+
+A second review found the bias regulator's DC loop gain at 19 to 28 dB at
+1.62 V against 45 to 48 dB at 1.8 and 1.98 V, because its amplifier's pair
+runs in triode at ss_cold under the PMOS mirror's large Vsg. vbg then spans
+1.132 to 1.166 V over the corners and crossings, and 40 mismatch points of
+the cell at ss_cold put vhi at 1.556 V at 3 sigma, over 1.55 V. An lvt
+mirror gave 35 to 43 dB at 1.62 V but moved vbg to 1.10 V and left the
+bandgap unstarted at ss_rc_low (single bias runs), so it was not kept. The
+vhi tap is now 15 mV lower (RO1 1.87 um, RO2 14.73 um), which gives vhi
+1.461 to 1.504 V over the corners and crossings and 1.542 V at 3 sigma at
+ss_cold. The amplifier's headroom is still to be mended.
+
+Planted fault out of step with the netlist
+------------------------------------------
+
+The secondary-swap patch matched the top level's transformer line, which
+the centre-tap resistor changed, so the first CI run of the final circuit
+could not plant it and failed. The patch now matches the new line.

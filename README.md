@@ -54,7 +54,7 @@ The schematic-core column is the CI run before the core was drawn, with the
 first bias cell and amplitude loop (`runs/ci-schematic`). Rows marked open
 stand in `signoff/pending`.
 
-| Row | Limit | tt | Worst corner, drawn core | Worst corner, schematic core | Status |
+| Row | Limit | tt (ci, extracted core) | Worst corner (ci, extracted core) | Worst corner (ci-schematic, schematic core) | Status |
 |---|---|---|---|---|---|
 | Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.158 GHz | 2.257 GHz (ff_cold) | 2.268 GHz (ff_cold) | met |
 | Highest band at vtune 1.5 V | at least 2.60 GHz | 2.769 GHz | 2.662 GHz (ss_cold) | 2.645 GHz (ss_hot) | met |
@@ -69,9 +69,9 @@ stand in `signoff/pending`.
 | Supply current, latch excluded | at most 12 mA | 9.65 mA | tt only | 10.29 mA | met |
 | Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | 2.000 | met |
 | Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | same | met |
-| Phase noise at 1 MHz (estimate) | at most -110 dBc/Hz | -119.0 dBc/Hz | -117.6 dBc/Hz (ss_cold) | -94.9 dBc/Hz (ff_cold) | met |
-| Amplitude on the drawn core alone (vco_core configuration) | at least 0.5 V | 0.761 to 1.089 V over four corners | | | met |
-| Model agreement | at most 0.5% | | | | not built |
+| Phase noise at 1 MHz (estimate from .noise and tank loss, pnoise bench) | at most -110 dBc/Hz | -119.0 dBc/Hz | -117.6 dBc/Hz (ss_cold) | -94.9 dBc/Hz (ff_cold) | met |
+| Amplitude on the drawn core alone (vco_core configuration, ci, extracted core) | at least 0.5 V | 0.761 to 1.089 V over four corners | | | met |
+| Model agreement (Verilog-A model) | at most 0.5% | | | | not built |
 | Band search logic and flow | | | | | not built |
 
 ## Ports
