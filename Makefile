@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Benches of make mismatch
 MISMATCH := main aac bias
 
-.PHONY: all setup netlists layout pytest test main signoff pending review record modes mismatch $(addprefix mismatch-,$(MISMATCH)) crossings timestep clean
+.PHONY: all setup netlists layout pytest test main signoff pending review record modes kvco mismatch $(addprefix mismatch-,$(MISMATCH)) crossings timestep clean
 
 CONFIGS := $(wildcard signoff/*.toml)
 # Extra corners and sample rows for the sweeps outside CI
@@ -90,23 +90,27 @@ review: setup netlists layout
 	  echo "exit status $$?" >> runs/review/$$bench.$$corner.txt; \
 	done
 
-# Keeps the figures of the last signoff run of redtankvco under runs/$(RUN):
-# its table, every post-processing or command log and the CPU seconds of each
-# bench run
+# Keeps the figures of the last signoff run of each configuration under
+# runs/$(RUN)/NAME: its table, every post-processing or command log and the
+# CPU seconds of each bench run, faults' runs included, with their total
 RUN ?= latest
-RESULTS := build/signoff/redtankvco/spec
 
 record:
-	@test -f $(RESULTS)/table.md || { echo "no signoff run of redtankvco in build/signoff"; exit 1; }
-	@mkdir -p runs/$(RUN)/post
-	cp $(RESULTS)/table.md $(RESULTS)/values.csv runs/$(RUN)/
-	@for run in $(RESULTS)/*/*/; do \
-	  run=$${run%/}; corner=$${run##*/}; bench=$${run%/*}; bench=$${bench##*/}; \
-	  for log in $$run/post.log $$run/command.log; do \
-	    if [ -f $$log ]; then cp $$log runs/$(RUN)/post/$$bench.$$corner.txt; fi; \
-	  done; \
-	  echo "$$bench $$corner $$(cat $$run/run.log $$run/command.log 2>/dev/null | grep '^cpu_s = ' | tail -1)"; \
-	done > runs/$(RUN)/cpu.txt
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); results=build/signoff/$$name; \
+	  test -f $$results/spec/table.md || { echo "no signoff run of $$name in build/signoff"; exit 1; }; \
+	  mkdir -p runs/$(RUN)/$$name/post; \
+	  cp $$results/spec/table.md $$results/spec/values.csv runs/$(RUN)/$$name/; \
+	  for log in $$(find $$results -name run.log -o -name command.log | sort); do \
+	    run=$${log%/*}; where=$${run#$$results/}; \
+	    cpu=$$(grep '^cpu_s = ' $$log | tail -1); \
+	    test -n "$$cpu" && echo "$$where $$cpu"; \
+	    for post in $$run/post.log $$run/command.log; do \
+	      test -f $$post && cp $$post runs/$(RUN)/$$name/post/$$(echo $$where | tr / .).txt; \
+	    done; \
+	  done > runs/$(RUN)/$$name/cpu.txt; \
+	done; true
+	@awk '{ total += $$NF } END { printf "bench runs: %.0f CPU-s, %.1f CPU-minutes, about %.0f minutes on two cores\n", total, total / 60, total / 120 }' runs/$(RUN)/*/cpu.txt | tee runs/$(RUN)/cpu-total.txt
 
 # SWEEPS OUTSIDE CI
 # Each keeps the bench output and its figure tables under runs/NAME, with the
@@ -117,6 +121,10 @@ define sweep
 	  echo "exit status $$?" >> runs/$(1)/signoff-sim.txt
 	-cp build/sweeps/$(1)/spec/table.md build/sweeps/$(1)/spec/values.csv runs/$(1)/
 endef
+
+# Bands 0 and 7 on a 0.1 V grid of vtune at the four corners
+kvco: setup netlists layout
+	$(call sweep,kvco,kvco --corner tt$(COMMA)ss_cold$(COMMA)ss_hot$(COMMA)ff_cold --samples 0)
 
 # en off and on, and the band code changed while running
 modes: setup netlists layout

@@ -10,7 +10,8 @@ vtune vtune_drive 0 {vtune_v}
 .save v(xdut.tp) v(xdut.tn)
 
 .control
-let tstop = 700e-9
+set wr_singlescale
+set wr_vecnames
 foreach band 0 7
   if $band = 0
     set vt = 0.3
@@ -22,15 +23,12 @@ foreach band 0 7
   alterparam band1_v = $&bit
   alterparam band2_v = $&bit
   alterparam vtune_v = $vt
-  foreach step 5e-12 10e-12 20e-12
+  * Only the last 150 ns are kept, at the simulator's own time points.
+  foreach step 1 10
     reset
-    tran $step $&tstop 0 $step
+    tran {$step}p 700n 550n {$step}p
     let vd = v(xdut.tp) - v(xdut.tn)
-    * 100 whole cycles from 100 ns before the end
-    meas tran cycles100 TRIG vd VAL=0 TD=600n RISE=1 TARG vd VAL=0 TD=600n RISE=101
-    let f_ghz = 100 / cycles100 / 1e9
-    echo "* band $band, vtune $vt V, largest step $step s"
-    echo "f_ghz = $&f_ghz"
+    wrdata timestep_b{$band}_{$step}ps.txt vd
     destroy all
   end
 end

@@ -1,11 +1,12 @@
-tune: every band at vtune 0.3 and 1.5 V, bands 0 and 7 across the range for stress
+tune: every band at vtune 0.3 and 1.5 V
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc
 
 * BAND AND VTUNE SEQUENCE
-* The tank settles from en in band 0 at 0.3 V. Bands 0 and 7 then sweep the
-* range and the bands between take 0.3 and 1.5 V, each state held for 230 ns.
+* The tank settles from en in band 0 at 0.3 V, then every band takes 0.3 and
+* 1.5 V in a zigzag, each state held for 300 ns. The stress of bands 0 and 7
+* across the range is judged by the lin bench.
 .include $ROOT/benches/tune_steps.inc
 
 * STRESSED DEVICES
@@ -29,9 +30,9 @@ tune: every band at vtune 0.3 and 1.5 V, bands 0 and 7 across the range for stre
 .control
 set wr_singlescale
 set wr_vecnames
-* The trapezoidal rule lowers the frequency by (2 pi f h)^2 / 12, so 4 ps
-* keeps it within 0.05% (runs/timestep).
-let tstep = 4e-12
+* The trapezoidal rule lowers the frequency by (2 pi f h)^2 / 12, about
+* 0.2% at 10 ps. The post-processing takes it out from the time points.
+let tstep = 10e-12
 
 * STRESS LIST
 set stress_labels = ( pair.m1:tp pair.m1:tail pair.m1:0 pair.m2:tn pair.m2:tail
@@ -76,7 +77,7 @@ set stress_others = ( xdut.tp xdut.tail 0 xdut.tn xdut.tail 0 vtune 0 vtune 0 vt
 + xdut.vsw 0 xdut.tail 0 vdd xdut.xamp.vpk 0 vdd xdut.xamp.vpk 0 vdd xdut.xamp.vrep 0
 + xdut.tail 0 outn xdut.xbuffer.src 0 outp xdut.xbuffer.src 0 )
 
-tran $&tstep $&tune_stop 0 $&tstep
+tran $&tstep $&steps_stop 0 $&tstep
 let vd = v(xdut.tp) - v(xdut.tn)
 let code = (v(band0_drive) + 2 * v(band1_drive) + 4 * v(band2_drive)) / v(vdd)
 let state = v(vtune_drive) + 10 * code

@@ -213,3 +213,45 @@ def test_period_average_needs_a_period():
         measure.period_average(t, t, 2e-9)
     with pytest.raises(MeasureError):
         measure.period_average(t, t, 0)
+
+
+# TRAPEZOIDAL RULE
+
+def trapezoid_oscillator(f_hz, steps):
+    """x'' = -w^2 x integrated by the trapezoidal rule over the given steps."""
+    omega = 2 * np.pi * f_hz
+    system = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    state = np.array([0.0, omega])
+    times, values = [0.0], [0.0]
+    for h in steps:
+        left = np.eye(2) - 0.5 * h * system
+        right = np.eye(2) + 0.5 * h * system
+        state = np.linalg.solve(left, right @ state)
+        times.append(times[-1] + h)
+        values.append(state[0])
+    return np.array(times), np.array(values)
+
+
+def test_trapezoid_correction_restores_a_fixed_step_oscillator():
+    t, x = trapezoid_oscillator(2.6e9, np.full(20000, 10e-12))
+    simulated = measure.frequency(t, x, 20e-9)
+    assert simulated / 2.6e9 - 1 == pytest.approx(-(2 * np.pi * 2.6e9 * 10e-12) ** 2 / 12, rel=0.02)
+    corrected, error = measure.corrected_frequency(t, x, 20e-9, t[-1])
+    assert corrected == pytest.approx(2.6e9, rel=2e-5)
+    assert error == pytest.approx(0.00222, rel=0.02)
+
+
+def test_trapezoid_correction_weights_uneven_steps():
+    steps = np.random.default_rng(1).uniform(4e-12, 10e-12, 30000)
+    t, x = trapezoid_oscillator(2.2e9, steps)
+    corrected, error = measure.corrected_frequency(t, x, 20e-9, t[-1])
+    assert corrected == pytest.approx(2.2e9, rel=2e-5)
+    # the mean step alone would understate the error
+    assert error > (2 * np.pi * 2.2e9 * steps.mean()) ** 2 / 12
+
+
+def test_trapezoid_error_needs_time_points_and_a_frequency():
+    with pytest.raises(MeasureError, match="three time points"):
+        measure.trapezoid_error(np.array([0.0, 1e-9]), 0, 1e-9, 2e9)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.trapezoid_error(np.linspace(0, 1e-9, 11), 0, 1e-9, -2e9)

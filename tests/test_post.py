@@ -70,44 +70,78 @@ def test_read_stress_missing_file(tmp_path):
 
 # STEPPED RUNS
 
-def stepped_table(levels, frequencies, amplitude=0.5, settle=200e-9, point=90e-9, step=5e-12):
-    """A tank that jumps to each frequency as vtune steps, with an ideal source record."""
-    stop = settle + (len(levels) - 1) * point
+def trapezoid_lowered(f_hz, step):
+    """The frequency that the trapezoidal rule shows for f_hz at a fixed step."""
+    return f_hz * (1 - (2 * np.pi * f_hz * step) ** 2 / 12)
+
+
+def stepped_table(states, frequencies, amplitude=0.5, settle=300e-9, point=200e-9, step=10e-12):
+    """A tank that jumps to each frequency as the state steps, as a 10 ps trapezoidal run shows it."""
+    stop = settle + (len(states) - 1) * point
     t = np.arange(0, stop, step)
-    index = np.clip(np.floor((t - settle) / point).astype(int) + 1, 0, len(levels) - 1)
-    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[index]) * step
-    drive = np.asarray(levels)[index]
-    return {"time": t, "vd": amplitude * np.sin(phase), "v(vtune_drive)": drive}
+    index = np.clip(np.floor((t - settle) / point).astype(int) + 1, 0, len(states) - 1)
+    shown = trapezoid_lowered(np.asarray(frequencies, dtype=float), step)
+    phase = 2 * np.pi * np.cumsum(shown[index]) * step
+    return {"time": t, "vd": amplitude * np.sin(phase), "state": np.asarray(states)[index]}
 
 
-def test_stepped_points_in_level_order():
+def save_table(path, table):
+    np.savetxt(path, np.column_stack(list(table.values())), header=" ".join(table), comments="")
+
+
+def test_stepped_points_in_level_order_and_corrected():
     levels = [0.4, 0.6, 0.8]
-    table = stepped_table(levels, [2.20e9, 2.23e9, 2.25e9])
+    table = stepped_table(levels, [2.20e9, 2.23e9, 2.65e9])
     points = post.stepped_points(table)
-    assert [level for level, _, _ in points] == pytest.approx(levels)
-    assert [f for _, f, _ in points] == pytest.approx([2.20e9, 2.23e9, 2.25e9], rel=2e-5)
-    assert [a for _, _, a in points] == pytest.approx([0.5] * 3, rel=1e-2)
+    assert [level for level, _ in points] == pytest.approx(levels)
+    assert [reading.f_hz for _, reading in points] == pytest.approx([2.20e9, 2.23e9, 2.65e9], rel=2e-5)
+    assert [reading.amp_v for _, reading in points] == pytest.approx([0.5] * 3, rel=1e-2)
+    assert points[2][1].step_error == pytest.approx((2 * np.pi * 2.65e9 * 10e-12) ** 2 / 12, rel=1e-2)
 
 
 def test_stepped_points_reject_a_short_level():
-    table = stepped_table([0.4, 0.6], [2.2e9, 2.3e9], point=50e-9)
+    table = stepped_table([0.4, 0.6], [2.2e9, 2.3e9], point=120e-9)
     with pytest.raises(MeasureError, match="held"):
         post.stepped_points(table)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_residual_of_an_exponential_settling(sign):
+    tau, spacing = post.LOOP_TAU, post.SPACING
+    final, size = 2.4e9, sign * 1e6
+    values = [final + size * np.exp(-k * spacing / tau) for k in range(3)]
+    assert post.residual(*values) == pytest.approx(abs(values[2] - final), rel=1e-9)
+
+
+def test_residual_is_not_fooled_by_a_small_last_change():
+    q = np.exp(-post.SPACING / post.LOOP_TAU)
+    # the earlier change of 1 still leaves at least q / (1 - q) * q of it
+    assert post.residual(0.0, 1.0, 1.0) == pytest.approx(q * q / (1 - q))
+    assert post.residual(0.0, 0.0, 0.0) == 0
+
+
 def test_lin_from_a_synthetic_run(tmp_path):
-    levels = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
-    # 100, 50, 100, 100, 100 MHz/V: ratio 2
-    frequencies = [2.200e9, 2.220e9, 2.230e9, 2.250e9, 2.270e9, 2.290e9]
-    for band in post.LIN_BANDS:
-        table = stepped_table(levels, frequencies)
-        np.savetxt(tmp_path / f"lin_b{band}.txt", np.column_stack(list(table.values())),
-                   header=" ".join(table), comments="")
+    up = [0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
+    # 100, 50, 100, 100, 100 MHz/V: ratio 2 in band 0; band 7 runs down at 200 MHz/V
+    band0 = [2.200e9, 2.220e9, 2.230e9, 2.250e9, 2.270e9, 2.290e9]
+    band7 = [2.5e9 + 0.2e9 * (vtune - 0.4) for vtune in reversed(up)]
+    states = up + [70 + vtune for vtune in reversed(up)]
+    save_table(tmp_path / "steps.txt", stepped_table(states, band0 + band7))
+    (tmp_path / "stress.txt").write_text("pair.m1:tp 1.64\n")
     out, err = io.StringIO(), io.StringIO()
     assert post.run("lin", tmp_path, out, err) == 0, err.getvalue()
     ratios = [float(line.split(" = ")[1].split()[0]) for line in out.getvalue().splitlines()
-              if line.startswith("kvco_ratio")]
-    assert ratios == pytest.approx([2.0, 2.0], rel=1e-3)
+              if line.startswith("kvco_ratio ")]
+    assert ratios == pytest.approx([2.0, 1.0], rel=1e-3)
+
+
+def test_lin_fails_on_a_missing_level(tmp_path):
+    states = [0.4, 0.6, 0.8, 1.0, 1.2, 71.4, 71.2, 71.0, 70.8, 70.6, 70.4]
+    save_table(tmp_path / "steps.txt", stepped_table(states, np.linspace(2.2e9, 2.6e9, len(states))))
+    (tmp_path / "stress.txt").write_text("pair.m1:tp 1.64\n")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("lin", tmp_path, out, err) == 1
+    assert "kvco of band 0" in err.getvalue()
 
 
 # BENCH RUNS
@@ -153,16 +187,9 @@ def test_main_figures_from_a_synthetic_run(tmp_path):
 def test_tune_figures_from_a_synthetic_run(tmp_path):
     # every band at 0.3 and 1.5 V: band k spans 2.2 + 0.06 k to 2.3 + 0.06 k GHz
     states = [(band, vtune) for band in range(8) for vtune in (0.3, 1.5)]
-    step, hold = 10e-12, 100e-9
-    t = np.arange(0, hold * len(states), step)
-    index = np.minimum((t // hold).astype(int), len(states) - 1)
-    bands = np.array([band for band, _ in states])[index]
-    vtunes = np.array([vtune for _, vtune in states])[index]
-    f = 2.2e9 + 0.06e9 * bands + (vtunes - 0.3) / 1.2 * 0.1e9
-    phase = 2 * np.pi * np.cumsum(f) * step
-    columns = {"time": t, "vd": np.sin(phase), "state": vtunes + 10 * bands}
-    np.savetxt(tmp_path / "tune.txt", np.column_stack(list(columns.values())),
-               header=" ".join(columns), comments="")
+    frequencies = [2.2e9 + 0.06e9 * band + (vtune - 0.3) / 1.2 * 0.1e9 for band, vtune in states]
+    save_table(tmp_path / "tune.txt",
+               stepped_table([vtune + 10 * band for band, vtune in states], frequencies))
     (tmp_path / "stress.txt").write_text("pair.m1:tp 1.64\nbank.ms0:0 1.70\n")
     out, err = io.StringIO(), io.StringIO()
     assert post.run("tune", tmp_path, out, err) == 0, err.getvalue()
@@ -170,9 +197,12 @@ def test_tune_figures_from_a_synthetic_run(tmp_path):
     for line in out.getvalue().splitlines():
         name, value = line.split("  *")[0].split(" = ")
         figures.setdefault(name, []).append(float(value))
-    assert figures["f_low_ghz"] == pytest.approx([2.2], rel=1e-4)
-    assert figures["f_high_ghz"] == pytest.approx([2.72], rel=1e-4)
-    assert figures["overlap_pct"] == pytest.approx([40.0] * 7, rel=1e-3)
+    # a settled record leaves only the time step's remainder, counted against each row
+    margin = post.STEP_REMAINDER
+    assert figures["f_low_ghz"] == pytest.approx([2.2 * (1 + margin)], rel=2e-5)
+    assert figures["f_high_ghz"] == pytest.approx([2.72 * (1 - margin)], rel=2e-5)
+    overlaps = [100 * (0.04 - margin * (2.3 + 2.26 + 0.12 * band)) / 0.1 for band in range(7)]
+    assert figures["overlap_pct"] == pytest.approx(overlaps, abs=0.05)
     assert figures["vgate_v"] == pytest.approx([1.70])
 
 
@@ -364,3 +394,31 @@ def test_off_switch_drive_fails_when_the_bit_never_switches():
     t, bit, gate, a, b = switch_record()
     with pytest.raises(MeasureError):
         post.off_switch_drive(t, np.zeros_like(t), gate, a, b)
+
+
+def test_overlap_inward_shrinks_it():
+    assert post.overlap_percent((2.20, 2.30), (2.26, 2.38), inward=0.012) == pytest.approx(100 * 0.028 / 0.12)
+
+
+@pytest.mark.parametrize("final, size", [(1.0, -0.3), (-2.0, 0.5)])
+def test_decay_time_of_an_exponential(final, size):
+    t = np.linspace(0, 1e-6, 2001)
+    x = final + size * np.exp(-t / 0.25e-6)
+    assert post.decay_time(t, x, 0.1e-6, 0.2e-6) == pytest.approx(0.25e-6, rel=1e-3)
+
+
+def test_decay_time_fails_on_growth_or_a_short_record():
+    t = np.linspace(0, 1e-6, 2001)
+    with pytest.raises(MeasureError, match="no decay"):
+        post.decay_time(t, np.exp(t / 0.25e-6), 0.1e-6, 0.2e-6)
+    with pytest.raises(MeasureError, match="no samples"):
+        post.decay_time(t, np.exp(-t / 0.25e-6), 0.5e-6, 0.4e-6)
+
+
+def test_stress_bench_names_the_worst_device(tmp_path):
+    (tmp_path / "stress.txt").write_text("pair.m1:tp 1.91\nbank.ms0:0 1.70\n")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("stress", tmp_path, out, err) == 0
+    assert out.getvalue().startswith("vgate_v = 1.91") and "pair.m1:tp" in out.getvalue()
+    (tmp_path / "stress.txt").unlink()
+    assert post.run("stress", tmp_path, io.StringIO(), io.StringIO()) == 1

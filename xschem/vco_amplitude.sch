@@ -442,7 +442,7 @@ T {Long and narrow so the load adds little noise. M13 5% wider, so vctl falls wh
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -130 0 1 {name=l113 sig_type=std_logic lab=vctl}
 C {devices/lab_pin.sym} 2100 -70 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {Integrator, about 18 pF with the boost gate: scaled with the amplifier gm, and for 20% overshoot at most with the boost at tt} 2190 -120 0 0 0.25 0.25 {}
+T {Integrator, 36 pF of MIM (20 of 30 x 30 um) and the boost gate: scaled with the amplifier gm, and for 20% overshoot at most with the boost at tt} 2190 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M15
 L=0.15
 W=1

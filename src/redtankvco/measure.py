@@ -87,6 +87,36 @@ def frequency(t, x, start, min_cycles=50, stop=np.inf):
     return cycles / (times[-1] - times[0])
 
 
+def trapezoid_error(t, start, stop, f_hz):
+    """Fractional frequency error of the trapezoidal rule over the time points from start to stop.
+
+    A step h advances an oscillation's phase by 2 atan(w h / 2) in place of
+    w h, so the simulated frequency is low by (w^2 / 12) sum(h^3) / sum(h),
+    to first order. The time points must be the simulator's own steps.
+    """
+    t = np.asarray(t, dtype=float)
+    inside = t[(t >= start) & (t <= stop)]
+    if len(inside) < 3:
+        raise MeasureError(f"fewer than three time points from {start:g} to {stop:g} s")
+    if not (np.isfinite(f_hz) and f_hz > 0):
+        raise MeasureError(f"frequency must be positive, not {f_hz!r}")
+    steps = np.diff(inside)
+    if np.any(steps <= 0):
+        raise MeasureError("time points are not increasing")
+    omega = 2 * np.pi * f_hz
+    return omega ** 2 * np.sum(steps ** 3) / (12 * np.sum(steps))
+
+
+def corrected_frequency(t, x, start, stop, min_cycles=50):
+    """Mean frequency over whole cycles from start to stop, less the trapezoidal rule's error.
+
+    Returns the corrected frequency and the correction as a fraction.
+    """
+    simulated = frequency(t, x, start, min_cycles=min_cycles, stop=stop)
+    error = trapezoid_error(t, start, stop, simulated)
+    return simulated / (1 - error), error
+
+
 def cycle_amplitude(t, x, min_samples=4):
     """Half the peak-to-peak value of each whole cycle, at the cycle's middle.
 

@@ -17,11 +17,23 @@ from .measure import MeasureError
 
 BANDS = range(8)
 LIN_BANDS = (0, 7)
+LIN_LEVELS = {"lin": [0.4, 0.6, 0.8, 1.0, 1.2, 1.4],
+              "kvco": [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4]}
 
-# Each point is judged over the last stretch of its vtune level, once the
-# tank has settled again after the step.
-WINDOW = 30e-9
-MIN_SETTLING = 40e-9
+# Each state of a stepped run is read over three windows of 50 cycles or more
+# at its end, and the frequency is corrected for the trapezoidal rule. The
+# amplitude loop settles with LOOP_TAU, so whatever moves between windows
+# SPACING apart still has q / (1 - q) of that change to go, q = exp(-SPACING /
+# LOOP_TAU). LOOP_TAU is the largest time constant of the boost current in
+# the aac runs of runs/ci at the four corners, rounded up.
+WINDOW = 25e-9
+SPACING = 40e-9
+MIN_SETTLING = 60e-9
+LOOP_TAU = 0.3e-6
+
+# What the correction leaves of the time step's error at 10 ps, against a
+# 1 ps run (runs/timestep)
+STEP_REMAINDER = 2e-4
 
 # main and startup judge the end of the record.
 MAIN_WINDOW = 60e-9
@@ -36,6 +48,11 @@ OFF_SETTLE = 30e-9
 # aac compares the boost current just before the ibias step with its mean
 # over the end of the record.
 AAC_WINDOW = 100e-9
+
+# The loop's time constant is read from the boost current's tail, once the
+# reference filter's own delay has passed.
+AAC_TAU_FROM = 60e-9
+AAC_TAU_SPACING = 40e-9
 
 
 def level_label(level):
@@ -61,21 +78,61 @@ class Figures:
 
 # STEPPED RUNS
 
-def stepped_points(table, column="v(vtune_drive)"):
-    """Frequency and amplitude at each level of a stepped run.
+class Reading:
+    """Frequency and amplitude of one settled state, with what may still be left to settle."""
 
-    Returns a list of (level, f_hz, amp_v) in the order the levels were set.
+    def __init__(self, f_hz, f_residual_hz, step_error, amp_v, amp_residual_v):
+        self.f_hz = f_hz
+        self.f_residual_hz = f_residual_hz
+        self.step_error = step_error
+        self.amp_v = amp_v
+        self.amp_residual_v = amp_residual_v
+
+    @property
+    def f_bound_hz(self):
+        """How far the true settled frequency may lie from f_hz, time step included."""
+        return self.f_residual_hz + STEP_REMAINDER * self.f_hz
+
+
+def residual(first, second, third, spacing=SPACING, tau=LOOP_TAU):
+    """What is left to settle after the third of three equally spaced readings.
+
+    A decay with time constant tau moves q = exp(-spacing / tau) as far in
+    each spacing as in the one before, so q / (1 - q) of the last change is
+    still to come. The earlier change, scaled by q, bounds it from below in
+    case the last change is small by chance.
+    """
+    q = np.exp(-spacing / tau)
+    return q / (1 - q) * max(abs(third - second), q * abs(second - first))
+
+
+def settled_reading(t, vd, end):
+    """Reading of the state that ends at end, over three windows before it."""
+    starts = [end - WINDOW - 2 * SPACING, end - WINDOW - SPACING, end - WINDOW]
+    frequencies, amplitudes, errors = [], [], []
+    for start in starts:
+        f_hz, error = measure.corrected_frequency(t, vd, start, start + WINDOW)
+        frequencies.append(f_hz)
+        errors.append(error)
+        amplitudes.append(measure.amplitude(t, vd, start, stop=start + WINDOW))
+    return Reading(frequencies[-1], residual(*frequencies), errors[-1],
+                   amplitudes[-1], residual(*amplitudes))
+
+
+def stepped_points(table, column="state"):
+    """The settled reading at each level of a stepped run.
+
+    Returns a list of (level, Reading) in the order the levels were set.
     """
     t = table["time"]
     vd = measure.column(table, "vd")
+    need = WINDOW + 2 * SPACING + MIN_SETTLING
     points = []
     for begin, end, level in measure.plateaus(t, measure.column(table, column)):
-        if end - begin < WINDOW + MIN_SETTLING:
+        if end - begin < need:
             raise MeasureError(f"level {level:.3g} held {(end - begin) * 1e9:.0f} ns, "
-                               f"need {(WINDOW + MIN_SETTLING) * 1e9:.0f} ns")
-        start = end - WINDOW
-        points.append((level, measure.frequency(t, vd, start, stop=end),
-                       measure.amplitude(t, vd, start, stop=end)))
+                               f"need {need * 1e9:.0f} ns")
+        points.append((level, settled_reading(t, vd, end)))
     return points
 
 
@@ -113,12 +170,15 @@ def read_stress(path):
     return measure.largest(values)
 
 
-def overlap_percent(lower, upper):
-    """Overlap of bands k and k+1 over the wider span; each is (f at 0.3 V, f at 1.5 V)."""
+def overlap_percent(lower, upper, inward=0.0):
+    """Overlap of bands k and k+1 over the wider span; each is (f at 0.3 V, f at 1.5 V).
+
+    inward is taken off the overlap, in the unit of the frequencies.
+    """
     span = max(lower[1] - lower[0], upper[1] - upper[0])
     if span <= 0:
         raise MeasureError(f"band spans {lower} and {upper} do not rise with vtune")
-    return 100 * (lower[1] - upper[0]) / span
+    return 100 * (lower[1] - upper[0] - inward) / span
 
 
 def half_swing_edges(t, x, edge="rise"):
@@ -231,46 +291,66 @@ def off_switch_drive(t, bit, gate, a, b, settle=OFF_SETTLE):
 
 def tune(folder, figures):
     try:
-        points = stepped_points(measure.read_table(folder / "tune.txt"), column="state")
+        points = stepped_points(measure.read_table(folder / "tune.txt"))
         stress = read_stress(folder / "stress.txt")
     except MeasureError as error:
         figures.fail("tune run", error)
         return
-    frequency = {}
-    for state, f_hz, amp in points:
+    readings = {}
+    for state, reading in points:
         try:
             band, vtune = band_and_vtune(state)
         except MeasureError as error:
             figures.fail("tune run", error)
             continue
-        label = f"band {band}, vtune {level_label(vtune)} V"
-        figures.put("f_ghz", f_hz / 1e9, label)
-        figures.put("amp_v", amp, label)
-        frequency[band, level_label(vtune)] = f_hz / 1e9
+        put_reading(figures, reading, f"band {band}, vtune {level_label(vtune)} V")
+        readings[band, level_label(vtune)] = reading
     figures.put("vgate_v", stress[1], f"whole record, {stress[0]}")
 
+    # The band ends count what may still be left to settle against the rows:
+    # f_low upwards, f_high downwards, and each overlap inwards.
     ends = {}
     for band in BANDS:
-        if (band, "0.3") in frequency and (band, "1.5") in frequency:
-            ends[band] = (frequency[band, "0.3"], frequency[band, "1.5"])
-    frequency = ends
-    if 0 in frequency:
-        figures.put("f_low_ghz", frequency[0][0])
+        if (band, "0.3") in readings and (band, "1.5") in readings:
+            ends[band] = (readings[band, "0.3"], readings[band, "1.5"])
+    if 0 in ends:
+        low = ends[0][0]
+        figures.put("f_low_ghz", (low.f_hz + low.f_bound_hz) / 1e9, "band 0 at 0.3 V, plus its residual")
     else:
         figures.fail("f_low_ghz", "band 0 is missing")
-    if 7 in frequency:
-        figures.put("f_high_ghz", frequency[7][1])
+    if 7 in ends:
+        high = ends[7][1]
+        figures.put("f_high_ghz", (high.f_hz - high.f_bound_hz) / 1e9, "band 7 at 1.5 V, less its residual")
     else:
         figures.fail("f_high_ghz", "band 7 is missing")
     for band in BANDS[:-1]:
-        if band not in frequency or band + 1 not in frequency:
+        if band not in ends or band + 1 not in ends:
             figures.fail(f"overlap of bands {band} and {band + 1}", "a run is missing")
             continue
+        (bottom, top), (next_bottom, next_top) = ends[band], ends[band + 1]
+        lower, upper = (bottom.f_hz, top.f_hz), (next_bottom.f_hz, next_top.f_hz)
         try:
-            figures.put("overlap_pct", overlap_percent(frequency[band], frequency[band + 1]),
-                        f"bands {band} and {band + 1}")
+            figures.put("overlap_pct", overlap_percent(lower, upper, top.f_bound_hz + next_bottom.f_bound_hz),
+                        f"bands {band} and {band + 1}, residuals counted inwards")
         except MeasureError as error:
             figures.fail(f"overlap of bands {band} and {band + 1}", error)
+
+
+def stress(folder, figures):
+    try:
+        worst = read_stress(folder / "stress.txt")
+    except MeasureError as error:
+        figures.fail("stress run", error)
+        return
+    figures.put("vgate_v", worst[1], f"band 7, vtune 1.0 V, whole record, {worst[0]}")
+
+
+def put_reading(figures, reading, label):
+    figures.put("f_ghz", reading.f_hz / 1e9, label)
+    figures.put("f_settle_pct", 100 * reading.f_residual_hz / reading.f_hz, f"{label}, left to settle")
+    figures.put("f_step_pct", 100 * reading.step_error, f"{label}, trapezoidal correction")
+    figures.put("amp_v", reading.amp_v, label)
+    figures.put("amp_settle_pct", 100 * reading.amp_residual_v / reading.amp_v, f"{label}, left to settle")
 
 
 def kvco_ratio(voltages, frequencies):
@@ -283,21 +363,53 @@ def kvco_ratio(voltages, frequencies):
     return slopes.max() / slopes.min(), slopes
 
 
-def lin(folder, figures):
-    for band in LIN_BANDS:
+def lin(folder, figures, bench="lin"):
+    """KVCO ratio of bands 0 and 7 from one stepped run."""
+    try:
+        points = stepped_points(measure.read_table(folder / "steps.txt"))
+        stress = read_stress(folder / "stress.txt")
+    except MeasureError as error:
+        figures.fail(f"{bench} run", error)
+        return
+    figures.put("vgate_v", stress[1], f"whole record, {stress[0]}")
+    by_band = {band: [] for band in LIN_BANDS}
+    for state, reading in points:
         try:
-            points = stepped_points(measure.read_table(folder / f"lin_b{band}.txt"))
-            levels = [level_label(level) for level, _, _ in points]
-            if levels != ["0.4", "0.6", "0.8", "1.0", "1.2", "1.4"]:
-                raise MeasureError(f"levels {levels} are not 0.4 to 1.4 V in 0.2 V steps")
-            voltages = [level for level, _, _ in points]
-            ratio, slopes = kvco_ratio(voltages, [f_hz / 1e6 for _, f_hz, _ in points])
+            band, vtune = band_and_vtune(state)
+            if band not in by_band:
+                raise MeasureError(f"band {band} is not one of {LIN_BANDS}")
+        except MeasureError as error:
+            figures.fail(f"{bench} run", error)
+            return
+        put_reading(figures, reading, f"band {band}, vtune {level_label(vtune)} V")
+        by_band[band].append((vtune, reading))
+    for band, rows in by_band.items():
+        rows.sort(key=lambda row: row[0])
+        try:
+            levels = [round(vtune, 3) for vtune, _ in rows]
+            if levels != LIN_LEVELS[bench]:
+                raise MeasureError(f"levels {levels} are not {LIN_LEVELS[bench]}")
+            voltages = [vtune for vtune, _ in rows]
+            ratio, slopes = kvco_ratio(voltages, [reading.f_hz / 1e6 for _, reading in rows])
         except MeasureError as error:
             figures.fail(f"kvco of band {band}", error)
             continue
-        for (level, _, amp), slope in zip(points, slopes):
-            figures.put("kvco_mhz_per_v", slope, f"band {band} from {level_label(level)} V")
+        for (vtune, _), slope in zip(rows, slopes):
+            figures.put("kvco_mhz_per_v", slope, f"band {band} from {level_label(vtune)} V")
+        # what the residuals could do to the ratio, each step taken at its worst
+        bounds = [reading.f_residual_hz / 1e6 for _, reading in rows]
+        steps = np.diff(voltages)
+        widest = (slopes + (np.array(bounds[1:]) + bounds[:-1]) / steps).max()
+        narrowest = (slopes - (np.array(bounds[1:]) + bounds[:-1]) / steps).min()
         figures.put("kvco_ratio", ratio, f"band {band}")
+        if narrowest > 0:
+            figures.put("kvco_ratio_bound", widest / narrowest, f"band {band}, residuals counted outwards")
+        else:
+            figures.fail(f"kvco bound of band {band}", "a residual exceeds its step")
+
+
+def kvco(folder, figures):
+    lin(folder, figures, bench="kvco")
 
 
 def startup(folder, figures):
@@ -371,6 +483,25 @@ def main(folder, figures):
         figures.put("amp_v", amp, label)
 
 
+def decay_time(t, x, first, spacing, window=20e-9):
+    """Time constant of a settling tail from its means over three windows, spacing apart from first.
+
+    The ratio of the two changes is exp(-spacing / tau) whatever the final value.
+    """
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    means = []
+    for k in range(3):
+        centre = first + k * spacing
+        inside = np.abs(t - centre) <= window / 2
+        if not inside.any() or centre + window / 2 > t[-1]:
+            raise MeasureError(f"no samples around {centre:g} s")
+        means.append(x[inside].mean())
+    ratio = (means[2] - means[1]) / (means[1] - means[0]) if means[1] != means[0] else 0.0
+    if not 0 < ratio < 1:
+        raise MeasureError(f"changes {means[1] - means[0]:.3g} and {means[2] - means[1]:.3g} are no decay")
+    return -spacing / np.log(ratio)
+
+
 def aac(folder, figures):
     label = "band 0, vtune 0.9 V, 10% step of ibias"
     try:
@@ -386,6 +517,7 @@ def aac(folder, figures):
         overshoot, before, after = step_overshoot(grid, boost, step_at, AAC_WINDOW)
         amp = measure.amplitude(t, vd, step_at - AAC_WINDOW, stop=step_at)
         final_amp = measure.amplitude(t, vd, t[-1] - AAC_WINDOW)
+        tau = decay_time(grid, boost, step_at + AAC_TAU_FROM, AAC_TAU_SPACING)
     except MeasureError as error:
         figures.fail(f"aac at {label}", error)
         return
@@ -394,9 +526,29 @@ def aac(folder, figures):
     figures.put("boost_step_ma", (after - before) * 1e3, label)
     figures.put("amp_v", amp, f"{label}, settled before the step")
     figures.put("amp_after_v", final_amp, f"{label}, at the end of the record")
+    figures.put("loop_tau_us", tau * 1e6, f"{label}, boost current from {AAC_TAU_FROM * 1e9:.0f} ns after the step")
 
 
-BENCHES = {"tune": tune, "lin": lin, "startup": startup, "tail": tail, "main": main, "aac": aac, "modes": modes}
+def timestep(folder, figures):
+    """Frequency at 1 and 10 ps, raw and corrected, and what the correction leaves at 10 ps."""
+    for band, vtune in ((0, "0.3"), (7, "1.5")):
+        label = f"band {band}, vtune {vtune} V"
+        corrected = {}
+        try:
+            for step in (1, 10):
+                table = measure.read_table(folder / f"timestep_b{band}_{step}ps.txt")
+                t, vd = table["time"], measure.column(table, "vd")
+                f_hz, error = measure.corrected_frequency(t, vd, t[0], t[-1])
+                corrected[step] = f_hz
+                figures.put("f_raw_ghz", f_hz * (1 - error) / 1e9, f"{label}, {step} ps")
+                figures.put("f_ghz", f_hz / 1e9, f"{label}, {step} ps, corrected")
+        except MeasureError as error:
+            figures.fail(f"timestep at {label}", error)
+            continue
+        figures.put("remainder_pct", 100 * (corrected[10] / corrected[1] - 1), f"{label}, 10 ps against 1 ps")
+
+
+BENCHES = {"tune": tune, "lin": lin, "kvco": kvco, "stress": stress, "startup": startup, "tail": tail, "main": main, "aac": aac, "modes": modes, "timestep": timestep}
 
 
 def run(bench, folder, out=sys.stdout, err=sys.stderr):
