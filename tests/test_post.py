@@ -401,18 +401,19 @@ def test_overlap_inward_shrinks_it():
 
 
 @pytest.mark.parametrize("final, size", [(1.0, -0.3), (-2.0, 0.5)])
-def test_decay_time_of_an_exponential(final, size):
+def test_decay_time_of_an_exponential_after_a_delayed_peak(final, size):
     t = np.linspace(0, 1e-6, 2001)
-    x = final + size * np.exp(-t / 0.25e-6)
-    assert post.decay_time(t, x, 0.1e-6, 0.2e-6) == pytest.approx(0.25e-6, rel=1e-3)
+    # rises for 50 ns, then decays with 120 ns
+    shape = np.where(t < 50e-9, t / 50e-9, np.exp(-(t - 50e-9) / 120e-9))
+    assert post.decay_time(t, final + size * shape, 0.0, final) == pytest.approx(120e-9, rel=1e-3)
 
 
 def test_decay_time_fails_on_growth_or_a_short_record():
     t = np.linspace(0, 1e-6, 2001)
-    with pytest.raises(MeasureError, match="no decay"):
-        post.decay_time(t, np.exp(t / 0.25e-6), 0.1e-6, 0.2e-6)
+    with pytest.raises(MeasureError, match="never falls"):
+        post.decay_time(t, np.exp(t / 0.25e-6), 0.0, 0.0)
     with pytest.raises(MeasureError, match="no samples"):
-        post.decay_time(t, np.exp(-t / 0.25e-6), 0.5e-6, 0.4e-6)
+        post.decay_time(t, np.exp(-t / 0.25e-6), 2e-6, 0.0)
 
 
 def test_stress_bench_names_the_worst_device(tmp_path):

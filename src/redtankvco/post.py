@@ -21,19 +21,22 @@ LIN_LEVELS = {"lin": [0.4, 0.6, 0.8, 1.0, 1.2, 1.4],
               "kvco": [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4]}
 
 # Each state of a stepped run is read over three windows of 50 cycles or more
-# at its end, and the frequency is corrected for the trapezoidal rule. The
-# amplitude loop settles with LOOP_TAU, so whatever moves between windows
-# SPACING apart still has q / (1 - q) of that change to go, q = exp(-SPACING /
-# LOOP_TAU). LOOP_TAU is the largest time constant of the boost current in
-# the aac runs of runs/ci at the four corners, rounded up.
+# at its end, and the frequency is corrected for the trapezoidal rule. A
+# state that settles with time constant LOOP_TAU still has q / (1 - q) of the
+# change between windows SPACING apart to go, q = exp(-SPACING / LOOP_TAU).
+# The boost current settles with 38 to 65 ns after an ibias step (aac at the
+# four corners), and a bank switch turned off by a band change drifts the
+# frequency with about 90 ns (tune at tt), both in runs/levers. LOOP_TAU is
+# taken at 0.3 us to cover both with room.
 WINDOW = 25e-9
 SPACING = 40e-9
 MIN_SETTLING = 60e-9
 LOOP_TAU = 0.3e-6
 
 # What the correction leaves of the time step's error at 10 ps, against a
-# 1 ps run (runs/timestep)
-STEP_REMAINDER = 2e-4
+# 1 ps run: 0.020% in band 0 at 0.3 V and 0.048% in band 7 at 1.5 V at tt
+# (runs/timestep)
+STEP_REMAINDER = 5e-4
 
 # main and startup judge the end of the record.
 MAIN_WINDOW = 60e-9
@@ -48,11 +51,6 @@ OFF_SETTLE = 30e-9
 # aac compares the boost current just before the ibias step with its mean
 # over the end of the record.
 AAC_WINDOW = 100e-9
-
-# The loop's time constant is read from the boost current's tail, once the
-# reference filter's own delay has passed.
-AAC_TAU_FROM = 60e-9
-AAC_TAU_SPACING = 40e-9
 
 
 def level_label(level):
@@ -483,23 +481,31 @@ def main(folder, figures):
         figures.put("amp_v", amp, label)
 
 
-def decay_time(t, x, first, spacing, window=20e-9):
-    """Time constant of a settling tail from its means over three windows, spacing apart from first.
+def decay_time(t, x, start, final):
+    """Time constant of a settling tail after start.
 
-    The ratio of the two changes is exp(-spacing / tau) whatever the final value.
+    A straight line is fitted to ln|x - final| over the stretch after the
+    largest excursion from final, from 60% of it down to 10%.
     """
     t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
-    means = []
-    for k in range(3):
-        centre = first + k * spacing
-        inside = np.abs(t - centre) <= window / 2
-        if not inside.any() or centre + window / 2 > t[-1]:
-            raise MeasureError(f"no samples around {centre:g} s")
-        means.append(x[inside].mean())
-    ratio = (means[2] - means[1]) / (means[1] - means[0]) if means[1] != means[0] else 0.0
-    if not 0 < ratio < 1:
-        raise MeasureError(f"changes {means[1] - means[0]:.3g} and {means[2] - means[1]:.3g} are no decay")
-    return -spacing / np.log(ratio)
+    after = t >= start
+    times, excursion = t[after], np.abs(x[after] - final)
+    if len(times) < 2:
+        raise MeasureError(f"no samples after {start:g} s")
+    peak = int(np.argmax(excursion))
+    largest = excursion[peak]
+    tail = np.arange(peak, len(times))
+    below = np.nonzero(excursion[tail] < 0.1 * largest)[0]
+    if len(below) == 0:
+        raise MeasureError("the excursion never falls to 10% of its largest")
+    tail = tail[:below[0]]
+    tail = tail[excursion[tail] <= 0.6 * largest]
+    if len(tail) < 5:
+        raise MeasureError(f"{len(tail)} samples from 60% to 10% of the excursion, need 5")
+    slope = np.polyfit(times[tail], np.log(excursion[tail]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the excursion does not decay")
+    return -1 / slope
 
 
 def aac(folder, figures):
@@ -517,7 +523,7 @@ def aac(folder, figures):
         overshoot, before, after = step_overshoot(grid, boost, step_at, AAC_WINDOW)
         amp = measure.amplitude(t, vd, step_at - AAC_WINDOW, stop=step_at)
         final_amp = measure.amplitude(t, vd, t[-1] - AAC_WINDOW)
-        tau = decay_time(grid, boost, step_at + AAC_TAU_FROM, AAC_TAU_SPACING)
+        tau = decay_time(grid, boost, step_at, after)
     except MeasureError as error:
         figures.fail(f"aac at {label}", error)
         return
@@ -526,7 +532,7 @@ def aac(folder, figures):
     figures.put("boost_step_ma", (after - before) * 1e3, label)
     figures.put("amp_v", amp, f"{label}, settled before the step")
     figures.put("amp_after_v", final_amp, f"{label}, at the end of the record")
-    figures.put("loop_tau_us", tau * 1e6, f"{label}, boost current from {AAC_TAU_FROM * 1e9:.0f} ns after the step")
+    figures.put("loop_tau_us", tau * 1e6, f"{label}, boost current's decay to its final value")
 
 
 def timestep(folder, figures):
