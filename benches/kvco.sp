@@ -1,4 +1,4 @@
-kvco: band 0 up from 0.4 to 1.4 V in 0.1 V steps, then band 7 down
+kvco: band 7 down from 1.4 to 0.4 V in 0.1 V steps, then band 0 up
 .include $ROOT/spice/redtankvco.spice
 .include $ROOT/build/netlist/vco_core.spice
 .include $ROOT/benches/fixture.inc

@@ -9,8 +9,10 @@ STEP_POINT = 180e-9   # after a step of 0.2 V or less within a band
 EDGE = 1e-9
 
 # tune holds every band at both ends of the range, zigzag, so that each band
-# change keeps vtune where it was. lin and kvco run band 0 up the range, then
-# band 7 down it, in one run.
+# change keeps vtune where it was. lin and kvco run band 7 down the range from
+# en, then band 0 up it, in one run. Band 7 comes first because a switch that
+# turns off takes some hundreds of ns to release its channel, while the step
+# from 7 to 0 only turns switches on.
 TUNE = []
 for band in range(8):
     TUNE += [(band, vtune) for vtune in ((0.3, 1.5) if band % 2 == 0 else (1.5, 0.3))]
@@ -19,7 +21,7 @@ for band in range(8):
 def sweep(step):
     count = round(1.0 / step)
     up = [round(0.4 + step * k, 3) for k in range(count + 1)]
-    return [(0, vtune) for vtune in up] + [(7, vtune) for vtune in reversed(up)]
+    return [(7, vtune) for vtune in reversed(up)] + [(0, vtune) for vtune in up]
 
 
 LIN = sweep(0.2)

@@ -109,15 +109,9 @@ def test_stepped_points_reject_a_short_level():
 def test_residual_of_an_exponential_settling(sign):
     tau, spacing = post.LOOP_TAU, post.SPACING
     final, size = 2.4e9, sign * 1e6
-    values = [final + size * np.exp(-k * spacing / tau) for k in range(3)]
-    assert post.residual(*values) == pytest.approx(abs(values[2] - final), rel=1e-9)
-
-
-def test_residual_is_not_fooled_by_a_small_last_change():
-    q = np.exp(-post.SPACING / post.LOOP_TAU)
-    # the earlier change of 1 still leaves at least q / (1 - q) * q of it
-    assert post.residual(0.0, 1.0, 1.0) == pytest.approx(q * q / (1 - q))
-    assert post.residual(0.0, 0.0, 0.0) == 0
+    values = [final + size * np.exp(-k * spacing / tau) for k in range(2)]
+    assert post.residual(*values) == pytest.approx(abs(values[1] - final), rel=1e-9)
+    assert post.residual(final, final) == 0
 
 
 def test_lin_from_a_synthetic_run(tmp_path):

@@ -92,16 +92,15 @@ class Reading:
         return self.f_residual_hz + STEP_REMAINDER * self.f_hz
 
 
-def residual(first, second, third, spacing=SPACING, tau=LOOP_TAU):
-    """What is left to settle after the third of three equally spaced readings.
+def residual(second, third, spacing=SPACING, tau=LOOP_TAU):
+    """What is left to settle after the later of two readings spacing apart.
 
-    A decay with time constant tau moves q = exp(-spacing / tau) as far in
-    each spacing as in the one before, so q / (1 - q) of the last change is
-    still to come. The earlier change, scaled by q, bounds it from below in
-    case the last change is small by chance.
+    A decay with time constant tau covers 1 - q of what is left in each
+    spacing, q = exp(-spacing / tau), so q / (1 - q) of the last change is
+    still to come.
     """
     q = np.exp(-spacing / tau)
-    return q / (1 - q) * max(abs(third - second), q * abs(second - first))
+    return q / (1 - q) * abs(third - second)
 
 
 def settled_reading(t, vd, end):
@@ -113,8 +112,8 @@ def settled_reading(t, vd, end):
         frequencies.append(f_hz)
         errors.append(error)
         amplitudes.append(measure.amplitude(t, vd, start, stop=start + WINDOW))
-    return Reading(frequencies[-1], residual(*frequencies), errors[-1],
-                   amplitudes[-1], residual(*amplitudes))
+    return Reading(frequencies[-1], residual(*frequencies[1:]), errors[-1],
+                   amplitudes[-1], residual(*amplitudes[1:]))
 
 
 def stepped_points(table, column="state"):
