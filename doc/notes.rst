@@ -608,3 +608,25 @@ Planted fault out of step with the netlist
 The secondary-swap patch matched the top level's transformer line, which
 the centre-tap resistor changed, so the first CI run of the final circuit
 could not plant it and failed. The patch now matches the new line.
+
+Band change inside the lin run
+------------------------------
+
+The lin bench was first folded into one run, band 0 up the range from en
+and then band 7 down it. At ff_cold band 7 then gave a KVCO ratio of 3.55,
+with the frequency still drifting by up to 1.4% per state, because the step
+from band 0 to band 7 turns all three bank switches off and each channel
+takes some hundreds of ns to come up to vmid. The run now takes band 7
+first from en and then steps to band 0, which only turns switches on. The
+same ff_cold run gives 1.89 in band 7 and 1.93 in band 0 (single runs while
+designing).
+
+Residual bound with the wrong time constant
+-------------------------------------------
+
+The first residual bound took the larger of the last change between windows
+and the one before it scaled by exp(-spacing / tau), with tau 0.3 us. A vtune
+step settles with about 25 ns, so the earlier change dominated and the
+bound read 0.15% on a state settled to 0.002%. The bound now scales the
+last change alone, as the plan's rule does, and tau stays 0.3 us to cover
+the loop (38 to 65 ns) and a released bank switch (about 90 ns).
