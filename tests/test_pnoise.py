@@ -99,8 +99,8 @@ def test_fit_steps_recovers_steps_under_drift():
     assert fitted == pytest.approx(steps, rel=0.02, abs=5e3)
 
 
-def test_fit_steps_needs_fifty_cycles():
-    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9, window_s=15e-9)
+def test_fit_steps_needs_enough_cycles():
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9, window_s=6e-9)
     sources = [pnoise.Source("s", "V", "series", ("x", "n"), 1e-2, ("node", "n"))]
     windows, _, _ = pnoise.schedule(circuit, sources)
     edges, frequencies = drifting_cycles([1e6], windows)
@@ -185,6 +185,10 @@ def test_analyse_ac_from_a_written_table(tmp_path):
 
 def test_read_densities():
     text = "pnoise_density tank 1.5e-11\npnoise_density core 2.5e-11\n"
+    # a note written into the middle of a figure's line spoils it
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.read_densities("pnoise_density tank 1.5e-1Note: Starting dynamic gmin stepping\n"
+                              "1\npnoise_density core 2.5e-11\n", 2)
     assert pnoise.read_densities(text, 2) == {"tank": 1.5e-11, "core": 2.5e-11}
     with pytest.raises(pnoise.PnoiseError):
         pnoise.read_densities(text, 3)
@@ -246,6 +250,7 @@ def fake_project(folder):
 @pytest.mark.parametrize("script", [
     "exit 0\n",                                                   # writes nothing
     "echo 'Error: unknown subckt: vco_amplitude'\nexit 0\n",      # fails in its log
+    "echo 'Error: unknown subckt: vco_amplitude' >&2\nexit 0\n",  # fails on stderr alone
     "echo 'Too many parameters for subcircuit type \"vco_core\"'\nexit 0\n",
     "printf 'time tp tn\\n0 1 x\\n1e-9 2 3\\n' > pnoise_tran.txt\nexit 0\n",   # garbled
     "exit 1\n",
@@ -302,7 +307,8 @@ def test_paths_follow_the_given_root(tmp_path):
     path = tmp_path / "circuit.toml"
     path.write_text('top = "spice/other.spice"\n')
     assert pnoise.load_circuit(project.resolve(), path).top == project.resolve() / "spice" / "other.spice"
-    deck, _ = pnoise.tran_deck(circuit, pnoise.SOURCES[:1], 0, [project / "header.spice"], circuit.top)
+    plan = pnoise.record(circuit, pnoise.SOURCES[:1])
+    deck = pnoise.tran_deck(circuit, pnoise.SOURCES[:1], 0, [project / "header.spice"], circuit.top, plan)
     assert f'.include "{project.resolve() / "benches" / "fixture.inc"}"' in deck
     assert str(ROOT / "benches") not in deck
 
@@ -332,16 +338,26 @@ def test_estimate_adds_white_and_slow_terms():
     source = pnoise.Source("tail", "A", "current", ("n",), 1e-4, ("sensor", "xtail", "tail"))
     tran = {"f0": 2.4e9, "amplitude": 0.4472135955, "kx": [2e9], "kx_error": [1e6],
             "tail": 0.4, "drain": 1.8, "gate": 1.15}
-    result = pnoise.estimate(0, tran, {"f_res": 2.4e9, "rp": rp, "q": 10.0}, densities, [source], [], temp)
+    cycle = {"pair": 0.75, "tail": 0.25, "tail_share": 0.1, "c_tail": 1e-12, "peak_g": 0.1, "peak_current": 8e-3}
+    result = pnoise.estimate(0, tran, {"f_res": 2.4e9, "rp": rp, "q": 10.0}, densities, [source], [], temp, cycle)
     assert result["power"] == pytest.approx(0.5e-3, rel=1e-6)
-    assert result["f_tank"] == pytest.approx(1.0) and result["f_pair"] == pytest.approx(1.0)
+    terms = {name: value for name, value, _ in result["terms"]}
+    assert terms == pytest.approx({"tank loss": 1.0, "pair": 0.75, "tail near 2f0": 0.25})
+    assert result["f_balance"] == pytest.approx(1.0)
     # F 2 and Ps 0.5 mW are 6 dB above the known answer
     assert result["white"] == pytest.approx(-129.24 + 6.02, abs=0.05)
+    # each white term on its own: F 1 is 3 dB under the total white term
+    assert dict((name, dbc) for name, _, dbc in result["terms"])["tank loss"] == pytest.approx(
+        -129.24 + 3.01, abs=0.05)
     # 2 MHz/mA on 1 nA/rtHz: 4 Hz^2/Hz over 2e12 Hz^2
     assert result["slow"] == pytest.approx(10 * math.log10(2e-12), abs=0.01)
     assert result["total"] == pytest.approx(pnoise.power_sum_dbc([result["white"], result["slow"]]))
-    assert "pn_dbc = " in pnoise.report(result)
-    assert pnoise.report(result).count(" = ") == 1
+    result["vtune"] = 0.6
+    text = pnoise.report(result)
+    figures = [line for line in text.splitlines() if " = " in line]
+    assert [line.split(" = ")[0] for line in figures] == ["pn_term_dbc"] * 4 + ["pn_dbc"]
+    assert all("band 0, vtune 0.6 V" in line for line in figures)
+    assert figures[-1].startswith(f"pn_dbc = {result['total']:.2f}")
 
 
 def test_insignificant_step_becomes_a_bound():
@@ -353,12 +369,244 @@ def test_insignificant_step_becomes_a_bound():
 
 def test_transient_holds_the_divider_seed_and_keeps_the_tank_seed():
     circuit = pnoise.Circuit(root=ROOT, top=ROOT / "spice" / "redtankvco.spice", sources=pnoise.SOURCES)
-    deck, _ = pnoise.tran_deck(circuit, pnoise.SOURCES[:1], 0, [ROOT / "header.spice"], circuit.top)
+    plan = pnoise.record(circuit, pnoise.SOURCES[:1])
+    deck = pnoise.tran_deck(circuit, pnoise.SOURCES[:1], 0, [ROOT / "header.spice"], circuit.top, plan)
     params = [line for line in deck.splitlines() if line.startswith(".param")]
     assert f".param divider_step={pnoise.DIVIDER_HOLD_S:g}" in params
     # the tank's seed and its density are the fixture's own
     assert not any("tank_step" in line or "tank_noise" in line for line in params)
     assert deck.index("fixture.inc") < deck.index("divider_step")
+    # the run pauses after the scan, moves vtune and resumes
+    lines = deck.splitlines()
+    assert lines.index(f"stop when time = {plan.pause:.6g}") < lines.index("alter vpnoise_move dc = $&pnoise_move") \
+        < lines.index("resume")
+
+
+def test_divider_load_keeps_every_node_tied():
+    load = pnoise.DIVIDER_LOAD
+    assert ".subckt cml_latch clkp clkn dp dn qp qn nbias vdd vss" in load
+    tied = {word for line in load.splitlines() if line[:1] in "cr" for word in line.split()[1:3]}
+    assert {"clkp", "clkn", "nbias", "qp", "qn"} <= tied
+
+
+# VTUNE SCAN
+
+def test_record_scans_between_the_two_sets_of_steps():
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
+    sources = [pnoise.Source("a", "V", "charge", ("n",), 1e-5, ("node", "n"))]
+    plan = pnoise.record(circuit, sources)
+    assert [vtune for vtune, *_ in plan.scan] == list(circuit.scan_v)
+    assert plan.fixed[-1].stop < plan.scan[0][1] and plan.scan[-1][2] <= plan.pause
+    assert plan.steep[0].start == pytest.approx(plan.pause + circuit.resettle_s)
+    assert len(plan.fixed) == len(plan.steep) and plan.steep[-1].stop < plan.stop
+
+    # each source's stimulus repeats after the pause and nets no charge
+    times, levels = zip(*plan.waves[0])
+    assert list(times) == sorted(times)
+    assert sum(1 for t, level in plan.waves[0] if level != 0 and t > plan.pause) == \
+        sum(1 for t, level in plan.waves[0] if level != 0 and t < plan.pause)
+    assert np.trapezoid(levels, times) == pytest.approx(0.0, abs=1e-20)
+
+    # the scan's offset sits at each scan point in its window and is back to zero at the pause
+    times, levels = zip(*pnoise.scan_points(circuit, plan.scan))
+    for vtune, start, stop in plan.scan:
+        assert np.interp(0.5 * (start + stop), times, levels) == pytest.approx(vtune - circuit.vtune_v)
+    assert np.interp(plan.pause + 1e-9, times, levels) == 0.0
+    assert np.interp(plan.fixed[-1].stop, times, levels) == 0.0
+
+
+def scan_table(scan, frequency_of, step=5e-12):
+    time = np.arange(scan[0][1] - 20e-9, scan[-1][2] + 5e-9, step)
+    frequency = np.full_like(time, frequency_of(0.9))
+    for vtune, start, stop in scan:
+        frequency[time >= start - 5e-9] = frequency_of(vtune)
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
+    tank = np.sin(2 * np.pi * phase)
+    return {"time": time, "tp": tank / 2, "tn": -tank / 2}
+
+
+def test_steepest_step_of_the_scan():
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
+    plan = pnoise.record(circuit, [pnoise.Source("a", "V", "charge", ("n",), 1e-5, ("node", "n"))])
+    # 2.2 GHz, steepest between 0.5 and 0.7 V (200 MHz/V there)
+    points = {0.3: 2.20e9, 0.5: 2.22e9, 0.7: 2.26e9, 0.9: 2.29e9, 1.1: 2.31e9, 1.3: 2.32e9, 1.5: 2.325e9}
+    result = pnoise.steepest(scan_table(plan.scan, points.get), plan.scan)
+    assert result["vtune"] == pytest.approx(0.6)
+    assert result["kvco"] == pytest.approx(200e6, rel=0.02)
+    assert result["frequencies"] == pytest.approx(list(points.values()), rel=1e-4)
+    # a falling curve picks its steepest step too
+    result = pnoise.steepest(scan_table(plan.scan, lambda v: 4.6e9 - points[v]), plan.scan)
+    assert result["vtune"] == pytest.approx(0.6)
+
+
+def test_steepest_needs_whole_windows():
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
+    plan = pnoise.record(circuit, [pnoise.Source("a", "V", "charge", ("n",), 1e-5, ("node", "n"))])
+    table = scan_table(plan.scan, lambda v: 1.0e9)
+    with pytest.raises(MeasureError):
+        pnoise.steepest(table, plan.scan)
+
+
+def test_simulator_moves_to_the_steepest_step(tmp_path):
+    """An ideal VCO whose frequency steps through the scan: the run must pause, pick the
+    middle of the steepest step and hold vtune there after it resumes."""
+    circuit = pnoise.Circuit(root=None, top=None, sources=(), settle_s=300e-9)
+    plan = pnoise.record(circuit, [pnoise.Source("a", "V", "charge", ("n",), 1e-5, ("node", "n"))])
+    start = plan.scan[0][1] - 30e-9
+    lines = ["scan test",
+             f"vtune_source vtune_drive pnoise_tune_scan {circuit.vtune_v:g}",
+             f"vpnoise_scan pnoise_tune_scan pnoise_tune_move {pnoise.pwl(pnoise.scan_points(circuit, plan.scan))}",
+             "vpnoise_move pnoise_tune_move 0 dc 0", "rtune vtune_drive vtune 1k", "ctune vtune 0 10p",
+             # 2.2 GHz plus 300 MHz/V between 0.9 and 1.1 V, 50 MHz/V elsewhere
+             "bfreq 0 phase i = 2.2e9 + 5e7 * v(vtune) + 5e7 * min(max(v(vtune) - 0.9, 0), 0.2)",
+             "cphase phase 0 1", f".ic v(phase) = 0",
+             "btp tp 0 v = 0.5 * sin(2 * pi * v(phase))", "rtp tp 0 1k",
+             "btn tn 0 v = -v(tp)", "rtn tn 0 1k",
+             ".control", f"stop when time = {plan.pause:.6g}",
+             f"tran 5p {plan.pause + 60e-9:.6g} {start:.6g} 5p uic"]
+    lines += [line.replace("xdut.", "") for line in pnoise.scan_control(circuit, plan.scan)]
+    lines += ["resume", "wrdata scan.txt v(tp) v(tn) v(vtune)", ".endc", ".end", ""]
+    text = pnoise.run_ngspice("\n".join(lines), tmp_path, "scan", ["scan.txt"])
+    assert "pnoise_steepest 1\n" in text or "pnoise_steepest 1.0" in text
+    raw = np.loadtxt(tmp_path / "scan.txt")
+    table = {"time": raw[:, 0], "tp": raw[:, 1], "tn": raw[:, 3]}
+    assert pnoise.steepest(table, plan.scan)["vtune"] == pytest.approx(1.0)
+    assert raw[-1, 5] == pytest.approx(1.0, abs=3e-3)
+
+
+# CYCLE
+
+def test_isf_of_a_sine():
+    x = 2 * np.pi * np.arange(48) / 48
+    gamma = pnoise.isf(np.cos(x))
+    assert np.abs(gamma) == pytest.approx(np.abs(np.sin(x)), abs=1e-9)
+    assert np.mean(gamma ** 2) == pytest.approx(0.5)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.isf(np.zeros(48))
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.isf(np.cos(x[:8]))
+
+
+def test_conversion_known_answers():
+    x = 2 * np.pi * np.arange(48) / 48
+    gamma = np.sin(x)
+    # a steady gain passes its square
+    assert pnoise.conversion(gamma, np.full(48, 0.5)) == pytest.approx(0.25)
+    # a hard-switched pair passes a quarter of the tail's density at every harmonic
+    assert pnoise.conversion(gamma, 0.5 * np.sign(np.cos(x + np.pi / 48))) == pytest.approx(0.25, rel=0.01)
+    # noise gated to the zero crossings of the tank counts more than its mean gain
+    crossing = (np.abs(np.cos(x)) < 0.5).astype(float)
+    assert pnoise.conversion(gamma, crossing) > 1.5 * np.mean(crossing)
+    for bad in ([1.0] * 47, [math.nan] + [1.0] * 47, "x" * 48):
+        with pytest.raises(pnoise.PnoiseError):
+            pnoise.conversion(gamma, bad)
+
+
+def test_pair_transfers_known_answers():
+    g = np.full(48, 20e-3)
+    omega = 2 * np.pi * 2.4e9
+    from_tp, from_tn, from_tail = pnoise.pair_transfers(g, g, 0.0, omega)
+    # balanced: half of each device's noise returns through the other, half the rest reaches the tank
+    assert from_tp == pytest.approx(np.full(48, 0.5)) and from_tn == pytest.approx(np.full(48, 0.5))
+    assert from_tail == pytest.approx(np.zeros(48))
+    # one device off: its partner's noise stays inside the pair, the tail's all reaches the tank
+    off = np.zeros(48)
+    from_tp, from_tn, from_tail = pnoise.pair_transfers(g, off, 0.0, omega)
+    assert from_tp == pytest.approx(np.zeros(48)) and from_tail == pytest.approx(np.full(48, 0.5))
+    # a tail node of 2 g / omega cuts the tail's gain to 1 / sqrt(5)
+    _, _, from_tail = pnoise.pair_transfers(g, off, 2 * 20e-3 / omega, omega)
+    assert from_tail == pytest.approx(np.full(48, 0.5 / math.sqrt(5)))
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.pair_transfers(g, -g, 0.0, omega)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.pair_transfers(g, g, -1e-12, omega)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.pair_transfers(off, off, 0.0, omega)
+
+
+def test_cycle_factors_known_answers():
+    rp, temp, gm, gamma = 200.0, 300.0, 20e-3, 1.0
+    x = 2 * np.pi * np.arange(48) / 48
+    density = 4 * KT300 * gamma * gm
+    balanced = {"tank": np.cos(x), "g_tp": np.full(48, gm), "g_tn": np.full(48, gm),
+                "s_tp": np.full(48, density), "s_tn": np.full(48, density)}
+    factors = pnoise.cycle_factors(balanced, 0.0, 2.4e9, rp, temp, 4 * KT300 / rp)
+    # a pair held at balance gives gamma gm Rp / 2, and sends none of the tail's noise on
+    assert factors["pair"] == pytest.approx(gamma * gm * rp / 2, rel=1e-6)
+    assert factors["tail"] == pytest.approx(0.0, abs=1e-12)
+
+    # hard switching: the tail's density at tank-loss level gives F 0.25, the pair none
+    on = (np.cos(x + np.pi / 48) > 0).astype(float)
+    switched = {**balanced, "g_tp": gm * on, "g_tn": gm * (1 - on), "s_tp": density * on, "s_tn": density * (1 - on)}
+    factors = pnoise.cycle_factors(switched, 0.0, 2.4e9, rp, temp, 4 * KT300 / rp)
+    assert factors["tail"] == pytest.approx(0.25, rel=0.01)
+    assert factors["pair"] == pytest.approx(0.0, abs=1e-12)
+    assert factors["tail_share"] == pytest.approx(0.25, rel=0.01)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.cycle_factors({**balanced, "s_tp": -balanced["s_tp"]}, 0.0, 2.4e9, rp, temp, 0.0)
+    with pytest.raises(KeyError):
+        pnoise.cycle_factors({key: value for key, value in balanced.items() if key != "g_tn"},
+                             0.0, 2.4e9, rp, temp, 0.0)
+
+
+def test_pair_devices_from_the_netlist():
+    text = (ROOT / "build" / "netlist" / "vco_pair.spice").read_text() if (
+        ROOT / "build" / "netlist" / "vco_pair.spice").is_file() else PAIR
+    assert pnoise.pair_devices(text) == {"tp": "m.xcycle.xm1.msky130_fd_pr__nfet_01v8",
+                                         "tn": "m.xcycle.xm2.msky130_fd_pr__nfet_01v8"}
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.pair_devices(PAIR.replace("XM2 tn gp", "XM2 tn gn"))
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.pair_devices(PAIR.replace("XM2 tn gp tail vss sky130_fd_pr__nfet_01v8 W=330\n", ""))
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.pair_devices("* nothing\n")
+
+
+PAIR = """.subckt vco_pair tp tn gp gn tail vss
+XM1 tp gn tail vss sky130_fd_pr__nfet_01v8 W=330
+XM2 tn gp tail vss sky130_fd_pr__nfet_01v8 W=330
+.ends
+"""
+
+
+def test_read_cycle():
+    names = ("g_tp", "g_tn", "i_tp", "i_tn", "s_tp", "s_tn")
+    text = "".join(f"pnoise_cycle {k} {name} {k + 1}e-3\n" for k in range(4) for name in names)
+    cycle = pnoise.read_cycle(text, 4)
+    assert cycle["g_tn"] == pytest.approx([1e-3, 2e-3, 3e-3, 4e-3])
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.read_cycle(text, 5)
+    with pytest.raises(pnoise.PnoiseError):
+        pnoise.read_cycle(text.replace("pnoise_cycle 2 s_tp 3e-3", "pnoise_cycle 2 s_tp 3e-3x"), 4)
+
+
+def test_one_period_samples_the_last_whole_cycle():
+    t = np.arange(0, 10e-9, 1e-12)
+    f0 = 2.5e9
+    table = {"time": t, "tp": 1.8 + 0.4 * np.sin(2 * np.pi * f0 * t), "tn": 1.8 - 0.4 * np.sin(2 * np.pi * f0 * t),
+             "gp": np.full_like(t, 1.1), "gn": np.full_like(t, 1.2), "tail": 0.4 + 0.1 * np.cos(4 * np.pi * f0 * t)}
+    cycle = pnoise.one_period(table, 2e-9, 6e-9, points=40)
+    assert cycle["period"] == pytest.approx(1 / f0, rel=1e-6)
+    phase = 2 * np.pi * np.arange(40) / 40
+    assert cycle["tank"] == pytest.approx(0.8 * np.sin(phase), abs=2e-5)
+    assert cycle["tail"] == pytest.approx(0.4 + 0.1 * np.cos(2 * phase), abs=2e-5)
+    with pytest.raises(MeasureError):
+        pnoise.one_period(table, 2e-9, 2.3e-9)
+
+
+def test_cycle_deck_reads_each_device(tmp_path):
+    """The cycle deck on a stand-in pair of resistors: no channel noise model, so only the
+    parse and the held terminals are checked here; the kit's pair is checked by the bench."""
+    x = 2 * np.pi * np.arange(4) / 4
+    cycle = {"tp": 1.8 + 0.3 * np.cos(x), "tn": 1.8 - 0.3 * np.cos(x), "gp": 1.1 + 0.2 * np.cos(x),
+             "gn": 1.1 - 0.2 * np.cos(x), "tail": np.full(4, 0.4)}
+    deck = pnoise.cycle_deck(cycle, {"tp": "m.xcycle.xm1.msky130_fd_pr__nfet_01v8",
+                                     "tn": "m.xcycle.xm2.msky130_fd_pr__nfet_01v8"},
+                             [tmp_path / "header.spice", tmp_path / "pair.spice"], 2.4e9, 3, 0.6)
+    assert deck.count("\nop\n") == 4
+    assert "alter vcycle_gn dc = 0.9" in deck and "alter vcycle_tp dc = 2.1" in deck
+    assert "noise v(cycle_itp) vcycle_gn" in deck and "noise v(cycle_itn) vcycle_gp" in deck
+    assert "band 3, vtune 0.6 V" in deck.splitlines()[0]
 
 
 # AMPLITUDE LOOP ROW

@@ -1,0 +1,115 @@
+# pnoise
+
+The pnoise bench (`python3 -m redtankvco.pnoise bench --root .`) after its
+two repairs, run with `signoff sim signoff/redtankvco.toml pnoise --corner C
+--samples 0` on the drawn core's extraction and the other cells' schematics.
+Each band now runs one transient that takes the slow sources' steps at vtune
+0.9 V, scans vtune from 0.3 to 1.5 V in 0.2 V steps, pauses while the
+simulator moves vtune to the middle of the scan's steepest step, and takes
+the steps again there. vmid and vsw are slow sources of their own. The
+pair's and the tail's white terms come from one period of the oscillation:
+a copy of the pair is held at each of 48 points of the period for its source
+conductances and drain noise, the tail node's capacitance comes from an AC
+run at 2f0, and each term is weighted by the impulse sensitivity taken from
+the tank's slope (Rael and Abidi's steering of the pair's and the tail's
+noise, with Hajimiri and Lee's weighting). Every figure is an estimate.
+
+| file | run |
+|---|---|
+| `pnoise.tt.txt`, `pn_tt_final.signoff.txt` | tt, what the bench printed and signoff's summary |
+| `pnoise.ss_cold.txt`, `pn_ss_cold.signoff.txt` | ss_cold |
+| `fault.bias_filter_bypassed.tt.txt`, `pn_fault.signoff.txt` | tt on a copy with `tests/faults/bias_filter_bypassed.patch` applied and vco_bias netlisted again |
+| `latches.tt.band0.txt` | band 0 at tt with the divider's latches kept in the transient |
+
+## Results
+
+pn_dbc in dBc/Hz at 1 MHz (row: at most -110). The scan's steepest point is
+1.0 V in bands 0 and 3 and 1.2 V in band 7 at both corners, with a local
+KVCO of 117, 143 and 142 MHz/V at tt and 118, 147 and 194 MHz/V at ss_cold.
+
+| corner | band 0, 0.9 V | band 0, steepest | band 3, 0.9 V | band 3, steepest | band 7, 0.9 V | band 7, steepest | runs/ci (0.9 V only) |
+|---|---|---|---|---|---|---|---|
+| tt | -119.14 | -120.08 | -119.55 | -120.57 | -119.16 | -117.32 | -119.00 to -119.06 |
+| ss_cold | -117.43 | -119.81 | -117.21 | -119.97 | -117.96 | -116.54 | -117.62 to -117.98 |
+| tt, fault planted | -96.84 | -96.17 | -95.28 | -94.46 | -96.84 | -97.35 | about -95 |
+
+Each term at tt, in dBc/Hz (the bench prints each as `pn_term_dbc`):
+
+| term | b0 0.9 V | b0 1.0 V | b3 0.9 V | b3 1.0 V | b7 0.9 V | b7 1.2 V |
+|---|---|---|---|---|---|---|
+| tank loss | -132.2 | -132.2 | -131.6 | -131.6 | -131.9 | -131.2 |
+| pair | -132.2 | -132.1 | -131.9 | -131.8 | -130.8 | -130.4 |
+| tail near 2f0 | -126.5 | -126.5 | -126.0 | -126.0 | -124.6 | -125.6 |
+| mirror current | -126.3 | -128.4 | -129.6 | -133.0 | -134.6 | -127.1 |
+| boost current | -132.2 | -134.3 | -133.4 | -136.9 | -132.4 | -126.3 |
+| vbg | -135.8 | -136.0 | -137.2 | -137.1 | -146.3 | -147.0 |
+| vlo | -138.1 | -146.2 | -135.3 | -143.1 | -134.7 | -146.8 |
+| vhi | -129.5 | -128.8 | -127.9 | -127.0 | -129.3 | -125.7 |
+| pair gate gp | -149.5 | -149.5 | -150.7 | -150.4 | -157.1 | -154.1 |
+| pair gate gn | -150.6 | -150.7 | -152.0 | -152.1 | -156.3 | -158.5 |
+| amplitude loop | -123.9 | -125.6 | -124.8 | -127.3 | -123.4 | -121.7 |
+| vmid | -146.4 | -148.3 | -147.8 | -150.3 | -148.3 | -140.8 |
+| vsw | -139.2 | -138.0 | -136.3 | -139.6 | -139.1 | -136.9 |
+
+And at ss_cold:
+
+| term | b0 0.9 V | b0 1.0 V | b3 0.9 V | b3 1.0 V | b7 0.9 V | b7 1.2 V |
+|---|---|---|---|---|---|---|
+| tank loss | -132.7 | -132.7 | -132.1 | -132.0 | -131.3 | -131.5 |
+| pair | -132.4 | -132.3 | -132.2 | -132.0 | -130.8 | -130.9 |
+| tail near 2f0 | -127.4 | -127.4 | -127.0 | -127.0 | -126.1 | -127.4 |
+| mirror current | -122.9 | -126.9 | -124.3 | -129.9 | -130.2 | -123.8 |
+| boost current | -129.5 | -133.5 | -128.8 | -134.5 | -129.9 | -124.4 |
+| vbg | -138.5 | -139.1 | -139.4 | -140.3 | -143.6 | -143.6 |
+| vlo | -149.1 | -156.3 | -146.3 | -154.0 | -144.6 | -145.7 |
+| vhi | -129.3 | -128.8 | -127.4 | -126.8 | -125.6 | -125.8 |
+| pair gate gp | -149.5 | -150.1 | -150.2 | -150.9 | -154.7 | -153.2 |
+| pair gate gn | -150.1 | -151.0 | -151.0 | -152.1 | -155.5 | -157.1 |
+| amplitude loop | -121.2 | -124.6 | -120.6 | -125.0 | -121.5 | -120.9 |
+| vmid | -146.5 | -150.2 | -145.6 | -150.3 | -146.6 | -141.9 |
+| vsw | -144.2 | -142.9 | -140.5 | -140.2 | -138.8 | -137.7 |
+
+We read these points from the runs:
+
+- Over the cycle the pair switches softly, and the tail passes 0.10 to 0.14
+  of its density near 2f0 to the tank's phase (0.08 to 0.12 at ss_cold),
+  against the 0.25 that the estimate took before for a hard-switched pair.
+  At tt the tail's F is now 3.5 to 5.4, where it was 7.2 to 9.9. It is
+  still the largest white term.
+- The pair's F over the cycle is 0.92 to 1.28, close to its 0.82 to 1.11 at
+  balance. Its noise arrives near the zero crossings, where the two source
+  conductances are 17 and 31 mS in band 0 against 11 mS at the balanced DC
+  bias, but the crossing is short.
+- The slow sources carry 56 to 76% of the total at tt and 68 to 85% at
+  ss_cold. The amplitude loop, vhi and
+  the tail currents lead. At band 7's steepest point the tail currents push
+  the frequency the other way (-6.6 MHz/mA against +2.8 at 0.9 V), and the
+  worst point of each corner is there.
+- vmid stays under -140 dBc/Hz. vsw's Kx is under three standard errors in
+  11 of 12 rows, so its row is a bound (-136 to -144 dBc/Hz).
+- The fault's bypassed filters raise vhi's density from 4.7 to 198 nV/rtHz,
+  and every point is past the row.
+
+## CPU
+
+| corner | before (runs/ci/cpu.txt) | after |
+|---|---|---|
+| tt | 597.4 s | 541.5 s |
+| ss_cold | 573.9 s | 492.2 s |
+| tt, fault planted | | 537.9 s |
+
+The runs were made on a machine shared with three other jobs, which inflates
+CPU time somewhat. The second operating point in each band shares the first
+one's settling, and these changes pay for the rest: the steps start 1.0 us
+after enable (1.1 us before), each window is 10 ns after an 8 ns gap (26 ns
+after 10 ns), a charge source is pumped for 5 ns (8 ns), and the transient
+replaces the divider's two latches with their gate capacitances. With the
+latches kept, band 0 took 226.5 s against 165.3 s for its transient, and
+every term moved by 0.1 dB or less (`latches.tt.band0.txt`).
+
+The shorter windows sit closer to each step, where the bias network and the
+amplitude loop have moved less. Against runs/ci at tt in band 0 and 0.9 V,
+the amplitude loop's Kx is 80.7 against 63.8 MHz/V (+2.1 dB), vbg's 15.4
+against 20.6 MHz/V (-2.5 dB) and the mirror current's 2.94 against 2.70
+MHz/mA (+0.7 dB). pn_dbc moved by 0.1 dB there. Either timing takes the
+sensitivity within tens of ns of a step, not at 1 MHz.
