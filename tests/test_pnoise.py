@@ -658,3 +658,15 @@ def test_source_gap_delays_only_its_own_windows():
     assert starts[1][1] - changes[1][1] == pytest.approx(60e-9)
     assert pnoise.stimulus_key(sources[1]) != pnoise.stimulus_key(
         pnoise.Source("b", "V", "charge", ("m",), 1e-5, ("loop", "m", "held")))
+
+
+def test_phase_steps_known_answer():
+    t = np.arange(0, 60e-9, 5e-12)
+    f0, jumps, instants = 2.4e9, [0.02, -0.05], [20e-9 + 0.1 / 2.4e9, 40e-9 + 0.3 / 2.4e9]
+    phase = 2 * np.pi * f0 * t + sum(jump * (t > at) for jump, at in zip(jumps, instants))
+    rows = pnoise.phase_steps(t, np.sin(phase), instants)
+    # the first jump moves the second instant's reference crossing; each jump stretches its period
+    assert rows[:, 0] == pytest.approx([2 * np.pi * 0.1, 2 * np.pi * 0.3 + 0.02], abs=0.02)
+    assert rows[:, 1] == pytest.approx(jumps, abs=1e-4)
+    with pytest.raises(MeasureError):
+        pnoise.phase_steps(t, np.sin(phase), [58e-9])

@@ -187,6 +187,29 @@ def cycle_factors(cycle, c_tail, f0_hz, rp_ohm, temp_k, tail_density):
             "tail": noise_factor(tail, rp_ohm, temp_k) if tail > 0 else 0.0, "tail_share": tail_share}
 
 
+def phase_steps(t, tank, instants, before_s=8.5e-9, after_s=(3e-9, 10e-9)):
+    """Phase of the tank at each instant (0 at a rising crossing) and the step in its phase
+    there, from straight lines through the crossings before and after. A later crossing is
+    a negative step."""
+    t, tank = np.asarray(t, dtype=float), np.asarray(tank, dtype=float)
+    rises = measure.crossings(t, tank, edge="rise")
+    crossings = np.sort(np.concatenate([rises, measure.crossings(t, tank, edge="fall")]))
+    rows = []
+    for at in instants:
+        before = crossings[(crossings > at - before_s) & (crossings < at - 0.3e-9)]
+        after = crossings[(crossings > at + after_s[0]) & (crossings < at + after_s[1])]
+        earlier = rises[rises <= at]
+        if len(before) < 4 or len(after) < 4 or not len(earlier) or not np.any(rises > earlier[-1]):
+            raise MeasureError(f"too few crossings about {at:g} s for a phase step")
+        values = np.concatenate([before, after])
+        index = np.searchsorted(crossings, values) - np.searchsorted(crossings, before[0])
+        step = np.concatenate([np.zeros(len(before)), np.ones(len(after))])
+        fit, *_ = np.linalg.lstsq(np.column_stack([np.ones(len(values)), index, step]), values, rcond=None)
+        last = earlier[-1]
+        rows.append((2 * math.pi * (at - last) / (rises[rises > last][0] - last), -math.pi * fit[2] / fit[1]))
+    return np.array(rows)
+
+
 def power_sum_dbc(values_dbc):
     values_dbc = list(values_dbc)
     if not values_dbc or any(math.isnan(value) for value in values_dbc):

@@ -20,6 +20,11 @@ noise, with Hajimiri and Lee's weighting). Every figure is an estimate.
 | `pnoise.ss_cold.txt`, `pn_ss_cold.signoff.txt` | ss_cold |
 | `fault.bias_filter_bypassed.tt.txt`, `pn_fault.signoff.txt` | tt on a copy with `tests/faults/bias_filter_bypassed.patch` applied and vco_bias netlisted again |
 | `latches.tt.band0.txt` | band 0 at tt with the divider's latches kept in the transient |
+| `isf.tt.txt` | impulse-sensitivity check in band 3 at 0.9 V, tt, written by `isf_check.py` |
+
+The fault run came before the bench kept ngspice's stderr in a log of its
+own (a gmin-stepping note had split a figure's line at ss_cold), so its
+header still names the older wording. No figure depends on that change.
 
 ## Results
 
@@ -113,3 +118,37 @@ the amplitude loop's Kx is 80.7 against 63.8 MHz/V (+2.1 dB), vbg's 15.4
 against 20.6 MHz/V (-2.5 dB) and the mirror current's 2.94 against 2.70
 MHz/mA (+0.7 dB). pn_dbc moved by 0.1 dB there. Either timing takes the
 sensitivity within tens of ns of a step, not at 1 MHz.
+
+## Impulse-sensitivity check
+
+`isf_check.py` checks the pair's and the tail's terms in band 3 at 0.9 V and
+tt by the impulse sensitivity itself (Hajimiri and Lee). It writes two decks
+from the tt run's files. Each starts like the bench's transient and then
+puts 45 fC impulses into the tank at 16 phases, or from the drain of the
+pair device on tp to the tail and into the tail node at 48 phases each, 12
+ns apart. The phase step of each impulse comes from straight lines through
+the tank's crossings before and after it (`pnoise.phase_steps`). The tank's
+sensitivity peaks at 3.65e11 rad/C, within 4% of 1 / (C A) from the bench's
+tank figures. The pair's term weights each device's sensitivity by its drain
+noise over the cycle from the bench's cycle deck.
+
+| term | bench (steering over the cycle) | impulse sensitivity | before |
+|---|---|---|---|
+| pair F | 0.92 | 2.15 | 1.01 (at balance) |
+| share of the tail's density | 0.119 | 0.051 | 0.25 |
+| tail F | 3.58 | 1.54 | 7.53 |
+| white F with the tank's 0.98 | 5.48 | 4.67 | 9.52 |
+
+The impulse sensitivity bears out the review's finding: the tail's term
+falls about five-fold from the hard-switched figure and the pair's rises.
+The bench's steering moves the tail's term half of that way and leaves the
+pair's near its figure at balance. Compared impulse by impulse, the pair
+device passes two to three times more of its noise while it conducts than
+the quasi-static steering gives. The tail's sensitivity has the steering's
+shape a tenth of a period later (correlation 0.98), at two thirds of its
+rms: an impulse into the tail reaches the tank later and weaker than the
+instantaneous conductances say, since the gates and the tail node do not
+hold still within it. The bench's white F is 0.7 dB above the check's, which
+moves pn_dbc by about 0.2 dB here, but its split between the pair and the
+tail is off by a factor of about two each way. The check cost 223 CPU-s for one point, so the bench keeps
+the steering.
