@@ -18,6 +18,8 @@ noise, with Hajimiri and Lee's weighting). Every figure is an estimate.
 |---|---|
 | `pnoise.tt.txt`, `pn_tt_final.signoff.txt` | tt, what the bench printed and signoff's summary |
 | `pnoise.ss_cold.txt`, `pn_ss_cold.signoff.txt` | ss_cold |
+| `pnoise.ff_cold.txt`, `pn_ff_cold.signoff.txt` | ff_cold |
+| `pnoise.ss_hot.txt`, `pn_ss_hot.signoff.txt` | ss_hot |
 | `fault.bias_filter_bypassed.tt.txt`, `pn_fault.signoff.txt` | tt on a copy with `tests/faults/bias_filter_bypassed.patch` applied and vco_bias netlisted again |
 | `latches.tt.band0.txt` | band 0 at tt with the divider's latches kept in the transient |
 | `isf.tt.txt` | impulse-sensitivity check in band 3 at 0.9 V, tt, written by `isf_check.py` |
@@ -28,15 +30,16 @@ header still names the older wording. No figure depends on that change.
 
 ## Results
 
-pn_dbc in dBc/Hz at 1 MHz (row: at most -110). The scan's steepest point is
-1.0 V in bands 0 and 3 and 1.2 V in band 7 at both corners, with a local
-KVCO of 117, 143 and 142 MHz/V at tt and 118, 147 and 194 MHz/V at ss_cold.
+pn_dbc in dBc/Hz at 1 MHz (row: at most -110), with the steepest point and
+its local KVCO from the scan:
 
 | corner | band 0, 0.9 V | band 0, steepest | band 3, 0.9 V | band 3, steepest | band 7, 0.9 V | band 7, steepest | runs/ci (0.9 V only) |
 |---|---|---|---|---|---|---|---|
-| tt | -119.14 | -120.08 | -119.55 | -120.57 | -119.16 | -117.32 | -119.00 to -119.06 |
-| ss_cold | -117.43 | -119.81 | -117.21 | -119.97 | -117.96 | -116.54 | -117.62 to -117.98 |
-| tt, fault planted | -96.84 | -96.17 | -95.28 | -94.46 | -96.84 | -97.35 | about -95 |
+| tt | -119.14 | -120.08 (1.0 V, 117 MHz/V) | -119.55 | -120.57 (1.0 V, 143 MHz/V) | -119.16 | -117.32 (1.2 V, 142 MHz/V) | -119.00 to -119.06 |
+| ss_cold | -117.43 | -119.81 (1.0 V, 118 MHz/V) | -117.21 | -119.97 (1.0 V, 147 MHz/V) | -117.96 | -116.54 (1.2 V, 194 MHz/V) | -117.62 to -117.98 |
+| ff_cold | -118.76 | -121.80 (1.0 V, 145 MHz/V) | -119.63 | -122.40 (1.0 V, 176 MHz/V) | -119.50 | -114.87 (0.6 V, 172 MHz/V) | -119.23 to -120.06 |
+| ss_hot | -119.29 | -119.62 (1.0 V, 97 MHz/V) | -118.51 | -118.96 (1.0 V, 122 MHz/V) | -117.92 | -119.30 (1.2 V, 141 MHz/V) | -117.76 to -118.84 |
+| tt, fault planted | -96.84 | -96.17 (1.0 V) | -95.28 | -94.46 (1.0 V) | -96.84 | -97.35 (1.4 V) | about -95 |
 
 Each term at tt, in dBc/Hz (the bench prints each as `pn_term_dbc`):
 
@@ -76,8 +79,8 @@ And at ss_cold:
 
 We read these points from the runs:
 
-- Over the cycle the pair switches softly, and the tail passes 0.10 to 0.14
-  of its density near 2f0 to the tank's phase (0.08 to 0.12 at ss_cold),
+- Over the cycle the pair switches softly, and the tail passes 0.07 to 0.16
+  of its density near 2f0 to the tank's phase over the four corners,
   against the 0.25 that the estimate took before for a hard-switched pair.
   At tt the tail's F is now 3.5 to 5.4, where it was 7.2 to 9.9. It is
   still the largest white term.
@@ -85,11 +88,13 @@ We read these points from the runs:
   balance. Its noise arrives near the zero crossings, where the two source
   conductances are 17 and 31 mS in band 0 against 11 mS at the balanced DC
   bias, but the crossing is short.
-- The slow sources carry 56 to 76% of the total at tt and 68 to 85% at
-  ss_cold. The amplitude loop, vhi and
+- The slow sources carry 43 to 92% of the total (56 to 76% at tt). The amplitude loop, vhi and
   the tail currents lead. At band 7's steepest point the tail currents push
-  the frequency the other way (-6.6 MHz/mA against +2.8 at 0.9 V), and the
-  worst point of each corner is there.
+  the frequency the other way (-6.6 MHz/mA against +2.8 at 0.9 V). The
+  worst point of tt, ss_cold and ff_cold is band 7's steepest. At ff_cold
+  it is 0.6 V, where the amplitude loop's Kx is 194 MHz/V and its row alone
+  is -117.6 dBc/Hz, and pn_dbc is -114.87 dBc/Hz, 4.6 dB under the figure
+  at 0.9 V.
 - vmid stays under -140 dBc/Hz. vsw's Kx is under three standard errors in
   11 of 12 rows, so its row is a bound (-136 to -144 dBc/Hz).
 - The fault's bypassed filters raise vhi's density from 4.7 to 198 nV/rtHz,
@@ -101,6 +106,8 @@ We read these points from the runs:
 |---|---|---|
 | tt | 597.4 s | 541.5 s |
 | ss_cold | 573.9 s | 492.2 s |
+| ff_cold | 652.5 s | 613.0 s |
+| ss_hot | 577.9 s | 484.9 s |
 | tt, fault planted | | 537.9 s |
 
 The runs were made on a machine shared with three other jobs, which inflates
