@@ -93,8 +93,8 @@ We read these points from the runs:
   the frequency the other way (-6.6 MHz/mA against +2.8 at 0.9 V). The
   worst point of tt, ss_cold and ff_cold is band 7's steepest. At ff_cold
   it is 0.6 V, where the amplitude loop's Kx is 194 MHz/V and its row alone
-  is -117.6 dBc/Hz, and pn_dbc is -114.87 dBc/Hz, 4.6 dB under the figure
-  at 0.9 V.
+  is -117.6 dBc/Hz, and pn_dbc is -114.87 dBc/Hz, 4.6 dB worse than at
+  0.9 V.
 - vmid stays under -140 dBc/Hz. vsw's Kx is under three standard errors in
   11 of 12 rows, so its row is a bound (-136 to -144 dBc/Hz).
 - The fault's bypassed filters raise vhi's density from 4.7 to 198 nV/rtHz,
@@ -111,7 +111,7 @@ We read these points from the runs:
 | tt, fault planted | | 537.9 s |
 
 The runs were made on a machine shared with three other jobs, which inflates
-CPU time somewhat. The second operating point in each band shares the first
+CPU time somewhat. ff_cold, the fastest corner, is still above 600 s. The second operating point in each band shares the first
 one's settling, and these changes pay for the rest: the steps start 1.0 us
 after enable (1.1 us before), each window is 10 ns after an 8 ns gap (26 ns
 after 10 ns), a charge source is pumped for 5 ns (8 ns), and the transient
