@@ -382,13 +382,6 @@ def test_transient_holds_the_divider_seed_and_keeps_the_tank_seed():
         < lines.index("resume")
 
 
-def test_divider_load_keeps_every_node_tied():
-    load = pnoise.DIVIDER_LOAD
-    assert ".subckt cml_latch clkp clkn dp dn qp qn nbias vdd vss" in load
-    tied = {word for line in load.splitlines() if line[:1] in "cr" for word in line.split()[1:3]}
-    assert {"clkp", "clkn", "nbias", "qp", "qn"} <= tied
-
-
 # VTUNE SCAN
 
 def test_record_scans_between_the_two_sets_of_steps():

@@ -38,21 +38,6 @@ SIGNIFICANT = 3.0
 # Hold of the divider's seed current in the transient
 DIVIDER_HOLD_S = 1e-9
 
-# The divider's latches switch hard at f0 / 2 and cost about 30% of the transient's time,
-# so the transient loads the buffer with their gate capacitances at the fixture's operating
-# point at tt instead (clock devices 29 fF, tail device 221 fF). The buffer keeps the tank
-# from seeing the difference. The noise run keeps the latches.
-DIVIDER_LOAD = """
-.subckt cml_latch clkp clkn dp dn qp qn nbias vdd vss
-cclkp clkp vss 29f
-cclkn clkn vss 29f
-cnbias nbias vss 221f
-rqp qp vdd 1k
-rqn qn vdd 1k
-.ends
-"""
-
-
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error|"
                            r"no such vector|failed!|^Too (few|many) parameters|unknown subckt|Unable to open|"
                            r"is not a valid|^Undefined parameter", re.I)
@@ -1046,7 +1031,7 @@ def run_band(circuit, band, cells, workdir, temp_k):
     steps = stimuli(sources)
     plan = record(circuit, steps)
     tran_top = workdir / "top_steps.spice"
-    tran_top.write_text(series_copy(top_text, steps, plan.waves) + DIVIDER_LOAD)
+    tran_top.write_text(series_copy(top_text, steps, plan.waves))
     log = run_ngspice(tran_deck(circuit, steps, band, cells, tran_top, plan), workdir, "pnoise_tran",
                       ["pnoise_tran.txt"])
     table = measure.read_table(workdir / "pnoise_tran.txt")

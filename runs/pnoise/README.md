@@ -115,9 +115,12 @@ CPU time somewhat. ff_cold, the fastest corner, is still above 600 s. The second
 one's settling, and these changes pay for the rest: the steps start 1.0 us
 after enable (1.1 us before), each window is 10 ns after an 8 ns gap (26 ns
 after 10 ns), a charge source is pumped for 5 ns (8 ns), and the transient
-replaces the divider's two latches with their gate capacitances. With the
+replaced the divider's two latches with their gate capacitances. With the
 latches kept, band 0 took 226.5 s against 165.3 s for its transient, and
-every term moved by 0.1 dB or less (`latches.tt.band0.txt`).
+every term moved by 0.1 dB or less (`latches.tt.band0.txt`). The stand-in
+was taken out again before the merge, because every bench loads the buffer
+with the real divider, so the bench costs about 180 s a corner more than the
+table shows.
 
 The shorter windows sit closer to each step, where the bias network and the
 amplitude loop have moved less. Against runs/ci at tt in band 0 and 0.9 V,
