@@ -202,7 +202,7 @@ def test_reroute_one_net_of_one_instance():
     core = [line for line in copy.splitlines() if line.startswith("xcore")][0]
     assert core.split()[3] == "moved_gp" and core.split()[4] == "gn"
     assert "vstep moved_gp gp 0" in copy
-    assert [line for line in copy.splitlines() if line.startswith("xleads")][0].split()[3] == "gp"
+    assert [line for line in copy.splitlines() if line.startswith("xports")][0].split()[3] == "gp"
     with pytest.raises(pnoise.PnoiseError):
         pnoise.reroute(text, "xnothing", "gp", "x", [])
     with pytest.raises(pnoise.PnoiseError):
