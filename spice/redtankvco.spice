@@ -2,7 +2,7 @@
 .subckt redtankvco vdd vss ibias en vtune band0 band1 band2 outp outn nbias
 
 * TANK
-* tp, tn, gp and gn are the pair's own drains and gates; the core's pads are
+* tp, tn, gp and gn are the pair's own drains and gates. The core's pads are
 * the _port nets, behind the trunks and gate rails of core_ports.
 xcore tp tn gp gn tail vtune vlo vhi vmid vsw band0 band1 band2 vss vco_core
 xports tp tn gp gn tp_port tn_port gp_port gn_port core_ports rsheet={rm5} rsheet1={rm1}
@@ -70,9 +70,9 @@ ctail tail vss 10f
 .model rail_met1 r tc1=3.179e-3 tc2=3.094e-7 tnom=30
 
 * TRUNKS
-* L is band 7's at 1.5 V (L_eff 0.0423 nH, a_port 0.912), which sets f_high.
-* Band 0's at 0.3 V is 61.9 pH (L_eff 0.0551 nH, a_port 0.944), so band 0 runs
-* 0.33% above its own estimate, the safe side for f_low. R is band 0's, the
+* L is band 7's at 1.5 V (L_eff 0.0424 nH, a_port 0.913), which sets f_high.
+* Band 0's at 0.3 V is 61.9 pH (L_eff 0.0552 nH, a_port 0.945), so band 0 runs
+* 0.32% above its own estimate, the safe side for f_low. R is band 0's, the
 * larger (band 7: 5.89 squares a side), for the lower Rp.
 ltp tp tp_trunk 25.45p
 ltn tn tn_trunk 25.45p

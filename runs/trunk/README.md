@@ -22,7 +22,7 @@ bars run under the trunk for 57 um and take most of the current (0.634
 nH/mm). The plain trunk's 0.877 nH/mm is Grover's 2 (L - M) of the whole
 trunk (0.2340 and 0.1206 nH) over its length. Grover's formulas on a
 section alone leave out its mutuals with the rest of its line, which for
-sections shorter than the 20 um spacing is most of it; the record prints
+sections shorter than the 20 um spacing is most of it. The record prints
 those figures too.
 
 The blocks' capacitances come from an AC run of the extracted core in the
@@ -45,7 +45,7 @@ spread along the whole trunk.
 | at the pads, R_eff / a_port^2, met5 squares a side | 6.81 | 5.89 |
 | ladder of the sections, frequency shift | -1.809% | -1.412% |
 | lumped element against the ladder | +0.003% | +0.002% |
-| whole trunk lumped at the pads instead | -5.1% | -4.8% |
+| every section's L (0.179 nH) lumped at the pads instead | -5.0% | -4.7% |
 
 The ladder is solved exactly (4 pieces per um, each block spread over its
 span) with the tank outside the core taken as an inductor and a capacitor
@@ -63,7 +63,7 @@ R within 0.5%.
 | gate lead L (core_leads) | 26.84 pH, K 0.3761 | 50 by 10 um met5, centres 20 um apart |
 | centre-tap route (tap_route) | 0.492 nH, 90 met5 squares (2.56 ohm at tt) | taken as 450 um of 5 um met5, not drawn |
 
-Band 7's L sets f_high exactly. In band 0 it leaves the tank 0.33% above
+Band 7's L sets f_high exactly. In band 0 it leaves the tank 0.32% above
 band 0's own estimate, the safe side for f_low (at most 2.277 GHz). The lead
 lengths and spacings and the route are assumptions of a plausible drawing,
 printed by `python3 -m redtankvco.trunk wires`.
@@ -78,15 +78,20 @@ before is runs/ci.
 |---|---|---|---|---|---|---|
 | tt | 2.15804, 2.10477 | 2.76872, 2.70063 | 40.01, 37.13 | 0.908 to 1.314 | 1.907, 1.920 | 1226 |
 | ss_cold | 2.06450, 2.01456 | 2.66160, **2.59843** | 38.80, 34.17 | 0.765 to 1.062 | 1.775, 1.823 | 1214 |
+| ss_hot | 2.06502, 2.00976 | 2.66308, **2.59525** | 37.79, 34.63 | 0.950 to 1.205 | 1.824, 1.882 | 1183 |
 | ff_cold | 2.25691, 2.20352 | 2.88463, 2.81946 | 41.19, 33.49 | 0.843 to 1.260 | 1.986, 1.995 | 1233 |
 
-Every band moved down by 2.3 to 2.5%, against 2.2% from the AC estimate
-(trunks and leads), and f_high at ss_cold is 1.6 MHz under the 2.60 GHz
-row and 27.6 MHz under the 2.626 GHz we keep for margin. f_low keeps 73 MHz
-at ff_cold. The held primary amplitude rose by 3 to 18% (most in bands 4 to
+Every band moved down by 2.2 to 2.6%, against 2.2% from the AC estimate
+(trunks and leads). f_high is under the 2.60 GHz row at ss_hot (by 4.7 MHz)
+and ss_cold (by 1.6 MHz), and 30.7 MHz under the 2.626 GHz we keep for
+margin at ss_hot. f_low keeps 73 MHz at ff_cold. The held primary amplitude rose by 3 to 18% (most in bands 4 to
 7 at low vtune), and with it the lower varactor slice's gate became the
 most stressed device at ff_cold, 1.995 V against 2.0 V. The re-centring is
 proposed in the design notes.
+
+`pnoise.tt.txt` is the pnoise bench at tt with the estimates (803 CPU-s):
+-119.62 to -119.33 dBc/Hz over bands 0, 3 and 7, against -119.06 to -119.00
+in runs/ci, since the primary swing is larger.
 
 ## Common mode near 19 GHz
 
@@ -95,8 +100,8 @@ bench's run with the pair's gates and drains, the tail and vbg kept) and
 its post, `python3 -m redtankvco.trunk spectrum`, over the last 400 ns of
 band 0 at 0.3 V and band 7 at 1.5 V. The largest line off the harmonics
 of f0 between 12 and 30 GHz is at most 0.005 mV at tt and 0.2 mV at
-ff_cold, against 23 to 231 mV of common mode at 2f0; at ff_cold in band 7
-it sits 50 MHz from the sixth harmonic, on its skirt, while the loop is
+ff_cold, against 23 to 231 mV of common mode at 2f0. At ff_cold in band 7 that
+line sits 50 MHz from the sixth harmonic, on its skirt, while the loop is
 still settling there (2.3% drift over the window). The mode stays damped
 with the route's 0.49 nH in the centre-tap feed. CPU: 290 s (tt), 341 s
 (ff_cold).
