@@ -624,18 +624,28 @@ frequency. With these, the leads' inductance, the gate rails' resistance
 and the centre-tap route in place, the tune bench moved every band down by
 2.2 to 2.6%. f_high fell from 2.6631 to 2.5953 GHz at ss_hot and from
 2.6616 to 2.5984 GHz at ss_cold, under the 2.60 GHz row and up to 30.7 MHz
-under the 2.626 GHz we keep for margin, while f_low fell from 2.2569 to
-2.2035 GHz at ff_cold. The held
-primary amplitude also rose by 3 to 18%, most in bands 4 to 7 at low
-vtune, which took the lower varactor slice's gate to 1.995 V at ff_cold and
-the smallest overlap there from 41.2 to 33.5%. The runs did not separate
-which estimate raised the amplitude.
+under the 2.626 GHz we keep for margin. f_low fell from 2.2569 to 2.2035 GHz
+at ff_cold.
 
-The fix is to re-centre the bands upward with less fixed capacitance.
-CF1 and CF2 from 18.0 to 17.3 um square (``FIXED_MIM_UM`` in the bank
-schematic and ``cf`` in the layout script) take about 100 fF off the
-differential tank, which should raise band 7 by about 2.2% (f_high about
-2.65 GHz at ss_hot) and band 0 by about 1.3% (f_low about 2.233 GHz at
-ff_cold), keeping about 1% at the top and 2% at the bottom. It is not made yet, and the core redrawn with its capacitance at
-its ports (L_eff at most 0.03 nH) will move the bands again, so the two
-belong together.
+The series inductance also divides the swing. The primary winding sees
+about 4.6% less than the core (omega^2 L C_core with 76 pH of trunk and
+lead), and the trunk's resistance adds 14 to 16% to the idle tank's loss at
+tt. The amplitude loop holds the secondary, so it drives the core harder:
+
+- the primary amplitude in tune rose by 3 to 18%, most in bands 4 to 7 at
+  low vtune;
+- the lower varactor slice's gate reached 1.995 V at ff_cold, against the
+  2.0 V row;
+- the smallest overlap at ff_cold fell from 41.2 to 33.5%;
+- the main bench's supply current at tt rose from 9.65 to 11.00 mA in
+  band 0, against the 12 mA row.
+
+The fix is to re-centre the bands upward with less fixed capacitance. CF1
+and CF2 from 18.0 to 17.3 um square (``FIXED_MIM_UM`` in the bank schematic
+and ``cf`` in the layout script) take about 100 fF off the differential
+tank, which should raise band 7 by about 2.2% (f_high about 2.65 GHz at
+ss_hot) and band 0 by about 1.3% (f_low about 2.233 GHz at ff_cold),
+keeping about 1% at the top and 2% at the bottom. It is not made yet. The
+core redrawn with its capacitance at its ports (L_eff at most 0.03 nH) will
+move the bands, the swing division and the loss again, so the two belong
+together.

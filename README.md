@@ -100,7 +100,7 @@ stand in `signoff/pending`.
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
 | xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
-| redtankvco | spice/redtankvco.spice | top level with estimated leads (met5 resistance and capacitance) and 100 ohm of poly in the secondary's centre-tap feed |
+| redtankvco | spice/redtankvco.spice | top level with estimated leads (met5 R, L and C), the drawn core's trunk L and R and gate-rail R at its pads, the centre-tap route (R and L) and 100 ohm of poly in the secondary's centre-tap feed |
 
 Every tank MIM in the schematic carries an estimate of its met3 bottom plate
 to substrate, because the kit's model has none. The drawn core carries the

@@ -71,12 +71,12 @@ printed by `python3 -m redtankvco.trunk wires`.
 ## Tune with the estimates
 
 `tune.CORNER.txt` is each run's printed figures
-(`signoff sim signoff/redtankvco.toml tune --corner CORNER --samples 0`);
-before is runs/ci.
+(`signoff sim signoff/redtankvco.toml tune --corner CORNER --samples 0`).
+The figures before are those of runs/ci.
 
 | Corner | f_low_ghz before, after | f_high_ghz before, after | overlap_pct min before, after | amp_v after | vgate_v before, after | CPU s |
 |---|---|---|---|---|---|---|
-| tt | 2.15804, 2.10477 | 2.76872, 2.70063 | 40.01, 37.13 | 0.908 to 1.314 | 1.907, 1.920 | 1226 |
+| tt | 2.15804, 2.10477 | 2.76872, 2.70063 | 40.01, 37.13 | 0.908 to 1.314 | 1.907, 1.920 | 1225 |
 | ss_cold | 2.06450, 2.01456 | 2.66160, **2.59843** | 38.80, 34.17 | 0.765 to 1.062 | 1.775, 1.823 | 1214 |
 | ss_hot | 2.06502, 2.00976 | 2.66308, **2.59525** | 37.79, 34.63 | 0.950 to 1.205 | 1.824, 1.882 | 1183 |
 | ff_cold | 2.25691, 2.20352 | 2.88463, 2.81946 | 41.19, 33.49 | 0.843 to 1.260 | 1.986, 1.995 | 1233 |
@@ -84,10 +84,24 @@ before is runs/ci.
 Every band moved down by 2.2 to 2.6%, against 2.2% from the AC estimate
 (trunks and leads). f_high is under the 2.60 GHz row at ss_hot (by 4.7 MHz)
 and ss_cold (by 1.6 MHz), and 30.7 MHz under the 2.626 GHz we keep for
-margin at ss_hot. f_low keeps 73 MHz at ff_cold. The held primary amplitude rose by 3 to 18% (most in bands 4 to
-7 at low vtune), and with it the lower varactor slice's gate became the
-most stressed device at ff_cold, 1.995 V against 2.0 V. The re-centring is
+margin at ss_hot. f_low keeps 73 MHz at ff_cold. The re-centring is
 proposed in the design notes.
+
+The held primary amplitude rose by 3 to 18% (most in bands 4 to 7 at low
+vtune), and with it the lower varactor slice's gate became the most
+stressed device at ff_cold, 1.995 V against 2.0 V. The trunks' and leads'
+76 pH divides the swing (the primary winding sees about 4.6% less than the
+core) and the trunk's resistance adds 14 to 16% to the idle tank's loss,
+while the amplitude loop holds the secondary. `main.tt.txt` and
+`main.ff_cold.txt` are the main bench with the estimates.
+
+| Corner | idd_ma band 0, band 7 before | after | amp_v band 0, band 7 after | f_ghz after | CPU s |
+|---|---|---|---|---|---|
+| tt | 9.65, 6.58 | 11.00, 7.68 | 0.958, 1.099 | 2.1027, 2.6952 | 283 |
+| ff_cold | 6.42, 5.19 | 7.08, 7.37 | 0.907, 1.191 | 2.2007, 2.8156 | 331 |
+
+div_ratio is 2 in every state. The current at tt keeps 1.0 mA under the
+12 mA row.
 
 `pnoise.tt.txt` is the pnoise bench at tt with the estimates (803 CPU-s):
 -119.62 to -119.33 dBc/Hz over bands 0, 3 and 7, against -119.06 to -119.00
@@ -100,8 +114,15 @@ bench's run with the pair's gates and drains, the tail and vbg kept) and
 its post, `python3 -m redtankvco.trunk spectrum`, over the last 400 ns of
 band 0 at 0.3 V and band 7 at 1.5 V. The largest line off the harmonics
 of f0 between 12 and 30 GHz is at most 0.005 mV at tt and 0.2 mV at
-ff_cold, against 23 to 231 mV of common mode at 2f0. At ff_cold in band 7 that
-line sits 50 MHz from the sixth harmonic, on its skirt, while the loop is
-still settling there (2.3% drift over the window). The mode stays damped
-with the route's 0.49 nH in the centre-tap feed. CPU: 290 s (tt), 341 s
+ff_cold, against 23 to 231 mV of common mode at 2f0. At ff_cold in band 7
+that line sits 50 MHz from the sixth harmonic, on its skirt, while the loop
+is still settling there (2.3% drift over the window). The mode stays damped
+with the route's 0.49 nH in the centre-tap feed. CPU: 287 s (tt), 341 s
 (ff_cold).
+
+## CPU
+
+The CPU seconds are those each bench printed for its ngspice runs: trunk
+0.9, tune 1225 (tt), 1214 (ss_cold), 1183 (ss_hot) and 1233 (ff_cold),
+cmode 287 (tt) and 341 (ff_cold), main 283 (tt) and 331 (ff_cold), pnoise
+803 (tt), in all about 6900 s.
