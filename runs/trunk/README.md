@@ -101,7 +101,8 @@ while the amplitude loop holds the secondary. `main.tt.txt` and
 | ff_cold | 6.42, 5.19 | 7.08, 7.37 | 0.907, 1.191 | 2.2007, 2.8156 | 331 |
 
 div_ratio is 2 in every state. The current at tt keeps 1.0 mA under the
-12 mA row.
+12 mA row. The vco_core configuration's core bench at tt (`core.tt.txt`,
+289 CPU-s) runs the same circuit and gives the same figures.
 
 `pnoise.tt.txt` is the pnoise bench at tt with the estimates (803 CPU-s):
 -119.62 to -119.33 dBc/Hz over bands 0, 3 and 7, against -119.06 to -119.00
@@ -124,5 +125,5 @@ with the route's 0.49 nH in the centre-tap feed. CPU: 287 s (tt), 341 s
 
 The CPU seconds are those each bench printed for its ngspice runs: trunk
 0.9, tune 1225 (tt), 1214 (ss_cold), 1183 (ss_hot) and 1233 (ff_cold),
-cmode 287 (tt) and 341 (ff_cold), main 283 (tt) and 331 (ff_cold), pnoise
-803 (tt), in all about 6900 s.
+cmode 287 (tt) and 341 (ff_cold), main 283 (tt) and 331 (ff_cold), core 289 (tt),
+pnoise 803 (tt), in all about 7200 s.
