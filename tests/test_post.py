@@ -154,7 +154,7 @@ def test_main_figures_from_a_synthetic_run(tmp_path):
     step = 10e-12
     t = np.arange(0, 400e-9, step)
     second = t >= 200e-9
-    f_vco = np.where(second, 2.7e9, 2.2e9)
+    f_vco = trapezoid_lowered(np.where(second, 2.7e9, 2.2e9), step)
     phase = 2 * np.pi * np.cumsum(f_vco) * step
     columns = {
         "time": t,
@@ -176,6 +176,7 @@ def test_main_figures_from_a_synthetic_run(tmp_path):
     assert figures["band 0, vtune 0.3 V", "f_ghz"] == pytest.approx(2.2, rel=1e-4)
     assert figures["band 7, vtune 1.5 V", "f_ghz"] == pytest.approx(2.7, rel=1e-4)
     assert figures["band 7, vtune 1.5 V", "amp_v"] == pytest.approx(1.0, rel=1e-2)
+    assert figures["band 7, vtune 1.5 V, left to settle", "idd_settle_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_tune_figures_from_a_synthetic_run(tmp_path):
@@ -417,3 +418,13 @@ def test_stress_bench_names_the_worst_device(tmp_path):
     assert out.getvalue().startswith("vgate_v = 1.91") and "pair.m1:tp" in out.getvalue()
     (tmp_path / "stress.txt").unlink()
     assert post.run("stress", tmp_path, io.StringIO(), io.StringIO()) == 1
+
+
+def test_window_current_over_whole_clock_cycles():
+    t = np.linspace(0, 100e-9, 100001)
+    clock = np.sin(2 * np.pi * 1.3e9 * t)
+    # 9 mA drawn, with a ripple at the clock's rate that a window of broken cycles would catch
+    supply = -9e-3 - 2e-3 * np.sin(2 * np.pi * 1.3e9 * t)
+    assert post.window_current(t, supply, clock, 10e-9, 70e-9) == pytest.approx(9e-3, rel=1e-4)
+    with pytest.raises(MeasureError, match="clock cycle"):
+        post.window_current(t, supply, np.ones_like(t), 10e-9, 70e-9)

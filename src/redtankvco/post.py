@@ -452,32 +452,45 @@ def main(folder, figures):
     try:
         table = measure.read_table(folder / "main.txt")
         t = table["time"]
+        vd = measure.column(table, "vd")
         stretches = measure.plateaus(t, measure.column(table, "state"))
     except MeasureError as error:
         figures.fail("main run", error)
         return
+    need = WINDOW + 2 * SPACING + MIN_SETTLING
     for begin, end, state in stretches:
         label = "state {:.4g}".format(state)
         try:
             band, vtune = band_and_vtune(state)
             label = f"band {band}, vtune {level_label(vtune)} V"
+            if end - begin < need:
+                raise MeasureError(f"held {(end - begin) * 1e9:.0f} ns, need {need * 1e9:.0f} ns")
+            reading = settled_reading(t, vd, end)
             start = end - MAIN_WINDOW
-            if start - begin < MIN_SETTLING:
-                raise MeasureError(f"held {(end - begin) * 1e9:.0f} ns, too short to settle")
-            vd = measure.column(table, "vd")
             vco = measure.frequency(t, vd, start, stop=end)
             divider = measure.frequency(t, measure.column(table, "vq"), start, min_cycles=25, stop=end)
-            amp = measure.amplitude(t, vd, start, stop=end)
-            window = (t >= start) & (t <= end)
-            supply = measure.column(table, "i(vsupply)")
-            current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
+            supply, vq = measure.column(table, "i(vsupply)"), measure.column(table, "vq")
+            currents = [window_current(t, supply, vq, stop - MAIN_WINDOW, stop)
+                        for stop in (end - SPACING, end)]
         except MeasureError as error:
             figures.fail(f"main at {label}", error)
             continue
         figures.put("div_ratio", vco / divider, label)
-        figures.put("idd_ma", current * 1e3, label)
-        figures.put("f_ghz", vco / 1e9, label)
-        figures.put("amp_v", amp, label)
+        figures.put("idd_ma", currents[-1] * 1e3, label)
+        figures.put("idd_settle_pct", 100 * residual(*currents) / currents[-1], f"{label}, left to settle")
+        put_reading(figures, reading, label)
+
+
+def window_current(t, supply, clock, start, stop):
+    """Mean current drawn from the supply source over the whole clock cycles between start and stop."""
+    edges = measure.crossings(t, clock)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasureError(f"no whole clock cycle from {start:g} to {stop:g} s")
+    window = (t >= edges[0]) & (t <= edges[-1])
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no supply samples from {edges[0]:g} to {edges[-1]:g} s")
+    return -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
 
 
 def decay_time(t, x, start, final):
