@@ -608,3 +608,54 @@ Planted fault out of step with the netlist
 The secondary-swap patch matched the top level's transformer line, which
 the centre-tap resistor changed, so the first CI run of the final circuit
 could not plant it and failed. The patch now matches the new line.
+
+Off bank switches left conducting in band 7
+-------------------------------------------
+
+The pair's gate reached about 2.0 V over its drain at ff_cold when the band
+went from 7 back to 0 (D13 of the review of the drawn core). The cause was
+the channel bias of the off bank switches. A switch that turns off has its
+channel ends lifted from ground to vmid through q and two 50 um poly
+resistors, and q was pulled up by a pfet with its gate on sw (0 V once off)
+and its source on vmid. Its gate drive was vmid itself, 0.75 to 0.79 V,
+which is under the pfet's threshold at -40 C: it gave 0.55 uA at ff and 39
+nA at ss (1/0.15 um, single DC runs), and ten times the width still left q
+near 0.4 V after 1 us (single run). The channel ends therefore stayed near
+ground for microseconds, and band 7's swing, about 0.72 V at each end at
+ff_cold, took them up to 0.7 V under the off gate. The off switches
+conducted at every trough, so band 7 drew 8.7 mA where band 0 drew 6.3 mA.
+When all three switches closed again, band 0's tail legs came on top of band
+7's boost, and the amplitude rose from 1.11 to 1.33 V for about 30 ns, with
+the pair's gate 1.99 V over its drain (runs/modes/band7-step, band 0 to 7
+and back). In the modes sequence no off switch came back within its 1.1 us
+(runs/modes/before).
+
+Even with q at vmid, 0.79 V left an off channel end only about 0.07 V above
+ground at the troughs of band 7's swing. The fix has two parts:
+
+- q is pulled up by an nfet on the band pin (MQV), whose gate drive is the
+  supply less vmid;
+- vmid sits at 1.0 V (RB1 37 um and RB2 70 um of its chain in the bias cell).
+
+In the drawn core the band pin reaches MQV's gate by a met2 line. Run under
+ca's plate, the line took 3 fF of the swing and lifted the pin 48 mV over
+vdd behind the bench's 1 kohm driver (runs/modes/after-lane-under-plate). It
+now runs 2 um below the plate, on under both trunks so that their swing
+cancels, with a vss strip in met3 over it, which leaves the pins 8 mV over
+vdd.
+
+In the modes run at ff_cold (runs/modes/after) every off switch is restored
+22.9 to 115.4 ns after its band change, against the 200 ns row, and the
+pair's gate peaks at 1.733 V over its drain, against 1.753 V before. The
+worst device of the list is now a band pin at 1.988 V over vss, so no mend
+of the bank brings the modes figure under 1.95 V while the pins sit at vdd
+(1.98 V at ff_cold). The bands with switches off moved up by as much as 1.5%
+in tune at ff_cold (band 4 at 0.3 V, runs/modes/checks), because the 230 ns
+states no longer read a switch still conducting.
+
+The step from band 0 straight to band 7 no longer lifts the amplitude on the
+way back (1.07 V at most, the pair at 1.688 V), but its switches take 527 to
+650 ns to come back (runs/modes/band7-step). There all three bits draw their
+channel charge from vmid at once, 1.2 us after en while vmid is still
+relaxing, and vmid falls from 0.91 to 0.76 V and returns through 22 kohm and
+40 pF. The band search makes no such step, and the case stays listed.

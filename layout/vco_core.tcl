@@ -439,9 +439,15 @@ proc bank_slice {bit yt nf ca_nx ca_ny cd_nx cd_ny} {
     }
     rect m1 -13.15 [expr {$q_y - 0.2}] 9.58 [expr {$q_y + 0.2}]
 
-    # q-node bias pair: mqn west of the centre line, mqp east in its own well
+    # q-node bias pair: mqn west of the centre line on sw, mqv east on the
+    # band pin. The pin reaches the mqv gate by a met2 line 2 um below ca's
+    # plate, since under the plate it took 3 fF of the swing and lifted the
+    # pin 48 mV over vdd behind a 1 kohm driver. The line runs on under the
+    # tn trunk as far as under tp, so that the two trunks' swing cancels on it.
     set oy [expr {$q_y - 1.6}]
     set sw_y [expr {$oy - 0.5}]
+    set band_y [expr {[lindex $ca_plate 1] - 2.0}]
+    set band_v [expr {$band_y - $oy}]
     frame east -2.0 $oy
     lassign [mos_row n 1.0 0.15 2] qs qg qlen
     gate_poly [lindex $qg 0] 0.15 1.0 lo
@@ -453,16 +459,16 @@ proc bank_slice {bit yt nf ca_nx ca_ny cd_nx cd_ny} {
     urect psc -0.72 0.2 -0.38 0.8
     urect li -0.72 0 [expr {[lindex $qs 0] + 0.17}] 1.0
     frame east 1.28 $oy
-    lassign [mos_row p 1.0 0.15 2] ps pg plen
-    gate_poly [lindex $pg 0] 0.15 1.0 lo
-    urect poly [expr {[lindex $pg 0] - 0.15}] -0.8 [expr {[lindex $pg 0] + 0.3}] -0.1
-    urect pc [expr {[lindex $pg 0] - 0.05}] -0.6 [expr {[lindex $pg 0] + 0.2}] -0.3
-    ustack li m2 [expr {[lindex $pg 0] - 0.15}] -0.8 [expr {[lindex $pg 0] + 0.3}] -0.2
-    urect m1 [expr {[lindex $ps 0] - 0.045}] 1.0 [expr {[lindex $ps 0] + 0.215}] 1.8
-    urect nsd [expr {$plen + 0.3}] 0 [expr {$plen + 0.8}] 1.0
-    urect nsc [expr {$plen + 0.38}] 0.2 [expr {$plen + 0.72}] 0.8
-    urect li [lindex $ps 1] 0 [expr {$plen + 0.72}] 1.0
-    urect nwell -0.6 -1.0 [expr {$plen + 1.2}] 2.2
+    lassign [mos_row n 1.0 0.15 2] vs vg vlen
+    set g [lindex $vg 0]
+    gate_poly $g 0.15 1.0 lo
+    urect poly [expr {$g - 0.15}] -0.8 [expr {$g + 0.3}] -0.1
+    urect pc [expr {$g - 0.05}] -0.6 [expr {$g + 0.2}] -0.3
+    ustack li m1 [expr {$g - 0.15}] -0.8 [expr {$g + 0.3}] -0.2
+    urect m1 [expr {$g - 0.15}] [expr {$band_v - 0.3}] [expr {$g + 0.3}] -0.2
+    ustack m1 m2 [expr {$g - 0.15}] [expr {$band_v - 0.3}] [expr {$g + 0.3}] [expr {$band_v + 0.3}]
+    urect m1 [expr {[lindex $vs 0] - 0.045}] 1.0 [expr {[lindex $vs 0] + 0.215}] 1.8
+    urect li [lindex $vs 1] 0 [expr {$vlen + 0.72}] 1.0
     rect li 2.2 $oy 5.0 [expr {$oy + 1.0}]
     stack li m4 4.4 [expr {$oy + 0.1}] 5.6 [expr {$oy + 1.1}]
 
@@ -525,9 +531,16 @@ proc bank_slice {bit yt nf ca_nx ca_ny cd_nx cd_ny} {
     stack li m4 -66.0 [expr {$dy - 1.7}] -64.9 [expr {$dy - 1.2}]
     rect m4 -74.0 [expr {$dy - 1.7}] -64.9 [expr {$dy - 1.2}]
     rect li -66.0 [expr {$dy - 1.6}] -64.4 [expr {$dy - 1.3}]
-    # band input from the west edge
-    rect m2 -75.0 [expr {$dy - 0.8}] -55.5 [expr {$dy - 0.2}]
+    # band input from the west edge, on to the mqv gate
+    rect m2 -75.0 [expr {$dy - 0.8}] -54.3 [expr {$dy - 0.2}]
     label_port band$bit m2 -75.0 [expr {$dy - 0.8}] -74.4 [expr {$dy - 0.2}]
+    stack m1 m2 -54.9 [expr {$dy - 0.8}] -54.3 [expr {$dy - 0.2}]
+    rect m1 -54.9 [expr {$band_y - 0.3}] -54.3 [expr {$dy - 0.2}]
+    stack m1 m2 -54.9 [expr {$band_y - 0.3}] -54.3 [expr {$band_y + 0.3}]
+    rect m2 -54.9 [expr {$band_y - 0.3}] 15.0 [expr {$band_y + 0.3}]
+    # vss shield over the line, joined to the vss rail at the west edge,
+    # since without it the trunks still lifted the pin 17 mV over vdd
+    rect m3 -58.2 [expr {$band_y - 0.5}] 15.5 [expr {$band_y + 0.5}]
 
     # vss in metal to both nfet sources' taps, since a source fed only through
     # the substrate counts as open
@@ -540,7 +553,7 @@ proc bank_slice {bit yt nf ca_nx ca_ny cd_nx cd_ny} {
     stack m1 m2 -5.6 $vy1 -5.0 $vy2
     rect m1 -5.6 $vy1 -2.3 $vy2
     stack li m1 -2.8 $oy -2.3 [expr {$oy + 1.0}]
-    return [list $oy $cy]
+    return [list $oy $cy $band_y]
 }
 
 set bank_rows {}
@@ -649,7 +662,7 @@ label_port vmid m4 4.4 $south 5.6 [expr {$south + 0.6}]
 rect m4 -74.0 $south -73.0 [expr {$mq_top + 0.8}]
 label_port vsw m4 -74.0 $south -73.0 [expr {$south + 0.6}]
 set vss_top [expr {[lindex $bank_rows 0 0] + 0.9}]
-set vss_bottom [expr {[lindex $bank_rows 2 0] + 0.1}]
+set vss_bottom [expr {[lindex $bank_rows 2 2] - 0.5}]
 rect m3 -58.2 $vss_bottom -57.6 $vss_top
 label_port vss m3 -58.2 $vss_bottom -57.6 [expr {$vss_bottom + 0.8}]
 

@@ -303,37 +303,72 @@ def test_single_rise_needs_exactly_one(shape):
 
 
 def test_modes_from_a_synthetic_run(tmp_path):
-    step = 10e-12
-    t = np.arange(0, 4.2e-6, step)
+    step = 20e-12
+    t = np.arange(0, 4.8e-6, step)
     enabled = ((t > 20e-9) & (t < 1.2e-6)) | (t > 1.6e-6)
-    band = np.select([(t > 2.8e-6) & (t < 3.2e-6), (t > 3.2e-6) & (t < 3.6e-6)], [4.0, 7.0], 0.0)
+    changes = [(2.8e-6, 4.0), (3.2e-6, 3.0), (3.6e-6, 4.0), (4.0e-6, 7.0), (4.4e-6, 0.0)]
+    band = np.zeros_like(t)
+    for at, level in changes:
+        band = np.where(t > at, level, band)
     frequency = 2.2e9 + 0.07e9 * band
     phase = 2 * np.pi * np.cumsum(frequency) * step
     # the envelope grows for 100 ns after each rise of en
     since = np.where(t > 1.6e-6, t - 1.6e-6, t - 20e-9)
     envelope = np.where(enabled, np.clip(since / 100e-9, 0.02, 1.0), 0.0)
-    scale = np.select([band == 4, band == 7], [0.95, 0.9], 1.0)
+    scale = np.select([band == 4, band == 3, band == 7], [0.95, 0.97, 0.9], 1.0)
     columns = {"time": t, "vd": envelope * scale * np.sin(phase),
                "vmid": np.full_like(t, 0.8), "v(en)": np.where(enabled, 1.8, 0.0), "band": band}
     swing = 0.3 * np.sin(phase)
     for bit in range(3):
         high = (np.floor(band + 0.5).astype(int) >> bit) & 1
+        turned_off = np.zeros_like(t)
+        previous = 0
+        for at, level in changes:
+            if (int(level) >> bit) & 1 and not (previous >> bit) & 1:
+                turned_off = np.where(t > at, at, turned_off)
+            previous = int(level)
+        # switch 2's channel ends come up 150 ns after each turn-off
+        sag = np.where((bit == 2) & (high > 0) & (t < turned_off + 150e-9), 1.0, 0.0)
         columns[f"bit{bit}"] = high.astype(float)
         columns[f"sw{bit}"] = np.where(high, 0.0, 1.6)
-        columns[f"a{bit}"] = 0.8 + swing - 0.1 * bit
-        columns[f"b{bit}"] = 0.8 - swing
+        columns[f"a{bit}"] = 0.8 + swing - 0.1 * bit - sag
+        columns[f"b{bit}"] = 0.8 - swing - sag
     np.savetxt(tmp_path / "modes.txt", np.column_stack(list(columns.values())),
                header=" ".join(columns), comments="")
+    (tmp_path / "stress.txt").write_text("pair.m1:tp 1.93\npair.m2:tn 1.94\ntail.inverter2:0 1.98\n")
     out, err = io.StringIO(), io.StringIO()
     assert post.run("modes", tmp_path, out, err) == 0, err.getvalue()
     figures = {}
     for line in out.getvalue().splitlines():
         name, value = line.split("  *")[0].split(" = ")
         figures.setdefault(name, []).append(float(value))
-    assert figures["amp_v"] == pytest.approx([1.0, 1.0, 0.95, 0.9, 1.0], rel=1e-2)
+    assert figures["amp_v"] == pytest.approx([1.0, 1.0, 0.95, 0.97, 0.95, 0.9, 1.0], rel=1e-2)
     assert figures["t90_us"] == pytest.approx([0.09], abs=0.01)
     assert figures["vmid_min_v"] == pytest.approx([0.8])
-    assert figures["off_vgs_v"] == pytest.approx([-0.5, -0.4, -0.3], abs=1e-3)
+    assert figures["off_vgs_v"] == pytest.approx([-0.5, -0.4, 0.7], abs=1e-3)
+    assert figures["release_ns"] == pytest.approx([0.0, 0.0, 150.0], abs=0.5)
+    assert figures["vgate_v"] == pytest.approx([1.98])
+    assert figures["vgate_pair_v"] == pytest.approx([1.94])
+    assert "band 3, from band 4" in out.getvalue()
+
+
+def test_modes_fails_without_its_stress_file(tmp_path):
+    test_dir = tmp_path / "run"
+    test_dir.mkdir()
+    t = np.arange(0, 1e-6, 20e-12)
+    columns = {"time": t, "vd": np.sin(2 * np.pi * 2.4e9 * t), "vmid": np.full_like(t, 0.8),
+               "v(en)": np.where((t > 0.1e-6) & (t < 0.3e-6) | (t > 0.5e-6), 1.8, 0.0),
+               "band": np.where(t > 0.8e-6, 7.0, 0.0)}
+    for bit in range(3):
+        columns[f"bit{bit}"] = np.where(t > 0.8e-6, 1.0, 0.0)
+        columns[f"sw{bit}"] = np.where(t > 0.8e-6, 0.0, 1.6)
+        columns[f"a{bit}"] = np.full_like(t, 0.8)
+        columns[f"b{bit}"] = np.full_like(t, 0.8)
+    np.savetxt(test_dir / "modes.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("modes", test_dir, out, err) == 1
+    assert "stress.txt: no such file" in err.getvalue()
 
 
 # BANK SWITCH WHILE OFF
@@ -364,3 +399,48 @@ def test_off_switch_drive_fails_when_the_bit_never_switches():
     t, bit, gate, a, b = switch_record()
     with pytest.raises(MeasureError):
         post.off_switch_drive(t, np.zeros_like(t), gate, a, b)
+
+
+# BANK SWITCH RELEASE
+
+def test_switch_release_known_answer():
+    t, bit, gate, a, b = switch_record()
+    gate = np.where((t > 0.3e-6) & (t < 0.32e-6), 1.6, gate)
+    # both channel ends held 1.2 V low for 120 ns after the turn-off at 0.3 us
+    sag = np.where((t > 0.3e-6) & (t < 0.42e-6), 1.2, 0.0)
+    period = 1 / 2.4e9
+    release = post.switch_release(t, bit, gate, a - sag, b - sag)
+    assert release == pytest.approx(120e-9, abs=period)
+
+
+def test_switch_release_takes_the_longest_stretch():
+    t = np.linspace(0, 2e-6, 20001)
+    bit = (((t > 0.3e-6) & (t < 0.7e-6)) | ((t > 1.2e-6) & (t < 1.8e-6))).astype(float)
+    gate = np.where(bit > 0.5, 0.0, 1.6)
+    a = 0.8 + 0.5 * np.sin(2 * np.pi * 2.4e9 * t)
+    sag = np.where((t > 0.3e-6) & (t < 0.35e-6) | (t > 1.2e-6) & (t < 1.4e-6), 1.2, 0.0)
+    assert post.switch_release(t, bit, gate, a - sag, a - sag) == pytest.approx(200e-9, abs=1e-9)
+
+
+def test_switch_release_of_a_switch_that_never_dips_is_zero():
+    t, bit, gate, a, b = switch_record()
+    assert post.switch_release(t, bit, np.where(bit > 0.5, 0.0, 0.0), a, b) == 0.0
+
+
+@pytest.mark.parametrize("sag", [1.0, 0.45])
+def test_switch_release_fails_when_never_restored(sag):
+    # 0.45 V dips under the gate at the troughs only, whatever the last sample
+    t, bit, gate, a, b = switch_record()
+    with pytest.raises(MeasureError, match="still"):
+        post.switch_release(t, bit, gate, a - sag, b - sag)
+
+
+@pytest.mark.parametrize("garble", ["flat bit", "short gate"])
+def test_switch_release_rejects_a_garbled_record(garble):
+    t, bit, gate, a, b = switch_record()
+    if garble == "flat bit":
+        bit = np.zeros_like(t)
+    else:
+        gate = gate[:-10]
+    with pytest.raises(MeasureError):
+        post.switch_release(t, bit, gate, a, b)

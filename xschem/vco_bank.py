@@ -88,7 +88,7 @@ def bit(index):
     lines += mos("n", x, 450, f"MS{index}", 0.15, UNIT_SWITCH_UM * scale, 8 * scale, a, sw, b, "vss")
 
     # channel bias: vmid while off, vss while on, with no DC load on vmid
-    lines += mos("p", x, 600, f"MQP{index}", 0.15, 1, 1, hold, sw, "vmid", "vmid")
+    lines += mos("n", x, 600, f"MQV{index}", 0.15, 1, 1, "vmid", f"band{index}", hold, "vss")
     lines += mos("n", x, 750, f"MQN{index}", 0.15, 1, 1, hold, sw, "vss", "vss")
     lines += resistor(x, 900, f"RA{index}", BIAS_RESISTOR_L_UM, a, hold)
     lines += resistor(x + 100, 900, f"RB{index}", BIAS_RESISTOR_L_UM, b, hold)
@@ -104,9 +104,10 @@ def schematic():
         text(-380, -230, "Inverters run from vsw (about 1.54 V) to keep the switch gates below vdd, since an on channel dips about 0.15 V below ground with the swing"),
         text(-380, -210, "CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance"),
         text(-380, -190, "RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)"),
-        text(-380, -170, "MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load"),
+        text(-380, -170, "MQV and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load"),
         text(-380, -150, "CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge); the drawn core has the real plates, so its LVS netlist leaves these out"),
         text(-380, -130, "CF1 and CF2: fixed part of the tank, sized with the drawn core's wiring, bottom plates on opposite ends to keep the tank symmetric"),
+        text(-380, -110, "MQV is an nfet on the band pin: a pfet on sw has only vmid of gate drive, which left it in weak inversion at ff_cold and the off channel below ground for microseconds"),
     ]
     for index in range(3):
         lines += bit(index)

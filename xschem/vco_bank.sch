@@ -10,9 +10,10 @@ T {Switch 60 um a unit at L 0.15 um: Q of the switched LSB near 50} -380 -250 0 
 T {Inverters run from vsw (about 1.54 V) to keep the switch gates below vdd, since an on channel dips about 0.15 V below ground with the swing} -380 -230 0 0 0.3 0.3 {}
 T {CD0 to CD2 hold the switch gates against the ripple coupled through the switch's own capacitance} -380 -210 0 0 0.3 0.3 {}
 T {RG0 to RG2 keep that ripple off the inverters, whose gates sit at the band pins (vdd)} -380 -190 0 0 0.3 0.3 {}
-T {MQP and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load} -380 -170 0 0 0.3 0.3 {}
+T {MQV and MQN put the off channel at vmid and the on channel at vss through RA and RB, so vmid carries no DC load} -380 -170 0 0 0.3 0.3 {}
 T {CPA, CPB, CPF: estimated met3 bottom plate to substrate (12.4 aF/um2, 41 aF/um of edge); the drawn core has the real plates, so its LVS netlist leaves these out} -380 -150 0 0 0.3 0.3 {}
 T {CF1 and CF2: fixed part of the tank, sized with the drawn core's wiring, bottom plates on opposite ends to keep the tank symmetric} -380 -130 0 0 0.3 0.3 {}
+T {MQV is an nfet on the band pin: a pfet on sw has only vmid of gate drive, which left it in weak inversion at ff_cold and the off channel below ground for microseconds} -380 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0
 L=0.15
 W=8
@@ -86,7 +87,7 @@ C {devices/lab_pin.sym} 20 420 0 0 {name=lMS0t sig_type=std_logic lab=a0}
 C {devices/lab_pin.sym} -20 450 0 0 {name=lMS0g sig_type=std_logic lab=sw0}
 C {devices/lab_pin.sym} 20 480 0 0 {name=lMS0s sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 20 450 0 0 {name=lMS0b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MQP0
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MQV0
 L=0.15
 W=1
 nf=1
@@ -97,13 +98,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 0 {name=lMQP0t sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} -20 600 0 0 {name=lMQP0g sig_type=std_logic lab=sw0}
-C {devices/lab_pin.sym} 20 630 0 0 {name=lMQP0s sig_type=std_logic lab=q0}
-C {devices/lab_pin.sym} 20 600 0 0 {name=lMQP0b sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 20 570 0 0 {name=lMQV0t sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} -20 600 0 0 {name=lMQV0g sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 20 630 0 0 {name=lMQV0s sig_type=std_logic lab=q0}
+C {devices/lab_pin.sym} 20 600 0 0 {name=lMQV0b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MQN0
 L=0.15
 W=1
@@ -203,7 +204,7 @@ C {devices/lab_pin.sym} 420 420 0 0 {name=lMS1t sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 380 450 0 0 {name=lMS1g sig_type=std_logic lab=sw1}
 C {devices/lab_pin.sym} 420 480 0 0 {name=lMS1s sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 420 450 0 0 {name=lMS1b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MQP1
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MQV1
 L=0.15
 W=1
 nf=1
@@ -214,13 +215,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 570 0 0 {name=lMQP1t sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 380 600 0 0 {name=lMQP1g sig_type=std_logic lab=sw1}
-C {devices/lab_pin.sym} 420 630 0 0 {name=lMQP1s sig_type=std_logic lab=q1}
-C {devices/lab_pin.sym} 420 600 0 0 {name=lMQP1b sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 420 570 0 0 {name=lMQV1t sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 380 600 0 0 {name=lMQV1g sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 420 630 0 0 {name=lMQV1s sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 420 600 0 0 {name=lMQV1b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MQN1
 L=0.15
 W=1
@@ -320,7 +321,7 @@ C {devices/lab_pin.sym} 820 420 0 0 {name=lMS2t sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 780 450 0 0 {name=lMS2g sig_type=std_logic lab=sw2}
 C {devices/lab_pin.sym} 820 480 0 0 {name=lMS2s sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 820 450 0 0 {name=lMS2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MQP2
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MQV2
 L=0.15
 W=1
 nf=1
@@ -331,13 +332,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 570 0 0 {name=lMQP2t sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 780 600 0 0 {name=lMQP2g sig_type=std_logic lab=sw2}
-C {devices/lab_pin.sym} 820 630 0 0 {name=lMQP2s sig_type=std_logic lab=q2}
-C {devices/lab_pin.sym} 820 600 0 0 {name=lMQP2b sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 820 570 0 0 {name=lMQV2t sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 780 600 0 0 {name=lMQV2g sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 820 630 0 0 {name=lMQV2s sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 820 600 0 0 {name=lMQV2b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MQN2
 L=0.15
 W=1

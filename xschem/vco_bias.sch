@@ -678,7 +678,7 @@ C {devices/lab_pin.sym} 2300 530 0 1 {name=l421 sig_type=std_logic lab=kf}
 C {devices/lab_pin.sym} 2280 500 0 0 {name=l422 sig_type=std_logic lab=vss}
 T {Holds vreg, and with it every output, near one VBE (0.50 to 0.77 V) while en is low, so no pair gate sees more than about 1.5 V against its drain. RK is about 2 Mohm and the core's PNPs take its 0.4 to 0.7 uA} 2390 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2900 100 0 0 {name=RB1
-L=52
+L=37
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -686,7 +686,7 @@ C {devices/lab_pin.sym} 2900 70 0 1 {name=l423 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 2900 130 0 1 {name=l424 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 2880 100 0 0 {name=l425 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2900 200 0 0 {name=RB2
-L=55
+L=70
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -711,7 +711,7 @@ C {devices/lab_pin.sym} 2920 370 0 1 {name=l429 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2880 400 0 0 {name=l430 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2920 430 0 1 {name=l431 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 400 0 1 {name=l432 sig_type=std_logic lab=vss}
-T {vmid has a chain of its own, about 50 kohm and 30 uA. After en it relaxes from the off level through RFM, and on the main chain that current pulled vbg and vlo by about 4 mV while the bypass was released} 2990 80 0 0 0.25 0.25 {}
+T {vmid has a chain of its own, about 50 kohm and 30 uA, and sits near 1.0 V, so that an off bank switch keeps its channel ends above ground under band 7's swing at ff_cold (about 0.72 V at each end). After en it relaxes from the off level through RFM, and on the main chain that current pulled vbg and vlo by about 4 mV while the bypass was released} 2990 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 300 0 0 {name=M36
 L=0.15
 W=1

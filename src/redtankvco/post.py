@@ -33,6 +33,11 @@ TAIL_FINAL_WINDOW = 100e-9
 # A bank switch's gate has this long to fall after its band bit rises.
 OFF_SETTLE = 30e-9
 
+# An off bank switch is restored once neither channel end dips under its gate
+# at the swing's troughs, where it would otherwise conduct.
+RELEASE_LEVEL = 0.0
+RELEASE_HOLD = 10e-9
+
 # aac compares the boost current just before the ibias step with its mean
 # over the end of the record.
 AAC_WINDOW = 100e-9
@@ -88,10 +93,10 @@ def band_and_vtune(state):
     return band, vtune
 
 
-def read_stress(path):
-    """Largest gate voltage of each device from a bench's stress file.
+def stress_values(path):
+    """Largest gate voltage of each device:terminal pair from a bench's stress file.
 
-    Each line is "device:terminal value". Returns the (name, value) of the worst.
+    Each line is "device:terminal value".
     """
     path = Path(path)
     if not path.is_file():
@@ -110,7 +115,12 @@ def read_stress(path):
         if not np.isfinite(value):
             raise MeasureError(f"{path}:{number}: non-finite value")
         values[fields[0]] = value
-    return measure.largest(values)
+    return values
+
+
+def read_stress(path):
+    """The (name, value) of the worst device in a bench's stress file."""
+    return measure.largest(stress_values(path))
 
 
 def overlap_percent(lower, upper):
@@ -161,7 +171,7 @@ def step_overshoot(t, x, step_at, window):
 # BENCHES
 
 def modes(folder, figures):
-    """en off and on, then band 0 to 7 and back, each judged at the end of its stretch."""
+    """en off and on, then the band steps while running, each judged at the end of its stretch."""
     try:
         table = measure.read_table(folder / "modes.txt")
         t = table["time"]
@@ -177,8 +187,9 @@ def modes(folder, figures):
         figures.fail("modes run", error)
         return
     ends = [("before en falls", falls[0])]
-    ends += [(f"band {round(level)}, {'after en rises again' if number == 0 else 'while running'}", end)
-             for number, (_, end, level) in enumerate(stretches)]
+    for number, (_, end, level) in enumerate(stretches):
+        came_from = "after en rises again" if number == 0 else f"from band {round(stretches[number - 1][2])}"
+        ends.append((f"band {round(level)}, {came_from}", end))
     finals = {}
     for label, end in ends:
         try:
@@ -187,7 +198,7 @@ def modes(folder, figures):
             figures.fail(f"modes at {label}", error)
             continue
         figures.put("amp_v", finals[label], label)
-    again = "band 0, after en rises again"
+    again = ends[1][0]
     if again in finals:
         try:
             before_change = t <= stretches[0][1]
@@ -200,12 +211,41 @@ def modes(folder, figures):
     figures.put("vmid_max_v", vmid.max(), "whole record")
     for bit in range(3):
         try:
-            drive = off_switch_drive(t, *(measure.column(table, f"{name}{bit}")
-                                          for name in ("bit", "sw", "a", "b")))
+            signals = [measure.column(table, f"{name}{bit}") for name in ("bit", "sw", "a", "b")]
+            drive = off_switch_drive(t, *signals)
         except MeasureError as error:
             figures.fail(f"bank switch {bit} while off", error)
             continue
         figures.put("off_vgs_v", drive, f"bank switch {bit}, gate over its lower channel end while off")
+        try:
+            release = switch_release(t, *signals)
+        except MeasureError as error:
+            figures.fail(f"bank switch {bit} release", error)
+            continue
+        figures.put("release_ns", release * 1e9,
+                    f"bank switch {bit}, longest from its turn-off until no channel end dips under its gate")
+    try:
+        stress = stress_values(folder / "stress.txt")
+        worst = measure.largest(stress)
+        pair = measure.largest({name: value for name, value in stress.items() if name.startswith("pair.")})
+    except MeasureError as error:
+        figures.fail("modes stress", error)
+        return
+    figures.put("vgate_v", worst[1], f"whole record, {worst[0]}")
+    figures.put("vgate_pair_v", pair[1], f"whole record, {pair[0]}")
+
+
+def off_stretches(t, bit):
+    """(start, end) of each stretch in which a band bit holds its bank switch off."""
+    if bit.max() - bit.min() < 0.5:
+        raise MeasureError("the band bit never switches")
+    rises = half_swing_edges(t, bit)
+    falls = half_swing_edges(t, bit, edge="fall")
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        result.append((rise, later[0] if len(later) else t[-1]))
+    return result
 
 
 def off_switch_drive(t, bit, gate, a, b, settle=OFF_SETTLE):
@@ -215,18 +255,43 @@ def off_switch_drive(t, bit, gate, a, b, settle=OFF_SETTLE):
     had settle to fall.
     """
     t, bit = np.asarray(t, dtype=float), np.asarray(bit, dtype=float)
-    if bit.max() - bit.min() < 0.5:
-        raise MeasureError("the band bit never switches")
     off = np.zeros(len(t), dtype=bool)
-    rises = half_swing_edges(t, bit)
-    falls = half_swing_edges(t, bit, edge="fall")
-    for rise in rises:
-        later = falls[falls > rise]
-        end = later[0] if len(later) else t[-1]
+    for rise, end in off_stretches(t, bit):
         off |= (t >= rise + settle) & (t <= end)
     if not off.any():
         raise MeasureError("the band bit never holds the switch off")
     return float(np.max(gate[off] - np.minimum(a[off], b[off])))
+
+
+def switch_release(t, bit, gate, a, b, level=RELEASE_LEVEL, hold=RELEASE_HOLD):
+    """Longest time from a bank switch's turn-off until its channel ends stay above its gate.
+
+    Each stretch in which the band bit is high is timed from the bit's rise to
+    the last sample at which the gate stands more than level over the lower
+    channel end. A switch over that level within hold of the stretch's end has
+    no release time.
+    """
+    t = np.asarray(t, dtype=float)
+    gate, a, b = (np.asarray(x, dtype=float) for x in (gate, a, b))
+    if not (len(t) == len(bit) == len(gate) == len(a) == len(b)):
+        raise MeasureError("signals differ in length")
+    drive = gate - np.minimum(a, b)
+    longest = 0.0
+    for rise, end in off_stretches(t, np.asarray(bit, dtype=float)):
+        inside = (t >= rise) & (t <= end)
+        if inside.sum() < 2:
+            raise MeasureError(f"the stretch off from {rise:g} s holds no samples")
+        times, over = t[inside], drive[inside] > level
+        if not over.any():
+            continue
+        last = times[np.nonzero(over)[0][-1]]
+        if end - last < hold:
+            final = drive[inside][times >= end - hold].max()
+            raise MeasureError(f"still {final:.3g} V over its channel end "
+                               f"within {hold * 1e9:.0f} ns of the stretch's end, "
+                               f"{(end - rise) * 1e9:.0f} ns after turning off")
+        longest = max(longest, last - rise)
+    return longest
 
 
 def tune(folder, figures):

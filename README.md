@@ -141,8 +141,10 @@ their output in `runs/review`. `make record RUN=NAME` keeps the figures of
 the last `signoff run` under `runs/NAME`. Sweeps too long for CI run from
 `benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
 outcome: `make timestep` (frequency against the largest time step, recorded
-in `runs/timestep`), `make modes` (recorded in `runs/modes`), `make
-crossings` (recorded in `runs/crossings` and `runs/vbgfloor`) and `make mismatch` (100 samples of main, aac
+in `runs/timestep`), `make modes` (the modes bench at tt and ff_cold,
+recorded in `runs/modes`), `make crossings` (recorded in `runs/crossings`,
+with the modes bench at the two 1.98 V crossings in `runs/crossings/modes`,
+and `runs/vbgfloor`) and `make mismatch` (100 samples of main, aac
 and bias at tt, recorded in `runs/mismatch`). `JOBS=N` limits a sweep's
 cores.
 
