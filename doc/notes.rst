@@ -651,7 +651,9 @@ worst device of the list is now a band pin at 1.988 V over vss, so no mend
 of the bank brings the modes figure under 1.95 V while the pins sit at vdd
 (1.98 V at ff_cold). The bands with switches off moved up by as much as 1.5%
 in tune at ff_cold (band 4 at 0.3 V, runs/modes/checks), because the 230 ns
-states no longer read a switch still conducting.
+states no longer read a switch still conducting. Each band change now takes
+69 to 97 mV from vmid, against 3 to 19 mV before, because the off channels
+now draw their whole charge from it.
 
 The step from band 0 straight to band 7 no longer lifts the amplitude on the
 way back (1.07 V at most, the pair at 1.688 V), but its switches take 527 to

@@ -443,7 +443,7 @@ mult=1}
 C {devices/lab_pin.sym} 3500 320 0 1 {name=l117 sig_type=std_logic lab=midt}
 C {devices/lab_pin.sym} 3500 380 0 1 {name=l118 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3480 350 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {22 kohm and 40 pF on its own chain, not bypassed. A band change draws about 2 pC from vmid into the off channels, so C5 holds the dip near 50 mV while the filter keeps the rail's noise at vmid near 25 nV/rtHz. At enable vmid relaxes from its off level instead of following the tap while the rail starts} 3590 330 0 0 0.25 0.25 {}
+T {22 kohm and 40 pF on its own chain, not bypassed. A band change draws 3 to 4 pC from vmid into the off channels, so C5 holds the dip under 0.1 V at ff_cold while the filter keeps the rail's noise at vmid near 25 nV/rtHz. At enable vmid relaxes from its off level instead of following the tap while the rail starts} 3590 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 500 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 470 0 1 {name=l120 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 3500 530 0 1 {name=l121 sig_type=std_logic lab=vss}

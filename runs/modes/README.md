@@ -18,6 +18,11 @@ seconds, `stress.CORNER.txt` the peak of every pair in the stress list, and
 | after-lane-unshielded | the line 2 um below the plate and under both trunks | 1.997 V (bank.mqv2:0) | 1.733 V | 22.9, 113.4, 73.2 ns | 897 s |
 | after | the same with a vss strip in met3 over the line (committed) | 1.988 V (bank.mqv2:0) | 1.733 V | 22.9, 115.4, 73.5 ns | 869 s |
 
+vmid's dip at the band changes 0 to 4, 4 to 3, 3 to 4, 4 to 7 and 7 to 0
+(its least over 300 ns after the change below its mean over the 20 ns
+before, read from each run's waveforms) is 19, 12, 3, 12 and 0 mV in
+`before` and 97, 74, 88, 69 and 0 mV in `after`.
+
 In `before` the post-processing of the run in `signoff-sim.txt` predates the
 release measurement's check of the stretch's end; `modes.ff_cold.txt` is the
 committed post-processing of the same run.
