@@ -18,6 +18,14 @@ seconds, `stress.CORNER.txt` the peak of every pair in the stress list, and
 | after-lane-unshielded | the line 2 um below the plate and under both trunks | 1.997 V (bank.mqv2:0) | 1.733 V | 22.9, 113.4, 73.2 ns | 897 s |
 | after | the same with a vss strip in met3 over the line (committed) | 1.988 V (bank.mqv2:0) | 1.733 V | 22.9, 115.4, 73.5 ns | 869 s |
 
+`crossings` holds the committed circuit at the two 1.98 V crossings, run as
+`signoff sim benches/sweeps.toml modes --corner CORNER --samples 0`:
+
+| Crossing | vgate_v (device) | Pair's gate over drain | release_ns (switches 0, 1, 2) | CPU |
+|---|---|---|---|---|
+| ss_cold_high_supply | 1.985 V (band pin) | 1.732 V | 35.0, 63.6, 100.7 ns | 731 s |
+| ff_rc_high | 1.985 V (band pin) | 1.739 V | 32.3, 60.0, 95.0 ns | 721 s |
+
 vmid's dip at the band changes 0 to 4, 4 to 3, 3 to 4, 4 to 7 and 7 to 0
 (its least over 300 ns after the change below its mean over the 20 ns
 before, read from each run's waveforms) is 19, 12, 3, 12 and 0 mV in
