@@ -8,4 +8,5 @@ lin: band 7 down from 1.4 to 0.4 V in 0.2 V steps, then band 0 up
 * band change.
 .include $ROOT/benches/lin_steps.inc
 .include $ROOT/benches/stepped_run.inc
+.include $ROOT/benches/stress.inc
 .end

@@ -365,7 +365,7 @@ tap_ring -4.3 [expr {$pair_bottom - 1.1}] 4.3 -5.9
 # cf1 (top tp) sits west and cf2 (top tn) east of the centre line. Each bottom
 # plate reaches the other's top through a met3 tab and a met4 bridge; the two
 # bridges cross the centre line at different heights.
-set cf 18.0
+set cf 17.3
 set cf_top -68.5
 set cf_y [expr {$cf_top - $cf}]
 lassign [mim_group [expr {-3.2 - $cf}] $cf_y 1 1 $cf] cf1_plate cf1_top

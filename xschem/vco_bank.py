@@ -8,7 +8,7 @@ UNIT_SWITCH_UM = 60         # switch width for the LSB, 8 fingers
 DECOUPLING_MIM_UM = 16      # switch gate decoupling for the LSB
 GATE_RESISTOR_L_UM = 5      # res_high_po_0p35, about 5 kohm
 BIAS_RESISTOR_L_UM = 50     # res_high_po_0p35, about 46 kohm
-FIXED_MIM_UM = (18.0, 18.0) # each of the two fixed MIMs, bottom plates on opposite ends
+FIXED_MIM_UM = (17.3, 17.3) # each of the two fixed MIMs, bottom plates on opposite ends
 
 MOS_TAIL = """mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -365,16 +365,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 900 0 0 {name=RB2 L=50 model=res_high_
 C {devices/lab_pin.sym} 900 870 0 0 {name=lRB2p sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 900 930 0 0 {name=lRB2m sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 880 900 0 0 {name=lRB2b sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CF1 model=cap_mim_m3_1 W=18.0 L=18.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CF1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=lCF1t sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=lCF1b sig_type=std_logic lab=tn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CF2 model=cap_mim_m3_1 W=18.0 L=18.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CF2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=lCF2t sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=lCF2b sig_type=std_logic lab=tp}
-C {devices/capa.sym} 1500 300 0 0 {name=CPF1 value="'1 * (12.4e-18 * 18.0 * 18.0 + 41e-18 * 2 * (18.0 + 18.0))'" m=1}
+C {devices/capa.sym} 1500 300 0 0 {name=CPF1 value="'1 * (12.4e-18 * 17.3 * 17.3 + 41e-18 * 2 * (17.3 + 17.3))'" m=1}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=lCPF1p sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=lCPF1m sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1600 300 0 0 {name=CPF2 value="'1 * (12.4e-18 * 18.0 * 18.0 + 41e-18 * 2 * (18.0 + 18.0))'" m=1}
+C {devices/capa.sym} 1600 300 0 0 {name=CPF2 value="'1 * (12.4e-18 * 17.3 * 17.3 + 41e-18 * 2 * (17.3 + 17.3))'" m=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=lCPF2p sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=lCPF2m sig_type=std_logic lab=vss}
 C {devices/iopin.sym} -380 -80 0 0 {name=p1 lab=tp}
