@@ -138,14 +138,16 @@ $(addprefix mismatch-,$(MISMATCH)): mismatch-%: setup netlists layout
 	$(call sweep,mismatch/$*,$* --corner tt --samples 100)
 
 # Each block's shortest bench at the crossings that the ranges allow, the
-# modes sequence at the 1.98 V crossings, where the boost left from the old
-# band is largest, and the main run at ss_hot with vbg at the bottom of its
+# modes sequence and the stress benches (tune, lin, stress) at the 1.98 V
+# crossings, where the boost left from the old band is largest and the gates
+# see the most, and the main run at ss_hot with vbg at the bottom of its
 # window
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_rc_low ff_rc_high
 HIGH_SUPPLY_CROSSINGS := ss_cold_high_supply ff_rc_high
 crossings: setup netlists layout
 	$(call sweep,crossings,bias tank cv divider tail aac main --corner $(subst $(SPACE),$(COMMA),$(CROSSINGS)) --samples 0)
 	$(call sweep,crossings/modes,modes --corner $(subst $(SPACE),$(COMMA),$(HIGH_SUPPLY_CROSSINGS)) --samples 0)
+	$(call sweep,crossings/stress,tune lin stress --corner $(subst $(SPACE),$(COMMA),$(HIGH_SUPPLY_CROSSINGS)) --samples 0)
 	$(call sweep,vbgfloor,vbgfloor --corner ss_hot --samples 0)
 
 # Frequency against the time step, once
