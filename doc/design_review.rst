@@ -6,15 +6,17 @@ specification and the plan. They worked concrete cases by hand and found
 nine faults, all serious, and the plan was fixed for each. A second reading
 of the plan added three cases (R1 to R3). The changes made since, to vbg and
 to the tail legs, were reviewed again (C1 onwards), and so were the changes
-of the second step (E1 onwards).
+of the second step (E1 onwards) and the findings on the drawn core (D13
+to D27).
 
 Each finding below keeps its failing case, its severity, the fix, and the
 test or run that covers it. A run named ``review/BENCH.CORNER`` is one of the
 single runs of ``make review``, kept in ``runs/review``. A run named
 ``first-cut`` is the whole ``signoff run`` whose output is kept in
 ``runs/first-cut``. ``ci-schematic`` is the CI run of the schematic core,
-kept in ``runs/ci-schematic``, and ``ci`` the CI run with the drawn core
-extracted, kept in ``runs/ci``. Figures of the other runs are from the
+kept in ``runs/ci-schematic``, and ``ci-drawn`` the CI run with the drawn core
+extracted before the repairs of the drawn core's review, kept in
+``runs/ci-drawn``. Figures of the other runs are from the
 schematic.
 
 Findings on the plan
@@ -100,7 +102,7 @@ Findings on the plan
        decks save only the nodes they measure.
      - ci, the ``signoff run`` of CI on a clean clone with 8 cores: 1065 s
        of wall time and about 71 CPU-minutes. CPU per bench over its
-       corners (``runs/ci/cpu.txt``): startup 1646 s (two slow corners),
+       corners (a record no longer kept): startup 1646 s (two slow corners),
        tune 1124 s, lin 830 s, main 639 s (four corners and ten mismatch
        samples), tail 16 s, xfmr 0.2 s. The pnoise and model benches are
        not built yet.
@@ -268,11 +270,9 @@ first bias cell and amplitude loop; ``review/BENCH.CORNER`` is a run of
        is a make target.
      - review/bias at ss_cold, ss_hot and ff_cold: with en low vmid is 0.73
        to 0.86 V and vbg follows it; with 2 uA drawn from vmid it stays at
-       0.65 V or more. runs/modes at tt and ff_cold: the tank restarts
-       (t90 0.42 and 0.59 us) and holds 0.88 to 0.96 V through en off and
-       on and band 0 to 7 and back, but vmid dips to 0.59 V at tt during
-       the changes; that an off switch stays off then is not shown, and is
-       listed.
+       0.65 V or more. The modes bench now runs in CI and prints how long
+       each switch turned off takes to release its channel: at most 137 ns
+       at ff_cold with vmid at 1.0 V (see D13 and D25).
    * - D9
      - A run started with en high rails the loop and overstresses the pair
        at ff_cold before the loop pulls back.
@@ -311,7 +311,7 @@ first bias cell and amplitude loop; ``review/BENCH.CORNER`` is a run of
        ci-schematic: main.idd_ma at ss_hot in band 0 is 14.8 mA, with the amplitude
        held.
 
-On the drawn core (``ci``, every other block on its schematic, with the
+On the drawn core (``ci-drawn``, every other block on its schematic, with the
 final bias cell, the 0.93 mA fixed leg and the centre-tap resistor):
 
 - D1: lin.kvco_ratio is at most 2.24 (ff_cold) against the 2.5 row, over
@@ -559,7 +559,7 @@ resistor alone, and no whole-circuit bench.
        mode, which adds to the detector's reading and to the gate stress.
      - minor
      - Record the ripple and the gate-to-drain peak with the resistor.
-     - ci: tune.vgate_v is 1.986 V at ff_cold (a band inverter) and the
+     - ci-drawn: tune.vgate_v is 1.986 V at ff_cold (a band inverter) and the
        pair's own gate to drain peak 1.910 V there, against 1.896 V in a
        single run with 30 ohm and the earlier bias cell. The ripple across the resistor is
        not recorded.
@@ -585,7 +585,7 @@ resistor alone, and no whole-circuit bench.
        whole-circuit record of this step existed.
      - minor
      - Record one CI run of the final tree.
-     - ci (runs/ci) is that run.
+     - ci-drawn (runs/ci-drawn) is that run.
 
 The reviewer found these sound: the m form of the merge (one mismatch draw
 of the whole group's sigma, each finger's areas and body network kept), the
@@ -594,3 +594,150 @@ pair's gate to drain at most 1.21 V), its start-up at every corner and
 crossing and through quick toggles of en, vmid and vsw under their kicks,
 the 0.93 mA fixed leg against the vbg floor at ss_hot, and the resistor's
 noise, which the pnoise bench includes.
+
+Review of the drawn core
+------------------------
+
+The circuit with its core drawn (``ci-drawn``) was read as a design review:
+netlists, benches, the layout script, the merged extraction and the records
+under ``runs/``. Its CI was run again on a clean clone, and the suspect
+cases were simulated once each in a copy with the tune bench's stress list
+(D13 to D22). The repair plan was then read by one fresh reviewer (D23 to
+D27). ``ci`` below is the CI run of the repaired circuit kept in
+``runs/ci``. ``levers``, ``timestep``, ``trunk``, ``modes``, ``pnoise``
+and ``recentre`` are single runs kept under ``runs/`` with those names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D13
+     - The pair's gate to drain reached 2.042 V at ff_cold when the band
+       stepped from 7 to 0 while running, and no bench judged stress over
+       a mode change.
+     - serious
+     - The bank's off switches held their channel ends near ground for
+       microseconds, because the q-node pull-up was a pfet with only vmid
+       of gate drive, so band 7 ran with switches half on, drew more boost
+       and overshot on the step back to band 0. The pull-up is now an nfet
+       on the band pin and vmid sits at 1.0 V; the band line to it runs
+       under both trunks with a vss shield.
+     - modes in CI with the tune bench's stress list (one generated
+       include, ``benches/stress.inc``) and the row gate_stress_modes at
+       ff_cold: 1.988 V, set by a band pin at vdd, with the pair at
+       1.737 V (recentre). modes at the two 1.98 V crossings: 1.985 V
+       (modes/crossings). The 1.95 V target is missed by the band pins and
+       stays listed (stress_target).
+   * - D14
+     - lin's 0.2 V grid hid a notch in band 7 at ff_cold (2.61 on tune's
+       offset grid against 2.24).
+     - serious
+     - lin reads each state settled (D16). ``make kvco`` runs bands 0 and
+       7 on a 0.1 V grid at the four corners.
+     - Before the trunk estimates, settled lin gave 1.89 in band 7 at
+       ff_cold (levers era, notes). With them the band 7 ratio is 4.42
+       at ff_cold (recentre), past the 2.5 row; the notch follows the
+       amplitude's change across the range. make kvco is not run yet.
+       Open (kvco_ratio, kvco_sweep).
+   * - D15, D26
+     - The only sampled row in CI judged the divide ratio, which matching
+       cannot move.
+     - serious
+     - Rows vbg_mismatch and vhi_mismatch at ss_cold and
+       gate_stress_mismatch at ff_cold on a short record in band 7 at
+       1.0 V (the stress bench), each with 10 samples; main's tt samples
+       keep function_mismatch only.
+     - A single run of the bias rows at ss_cold: vbg 1.148 to 1.188 V,
+       vhi at most 1.528 V over 10 samples. ci holds all three rows.
+   * - D16, D27
+     - tune read bands 1 to 7 before the loop had settled, and two windows
+       100 ns apart see only part of a slow residual.
+     - serious
+     - Every state of tune, lin and main is read over three windows of
+       25 ns, 40 ns apart, at its end. What is left to settle is the last
+       change times q / (1 - q), q = exp(-40 ns / 0.3 us). The boost
+       current settles with 38 to 65 ns (aac at the four corners) and a
+       released bank switch with about 90 ns, so 0.3 us covers both.
+       f_low_ghz, f_high_ghz and overlap_pct count the residual and
+       0.05% for the time step against their rows.
+     - levers and recentre print each state's residuals: at most 0.06% in
+       frequency on tune and lin once the bank was mended (0.75 to 1.28%
+       before it, in bands 4 and 6 at 0.3 V).
+   * - D17, D24
+     - The capacitance-only extraction left out the trunks' inductance and
+       resistance, which move the frequency by 1.3 to 2.0%.
+     - serious
+     - ``python3 -m redtankvco.trunk`` computes each section's L and R
+       from the drawing and weights them by the share of the whole tank
+       capacitance fed through them: L_eff 0.055 nH in band 0 at 0.3 V and
+       0.042 nH in band 7 at 1.5 V. The top level carries one element a
+       side at the core's pads (band 7's), the leads' inductance, the gate
+       rails' resistance and the centre-tap route. The fixed MIMs went
+       from 18.0 to 17.3 um to re-centre the bands.
+     - trunk: a ladder of the sections agrees with the lumped element
+       within 0.003%, and the common mode near 19 GHz stays damped with
+       the route. recentre: f_low_ghz at most 2.233 (ff_cold) and
+       f_high_ghz at least 2.656 (ss_hot). The core is not redrawn
+       (core_redraw), and with the estimates bands 6 and 7 overlap by
+       25.9% at ss_hot and band 7's KVCO ratio is 4.42 at ff_cold. Open.
+   * - D18
+     - Gate stress at the 1.98 V crossings was dropped from make crossings
+       without a listed row.
+     - serious
+     - make crossings runs modes, tune, lin and stress at the two 1.98 V
+       crossings.
+     - modes/crossings and crossings/stress.
+   * - D19
+     - make record kept one configuration, vco_core ran at another
+       tolerance, and the review record and the integrator's note were
+       stale.
+     - minor
+     - make record keeps both configurations with the CPU of every run,
+       faults included, and the total; vco_core runs at reltol 1e-4; the
+       integrator note reads 36 pF and D8 is brought up to date.
+     - ci holds both configurations.
+   * - D20
+     - pnoise took 0.9 V only and left out vmid and vsw, which the layout
+       couples unequally to tp and tn.
+     - serious
+     - vmid and vsw are sources; each band is also taken at the steepest
+       step of a vtune scan in the same run.
+     - pnoise at the four corners: -114.9 dBc/Hz at worst (band 7 at
+       0.6 V, ff_cold). The layout's coupling is not mended (core_redraw).
+   * - D21, D23
+     - CI took about 290 CPU-minutes with its faults, over a two-core
+       machine's 2 hours.
+     - serious
+     - Levers used and measured: a 10 ps step with the trapezoidal rule's
+       error taken out of each window (0.02 to 0.05% left against 1 ps,
+       timestep), tune on the band ends only with the mid-range stress on
+       lin (549 against 1173 CPU-s at tt, levers), final values read from
+       three windows (main holds band 7 for 0.5 us), the pnoise fault on a
+       tt row.
+     - ci records the CPU of every run and the total. The rows this step
+       added cost more than the levers saved, so the budget is missed
+       (cpu_budget, attempt 1).
+   * - D22
+     - The tail's 2f0 noise entered with a fixed 0.25 and the pair's at its
+       balanced bias.
+     - serious
+     - Both terms come from one simulated period: each device's
+       conductances and the tail node, steered as Rael and Abidi give,
+       weighted by the tank's impulse sensitivity. Each term is printed.
+     - pnoise: tail 0.10 to 0.14 of its density in place of 0.25. An
+       impulse check in band 3 at tt agrees with the total within 0.7 dB
+       but gives the pair twice and the tail half of the bench's split
+       (pnoise_white_split). The known-answer test stays.
+   * - D25
+     - The band search's carry step from 3 to 4 and the step from 7 to 0
+       were in no bench.
+     - serious
+     - modes runs en off and on, then 0 to 4, 4 to 3, 3 to 4, 4 to 7 and
+       7 to 0, each from a state held 1.1 us or more.
+     - modes in CI at ff_cold (D13), with each released switch restored
+       within 137 ns (row bank_switch_release, 200 ns).

@@ -474,7 +474,7 @@ band 0. The loop holds the secondary's peak, not the primary's, and halving
 the fixed leg moved that swing from 1.31 to 1.24 V while the supply current
 rose, so the boost was still in control there. The loop's target went from
 0.164 to 0.140 of vbg, which brings the whole tune run to at most 1.233 V and its gate
-stress at ff_cold to 1.986 V (runs/ci), set by a band inverter whose
+stress at ff_cold to 1.986 V (runs/ci-drawn), set by a band inverter whose
 input is its pin at vdd. With the lower target the fixed and band legs alone
 nearly reach it in band 0 at ff_cold, so the aac step there moves the boost
 by 1.7 uA and gives no settled value. A smaller fixed leg, so that the boost

@@ -44,7 +44,7 @@ takes gp, so the secondary closes the cross-coupling.
 ## Results
 
 The figures below come from the `ci` run, the whole `signoff run` of CI on a
-clean clone, kept in `runs/ci`. The core (pair, varactors and bank) is the
+clean clone, kept in `runs/ci-drawn`. The core (pair, varactors and bank) is the
 drawn one, as Magic extracts it with its identical fingers merged, and every other
 block is its transistor schematic. The phase noise is an estimate from
 .noise and tank loss made by the pnoise bench in the same run. The worst
@@ -92,11 +92,11 @@ stand in `signoff/pending`.
 |---|---|---|
 | vco_pair | xschem | nfet_01v8 cross-coupled pair, 330/0.15 um a side |
 | vco_varactor | xschem | two slices a side, MIM-coupled and fed through poly: a lower one (95/0.5 um, body on vss) from vlo and an upper one (125/1 um, body on vtune in an isolated p-well) from vhi |
-| vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, band inverters on vsw with decoupled gates, fixed capacitor; written by `xschem/vco_bank.py` |
+| vco_bank | xschem | three binary MIM pairs with nfet_01v8 switches, band inverters on vsw with decoupled gates, an nfet on each band pin that lifts an off switch's channel to vmid, two 17.3 um fixed MIMs; written by `xschem/vco_bank.py` |
 | vco_core | xschem, layout/vco_core.tcl | pair, varactors and bank on the drains tp and tn, drawn in Magic (161 x 260 um) |
 | vco_tail | xschem | long reference diode, gate RC, 0.93 mA fixed leg and three drain-switched band legs at L = 1.5 um, band inverters on vsw, nbias from a copy of the reference, enable |
 | vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, target 0.140 of vbg from poly and MIM ratios, integrating error amplifier held discharged while disabled, boost leg into tail |
-| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg and vlo as filtered taps of a resistor chain on it and vmid on a chain of its own, filters bypassed for 0.6 to 1.0 us after en, under 1 uA with en low while 2 Mohm of poly holds the rail near one VBE |
+| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg and vlo as filtered taps of a resistor chain on it and vmid (1.0 V) on a chain of its own, filters bypassed for 0.6 to 1.0 us after en, under 1 uA with en low while 2 Mohm of poly holds the rail near one VBE |
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
 | xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
@@ -138,15 +138,28 @@ with the reason for each row.
 
 `make review` repeats the single runs owed to the design review and keeps
 their output in `runs/review`. `make record RUN=NAME` keeps the figures of
-the last `signoff run` under `runs/NAME`. Sweeps too long for CI run from
+the last `signoff run` of each configuration under `runs/NAME/CONFIG`, with
+the CPU seconds of every bench run, the planted faults' runs included, and
+their total in `runs/NAME/cpu-total.txt`. Sweeps too long for CI run from
 `benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
-outcome: `make timestep` (frequency against the largest time step, recorded
-in `runs/timestep`), `make modes` (the modes bench at tt and ff_cold,
-recorded in `runs/modes`), `make crossings` (recorded in `runs/crossings`,
-with the modes bench at the two 1.98 V crossings in `runs/crossings/modes`,
-and `runs/vbgfloor`) and `make mismatch` (100 samples of main, aac
-and bias at tt, recorded in `runs/mismatch`). `JOBS=N` limits a sweep's
-cores.
+outcome: `make timestep` (the 10 ps step against 1 ps, recorded in
+`runs/timestep`), `make kvco` (bands 0 and 7 on a 0.1 V grid of vtune at the
+four corners, recorded in `runs/kvco`), `make modes` (the modes bench at tt
+and ff_cold, recorded in `runs/modes`), `make crossings` (recorded in
+`runs/crossings`, with the modes bench at the two 1.98 V crossings in
+`runs/crossings/modes`, the stress benches there in
+`runs/crossings/stress`, and `runs/vbgfloor`) and `make mismatch` (100
+samples of main, aac and bias at tt, recorded in `runs/mismatch`). `JOBS=N`
+limits a sweep's cores.
+
+The stepped benches (tune, lin, kvco, main) run at a 10 ps step and read
+each state over three windows of 25 ns at its end. The frequency of each
+window is corrected for the trapezoidal rule's known error, (w^2 / 12)
+sum(h^3) / sum(h) over the simulator's own steps, which leaves 0.02 to
+0.05% against a 1 ps run (`runs/timestep`). What is left to settle is
+bounded from the change between the last two windows with a time constant
+of 0.3 us, and each bench prints it. The frequency rows count that residual
+and 0.05% for the time step against their limits.
 
 ## Documents
 

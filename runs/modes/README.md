@@ -45,9 +45,9 @@ its output.
 ff_cold (`tune.ff_cold.txt`, with its stress file) and main at tt
 (`main.tt.txt`), and tune at tt on the circuit before the mend with only the
 stress list moved into `benches/stress.inc` (`tune.tt.include-only.txt`,
-the same figures as `runs/ci/post/tune.tt.txt`).
+the same figures as `runs/ci-drawn/post/tune.tt.txt`).
 
-| Figure | runs/ci | checks |
+| Figure | runs/ci-drawn | checks |
 |---|---|---|
 | tune at ff_cold, f_low_ghz | 2.25691 | 2.25651 |
 | tune at ff_cold, f_high_ghz | 2.88463 | 2.89393 |

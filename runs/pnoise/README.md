@@ -33,7 +33,7 @@ header still names the older wording. No figure depends on that change.
 pn_dbc in dBc/Hz at 1 MHz (row: at most -110), with the steepest point and
 its local KVCO from the scan:
 
-| corner | band 0, 0.9 V | band 0, steepest | band 3, 0.9 V | band 3, steepest | band 7, 0.9 V | band 7, steepest | runs/ci (0.9 V only) |
+| corner | band 0, 0.9 V | band 0, steepest | band 3, 0.9 V | band 3, steepest | band 7, 0.9 V | band 7, steepest | runs/ci-drawn (0.9 V only) |
 |---|---|---|---|---|---|---|---|
 | tt | -119.14 | -120.08 (1.0 V, 117 MHz/V) | -119.55 | -120.57 (1.0 V, 143 MHz/V) | -119.16 | -117.32 (1.2 V, 142 MHz/V) | -119.00 to -119.06 |
 | ss_cold | -117.43 | -119.81 (1.0 V, 118 MHz/V) | -117.21 | -119.97 (1.0 V, 147 MHz/V) | -117.96 | -116.54 (1.2 V, 194 MHz/V) | -117.62 to -117.98 |
@@ -102,7 +102,7 @@ We read these points from the runs:
 
 ## CPU
 
-| corner | before (runs/ci/cpu.txt) | after |
+| corner | before (runs/ci-drawn/cpu.txt) | after |
 |---|---|---|
 | tt | 597.4 s | 541.5 s |
 | ss_cold | 573.9 s | 492.2 s |
@@ -123,7 +123,7 @@ with the real divider, so the bench costs about 180 s a corner more than the
 table shows.
 
 The shorter windows sit closer to each step, where the bias network and the
-amplitude loop have moved less. Against runs/ci at tt in band 0 and 0.9 V,
+amplitude loop have moved less. Against runs/ci-drawn at tt in band 0 and 0.9 V,
 the amplitude loop's Kx is 80.7 against 63.8 MHz/V (+2.1 dB), vbg's 15.4
 against 20.6 MHz/V (-2.5 dB) and the mirror current's 2.94 against 2.70
 MHz/mA (+0.7 dB). pn_dbc moved by 0.1 dB there. Either timing takes the

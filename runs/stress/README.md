@@ -1,7 +1,7 @@
 # stress
 
 A trace of the bank switch's gate stress at ff_cold. The deck is the tune
-bench's deck of the `ci` run at ff_cold (`runs/ci`), with one more wrdata
+bench's deck of the `ci` run at ff_cold (`runs/ci-drawn`), with one more wrdata
 of bank switch 0's gate (sw0), its channel nodes (a0, b0), vmid and vsw,
 run once with ngspice directly rather than through `signoff sim` (972 CPU-s).
 `states.ff_cold.txt` gives, for each band and vtune state of the run, the

@@ -72,7 +72,7 @@ printed by `python3 -m redtankvco.trunk wires`.
 
 `tune.CORNER.txt` is each run's printed figures
 (`signoff sim signoff/redtankvco.toml tune --corner CORNER --samples 0`).
-The figures before are those of runs/ci.
+The figures before are those of runs/ci-drawn.
 
 | Corner | f_low_ghz before, after | f_high_ghz before, after | overlap_pct min before, after | amp_v after | vgate_v before, after | CPU s |
 |---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ div_ratio is 2 in every state. The current at tt keeps 1.0 mA under the
 
 `pnoise.tt.txt` is the pnoise bench at tt with the estimates (803 CPU-s):
 -119.62 to -119.33 dBc/Hz over bands 0, 3 and 7, against -119.06 to -119.00
-in runs/ci, since the primary swing is larger.
+in runs/ci-drawn, since the primary swing is larger.
 
 ## Common mode near 19 GHz
 
