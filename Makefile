@@ -124,7 +124,7 @@ endef
 
 # Bands 0 and 7 on a 0.1 V grid of vtune at the four corners
 kvco: setup netlists layout
-	$(call sweep,kvco,kvco --corner tt$(COMMA)ss_cold$(COMMA)ss_hot$(COMMA)ff_cold --samples 0)
+	$(call sweep,kvco-grid,kvco --corner tt$(COMMA)ss_cold$(COMMA)ss_hot$(COMMA)ff_cold --samples 0)
 
 # en off and on, and the band code changed while running
 modes: setup netlists layout

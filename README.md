@@ -144,7 +144,7 @@ their total in `runs/NAME/cpu-total.txt`. Sweeps too long for CI run from
 `benches/sweeps.toml` and keep their output under `runs/NAME` whatever the
 outcome: `make timestep` (the 10 ps step against 1 ps, recorded in
 `runs/timestep`), `make kvco` (bands 0 and 7 on a 0.1 V grid of vtune at the
-four corners, recorded in `runs/kvco`), `make modes` (the modes bench at tt
+four corners, recorded in `runs/kvco-grid`), `make modes` (the modes bench at tt
 and ff_cold, recorded in `runs/modes`), `make crossings` (recorded in
 `runs/crossings`, with the modes bench at the two 1.98 V crossings in
 `runs/crossings/modes`, the stress benches there in
