@@ -36,6 +36,9 @@ Runs that trace it, all lin at ff_cold:
 | `lin.ff_cold.e1.txt` | merged, CF 17.3 um, drain lead and trunk inductance taken out | 2.98 |
 | `lin.ff_cold.e2.txt` | merged, estimates in, CF back at 18.0 um | 4.03 |
 | `lin.ff_cold.txt` | merged, CF 17.3 um | 4.42 |
+| `lin.ff_cold.e3.txt` | merged, CF 17.3 um, amplitude target 10% lower (0.126 of vbg) | 5.64 |
 
 The estimates in the top level move band 7's linearity past the row; the
-series inductance is part of it, and the rest is not traced yet.
+series inductance is part of it, and the rest is not traced yet. A lower
+amplitude makes the top step flatter still (42 MHz/V), so the swing's
+averaging of the C-V curve is not the cause, and the target stays.
