@@ -631,8 +631,8 @@ bound read 0.15% on a state settled to 0.002%. The bound now scales the
 last change alone, as the plan's rule does, and tau stays 0.3 us to cover
 the loop (38 to 65 ns) and a released bank switch (about 90 ns).
 
-Top band short with the trunks' inductance (open)
--------------------------------------------------
+Top band short with the trunks' inductance
+------------------------------------------
 
 Magic extracts the drawn core's capacitance only, so its two tank trunks
 (8 um met5, centres 20 um apart, 258.7 um from the pads past the pair, the
@@ -667,10 +667,20 @@ and CF2 from 18.0 to 17.3 um square (``FIXED_MIM_UM`` in the bank schematic
 and ``cf`` in the layout script) take about 100 fF off the differential
 tank, which should raise band 7 by about 2.2% (f_high about 2.65 GHz at
 ss_hot) and band 0 by about 1.3% (f_low about 2.233 GHz at ff_cold),
-keeping about 1% at the top and 2% at the bottom. It is not made yet. The
-core redrawn with its capacitance at its ports (L_eff at most 0.03 nH) will
-move the bands, the swing division and the loss again, so the two belong
-together.
+keeping about 1% at the top and 2% at the bottom. With the fixed MIMs at
+17.3 um (and the bank mend of the next note) tune gives f_high 2.656 GHz at
+ss_hot and f_low 2.233 GHz at ff_cold (runs/recentre). The core redrawn with
+its capacitance at its ports (L_eff at most 0.03 nH) will move the bands,
+the swing division and the loss again.
+
+The estimates also cost linearity at the top of the range, which is still
+open. Band 7's local KVCO from 1.2 to 1.4 V falls to 54 MHz/V at ff_cold,
+so lin gives a ratio of 4.42 against the 2.5 row, and bands 6 and 7 overlap
+by 25.9% at ss_hot against 30%. lin at ff_cold traces it to the estimates
+(2.09 with the bank mend alone, 2.80 with the estimates alone, 2.98 with the
+series inductance taken out again). A 10% lower amplitude target made the
+step flatter still (5.64), so it is not the swing's averaging of the C-V
+curve, and the target was kept.
 
 Off bank switches left conducting in band 7
 -------------------------------------------
