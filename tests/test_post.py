@@ -508,3 +508,24 @@ def test_switch_release_rejects_a_garbled_record(garble):
         gate = gate[:-10]
     with pytest.raises(MeasureError):
         post.switch_release(t, bit, gate, a, b)
+
+
+def test_main_gives_no_ratio_for_a_stopped_tank(tmp_path):
+    step = 10e-12
+    t = np.arange(0, 400e-9, step)
+    # the tank is stopped; the divider runs on its own and kicks the drains at twice its rate
+    divider_phase = 2 * np.pi * 4.3e9 * t
+    columns = {
+        "time": t,
+        "vd": 3e-5 * np.sin(2 * divider_phase),
+        "vq": 0.6 * np.sign(np.sin(divider_phase + 0.1)),
+        "i(vsupply)": np.full(len(t), -40e-3),
+        "state": np.where(t >= 200e-9, 71.5, 0.3),
+    }
+    np.savetxt(tmp_path / "main.txt", np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+    out, err = io.StringIO(), io.StringIO()
+    assert post.run("main", tmp_path, out, err) == 0, err.getvalue()
+    ratios = [float(line.split(" = ")[1].split()[0]) for line in out.getvalue().splitlines()
+              if line.startswith("div_ratio")]
+    assert ratios == [0.0, 0.0]

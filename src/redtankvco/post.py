@@ -38,6 +38,11 @@ LOOP_TAU = 0.3e-6
 # (runs/timestep)
 STEP_REMAINDER = 5e-4
 
+# Below this peak differential amplitude the tank is taken as stopped, and
+# the VCO's frequency as zero: a few tens of uV at the drains are the
+# divider's own switching coupled back through the buffer, not the VCO.
+MIN_OSCILLATION_V = 0.05
+
 # main and startup judge the end of the record.
 MAIN_WINDOW = 60e-9
 STARTUP_FINAL_WINDOW = 200e-9
@@ -540,7 +545,10 @@ def main(folder, figures):
         except MeasureError as error:
             figures.fail(f"main at {label}", error)
             continue
-        figures.put("div_ratio", vco / divider, label)
+        if reading.amp_v < MIN_OSCILLATION_V:
+            figures.put("div_ratio", 0.0, f"{label}, tank stopped at {reading.amp_v:.3g} V")
+        else:
+            figures.put("div_ratio", vco / divider, label)
         figures.put("idd_ma", currents[-1] * 1e3, label)
         figures.put("idd_settle_pct", 100 * residual(*currents) / currents[-1], f"{label}, left to settle")
         put_reading(figures, reading, label)
