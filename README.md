@@ -13,8 +13,9 @@ corner to the fast cold one. A resistor-loaded CML buffer on the secondary
 clocks the first CML latch of the synthesizer's divider.
 
 Every block is a transistor schematic. The core (pair, varactors and bank) is
-drawn in Magic, and every row is judged with the drawn core extracted, except
-those listed in `signoff/pending`. The Verilog-A model, the band search logic
+drawn in Magic and judged extracted, with the inductance and resistance that a
+capacitance-only extraction leaves out estimated in the top level. Every row
+is met except those listed in `signoff/pending`. The Verilog-A model, the band search logic
 and the datasheet come next.
 
 ```
@@ -43,36 +44,47 @@ takes gp, so the secondary closes the cross-coupling.
 
 ## Results
 
-The figures below come from the `ci` run, the whole `signoff run` of CI on a
-clean clone, kept in `runs/ci-drawn`. The core (pair, varactors and bank) is the
-drawn one, as Magic extracts it with its identical fingers merged, and every other
-block is its transistor schematic. The phase noise is an estimate from
-.noise and tank loss made by the pnoise bench in the same run. The worst
-corner is the worst of tt, ss_cold, ss_hot and ff_cold (ss at 1.62 V and ff
-at 1.98 V, -40 and 85 C, with the matching resistor and capacitor corners).
-The schematic-core column is the CI run before the core was drawn, with the
-first bias cell and amplitude loop (`runs/ci-schematic`). Rows marked open
+The figures below are single runs of `signoff sim` on the circuit of this
+step, with the drawn core as Magic extracts it, the trunk, lead, gate-rail
+and centre-tap estimates in the top level, and every other block on its
+transistor schematic: `runs/recentre` (tune at the four corners, lin,
+stress and modes at ff_cold, main at tt), `runs/ci/rows` (the block and
+bias rows at their corners) and `runs/crossings/stress`. The `ci` run
+(`runs/ci`) is the whole CI on a clean clone of the same circuit. It kept
+only its verdicts and its CPU total, and the row of each figure that it
+judged is named there. The phase noise is an estimate from .noise and tank
+loss made by the pnoise bench. ss runs at 1.62 V and ff at 1.98 V, at -40
+and 85 C with the matching resistor and capacitor corners. Rows marked open
 stand in `signoff/pending`.
 
-| Row | Limit | tt (ci, extracted core) | Worst corner (ci, extracted core) | Worst corner (ci-schematic, schematic core) | Status |
+| Row | Limit | tt | Worst corner | Run | Status |
 |---|---|---|---|---|---|
-| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.158 GHz | 2.257 GHz (ff_cold) | 2.268 GHz (ff_cold) | met |
-| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.769 GHz | 2.662 GHz (ss_cold) | 2.645 GHz (ss_hot) | met |
-| Band overlap | at least 30% | 40.0% | 37.8% (ss_hot) | 41.5% (ss_hot) | met |
-| Peak differential amplitude | at least 0.5 V | 0.882 to 1.221 V | 0.745 V (ss_cold); at most 1.221 V (tt) | 0.865 V (ff_cold) | met |
-| Gate stress of any 1.8 V device | at most 2.0 V | 1.907 V | 1.986 V (ff_cold) | 2.011 V (ff_cold) | met |
-| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | 1.54 | 2.24 (ff_cold) | 1.92 (ff_cold) | met |
-| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.80 us (ss_cold) | 0.59 us (ss_hot) | met |
-| Tail gate settling | at most 0.5 us | 0.13 us | 0.16 us (ss_hot) | 0.20 us (ss_hot) | met |
-| Boost overshoot after a 10% ibias step | at most 20% | 1.6% | 2.7% (ss_hot) | 1.2% (ss_hot) | met |
-| Bias regulator phase margin | at least 45 degrees | 76.6 degrees | 68.3 degrees (ff_cold) | | met |
-| Supply current, latch excluded | at most 12 mA | 9.65 mA | tt only | 10.29 mA | met |
-| Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000, and 10 mismatch samples | 2.000 | met |
-| Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | same | met |
-| Phase noise at 1 MHz (estimate from .noise and tank loss, pnoise bench) | at most -110 dBc/Hz | -119.0 dBc/Hz | -117.6 dBc/Hz (ss_cold) | -94.9 dBc/Hz (ff_cold) | met |
-| Amplitude on the drawn core alone (vco_core configuration, ci, extracted core) | at least 0.5 V | 0.761 to 1.089 V over four corners | | | met |
+| Lowest band at vtune 0.3 V | at most 2.30 GHz | 2.134 GHz | 2.233 GHz (ff_cold) | recentre | met |
+| Highest band at vtune 1.5 V | at least 2.60 GHz | 2.767 GHz | 2.656 GHz (ss_hot) | recentre | met |
+| Band overlap | at least 30% | 31.3% | 25.9% (ss_hot), 28.1% (ss_cold_high_supply) | recentre, crossings/stress | open |
+| Peak differential amplitude | at least 0.5 V | 0.966 to 1.242 V | 0.794 V (ss_cold) | recentre | met |
+| Gate stress of any 1.8 V device (tune, lin, stress, modes) | at most 2.0 V | 1.903 V | 1.988 V (ff_cold, a band pin at vdd) | recentre | met |
+| Gate stress under mismatch, 10 samples | at most 2.0 V | | met at ff_cold | ci | met |
+| KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | | 4.42 (ff_cold, band 7) | recentre, ci | open |
+| Start-up to 90%, band 0 | at most 2 us | slow corners only | see runs/ci/rows | ci/rows | met in ci |
+| Tail gate settling | at most 0.5 us | | 0.159 us (ss_hot) | ci/rows | met |
+| Boost overshoot after a 10% ibias step | at most 20% | 0.05% | 6.2% (ss_hot) | ci/rows | met |
+| Bias regulator phase margin | at least 45 degrees | 76.8 degrees | 68.5 degrees (ff_cold) | ci/rows | met |
+| Bandgap start-up and level | at most 1.0 us, 1.10 to 1.20 V | 0.456 us, 1.142 V | 0.636 us (ss_hot), 1.132 to 1.166 V | ci/rows | met |
+| vbg and vhi under mismatch, 10 samples at ss_cold | 1.10 to 1.20 V, at most 1.55 V | | 1.148 to 1.188 V, at most 1.528 V | single bias run (review D15) | met |
+| Supply current, latch excluded | at most 12 mA | 11.02 mA | tt only | recentre | met |
+| Divide ratio of the two-latch divider | 1.999 to 2.001 | 2.000 | 2.000 at every corner and in 10 mismatch samples | ci | met |
+| Stress over the modes steps, bank switch release | at most 2.0 V, 200 ns | | 1.988 V (pair 1.737 V), 137 ns (ff_cold) | recentre | met |
+| Transformer Ld, Qd, K at 2.45 GHz | 1.5 nH, 12, 0.75 | 1.500 nH, 12.01, 0.750 | tt only | ci/rows | met |
+| Phase noise at 1 MHz (estimate from .noise and tank loss) | at most -110 dBc/Hz | | -116.3 dBc/Hz (ff_cold) | ci | met |
+| Amplitude on the drawn core alone (vco_core configuration) | at least 0.5 V | 0.794 to 1.178 V over four corners | 0.794 V (ss_cold) | ci (vco_core) | met |
 | Model agreement (Verilog-A model) | at most 0.5% | | | | not built |
 | Band search logic and flow | | | | | not built |
+
+The two open rows both come with the trunk estimates: band 7's local KVCO
+falls to 54 MHz/V between 1.2 and 1.4 V at ff_cold, and the top of band 6
+flattens at ss_hot (`runs/recentre`, `doc/notes.rst`). The earlier circuit,
+without the estimates, met every transistor row (`runs/ci-drawn`).
 
 ## Ports
 
