@@ -734,3 +734,16 @@ way back (1.07 V at most, the pair at 1.688 V), but its switches take 527 to
 channel charge from vmid at once, 1.2 us after en while vmid is still
 relaxing, and vmid falls from 0.91 to 0.76 V and returns through 22 kohm and
 40 pF. The band search makes no such step, and the case stays listed.
+
+Stopped tank read as a running VCO
+----------------------------------
+
+The first CI of the repair step missed the planted secondary swap. With the
+secondary's ends swapped the tank stops, but the two-latch divider then
+runs on its own near 4.3 GHz and its switching reaches the drains through
+the buffer at twice that rate, about 30 uV. The main bench measured that as
+a VCO at 8.66 GHz and the divider at half of it, a ratio of 2. The earlier
+main bench failed on such a record only because its amplitude check was
+stricter. The bench now takes the VCO as stopped below 0.05 V of peak
+differential swing and gives a divide ratio of zero there, with a unit test
+on such a record.
