@@ -66,7 +66,7 @@ stand in `signoff/pending`.
 | Gate stress of any 1.8 V device (tune, lin, stress, modes) | at most 2.0 V | 1.903 V | 1.988 V (ff_cold, a band pin at vdd) | recentre | met |
 | Gate stress under mismatch, 10 samples | at most 2.0 V | | met at ff_cold | ci | met |
 | KVCO ratio, bands 0 and 7 | at most 2.5 (stretch 1.6) | | 4.42 (ff_cold, band 7) | recentre, ci | open |
-| Start-up to 90%, band 0 | at most 2 us | slow corners only | see runs/ci/rows | ci/rows | met in ci |
+| Start-up to 90%, band 0 | at most 2 us | slow corners only | 0.773 us (ss_cold) | ci/rows | met |
 | Tail gate settling | at most 0.5 us | | 0.159 us (ss_hot) | ci/rows | met |
 | Boost overshoot after a 10% ibias step | at most 20% | 0.05% | 6.2% (ss_hot) | ci/rows | met |
 | Bias regulator phase margin | at least 45 degrees | 76.8 degrees | 68.5 degrees (ff_cold) | ci/rows | met |
