@@ -18,8 +18,13 @@ at the first configuration that fails, so vco_core did not run in that CI.
 
 On the same clone, after pulling 1dfe331:
 
-- `signoff run signoff/redtankvco.toml --only faults` (`faults.txt`): both
-  planted faults of redtankvco caught.
+- `signoff run signoff/redtankvco.toml --only faults`: each fault's run
+  gives failing figures (`faults.txt`): with the secondary swapped the main
+  bench gives a divide ratio of 0 with the tank stopped at 30 to 55 uV,
+  where the clean CI gave 2.000, and with the bias filters bypassed pnoise
+  gives -94.8 to -97.4 dBc/Hz against the -110 row. Before its verdict the
+  command reruns the whole spec group clean, which had not finished when
+  the session ended, so its verdict is not recorded.
 - `signoff run signoff/vco_core.toml` (`vco_core/`): `SIGNOFF PASS` with
   DRC, LVS, extraction, the core row at the four corners (0.794 V at least,
   ss_cold) and the varactor finger fault; the CPU of each core run is in
