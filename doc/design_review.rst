@@ -742,3 +742,9 @@ and ``recentre`` are single runs kept under ``runs/`` with those names.
        7 to 0, each from a state held 1.1 us or more.
      - modes in CI at ff_cold (D13), with each released switch restored
        within 137 ns (row bank_switch_release, 200 ns).
+   * - D9b
+     - With en high while vdd ramps, the filter bypass never closes and
+       the late start overstresses the pair.
+     - serious
+     - The Ports table asks for en low until vdd settles, then an edge.
+     - No bench ramps vdd. Documents only.

@@ -747,3 +747,41 @@ main bench failed on such a record only because its amplitude check was
 stricter. The bench now takes the VCO as stopped below 0.05 V of peak
 differential swing and gives a divide ratio of zero there, with a unit test
 on such a record.
+
+Enable high during the supply ramp
+----------------------------------
+
+The pair's gate to drain reached 2.49 V at tt and 2.64 V at ss_cold after a
+5 us supply ramp in band 0, and 2.92 V at ff_cold after a 10 ns ramp in band
+7, when en was tied to vdd through 200 ohm and rose with it. The case ramped
+vdd, the reference and the band pins together from 0 V with no initial
+condition, on the extracted core with the top level's estimates. These
+figures come from the power-up runs made when the case was found, which are
+not kept under ``runs/``.
+
+The bias cell's timer node (slow) is precharged only through M11, whose gate
+is en. With en high from the start, slow never charges, byp stays high and
+the filter bypass never closes, so vbg rises through its poly filter and
+settles to 1% only after 5.4 to 11 us (the bias cell alone), and vhi after
+about 55 us. Until vbg is up the pair cannot start, the amplitude integrator
+winds up, and the tank overshoots when it does start. The frequency is also
+off for tens of microseconds (band 7 at 0.3 V ran at 2.86 GHz 4 us after the
+ramp at ff_cold, against 2.72 GHz settled). The bandgap start-up row is
+measured from en's edge and is not affected.
+
+With en held low during the same ramps and raised with an edge 200 ns after
+them, the bypass closed, vbg settled in 0.40 to 0.74 us and the pair peaked
+at 1.88 V (ff_cold, 10 ns ramp, band 7). This is the order that every bench
+uses, so the circuit is unchanged and the Ports table now names the order.
+
+Current with en low
+-------------------
+
+The Ports table said that en low removes every bias current. With en low the
+amplitude detector's followers (M3, M4) and its replica (M6, M7) still
+conduct, because their gates sit on gp, gn and vbg, which the disabled bias
+cell holds near one VBE, and their poly sinks to vss are not switched. The
+runs made with the power-up case gave about 19 uA from vdd at tt and 40 uA
+at ff_cold (none kept under ``runs/``). The bias cell alone stays under
+1 uA. No row sets a power-down current, so the circuit is unchanged and the
+Ports table says which currents en stops.

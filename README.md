@@ -92,11 +92,15 @@ without the estimates, met every transistor row (`runs/ci-drawn`).
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | core, buffer and bias |
 | ibias | input | 100 uA into the pin | reference current |
-| en | input | CMOS | high enables, low removes every bias current |
+| en | input | CMOS | high enables; hold low until vdd has settled, then raise with an edge. Low stops the tail, boost and bias-cell currents; the amplitude detector's followers keep drawing current from vdd |
 | vtune | input | 0.3 to 1.5 V | fine tuning, frequency rises with vtune |
 | band0, band1, band2 | input | CMOS, static | band code, 0 is the lowest band |
 | outp, outn | output | CML | clock to the divider's first latch |
 | nbias | output | gate voltage | tail bias for the divider latches |
+
+With en high while vdd ramps, the bias filters are never bypassed, and the
+late start drives the pair's gates past the 2.0 V rating and leaves the
+frequency off until the slow filters settle.
 
 ## Blocks
 
@@ -108,7 +112,7 @@ without the estimates, met every transistor row (`runs/ci-drawn`).
 | vco_core | xschem, layout/vco_core.tcl | pair, varactors and bank on the drains tp and tn, drawn in Magic (161 x 260 um) |
 | vco_tail | xschem | long reference diode, gate RC, 0.93 mA fixed leg and three drain-switched band legs at L = 1.5 um, band inverters on vsw, nbias from a copy of the reference, enable |
 | vco_amplitude | xschem | peak detector on the secondary against a replica at vbg, target 0.140 of vbg from poly and MIM ratios, integrating error amplifier held discharged while disabled, boost leg into tail |
-| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg and vlo as filtered taps of a resistor chain on it and vmid (1.0 V) on a chain of its own, filters bypassed for 0.6 to 1.0 us after en, under 1 uA with en low while 2 Mohm of poly holds the rail near one VBE |
+| vco_bias | xschem | bandgap-regulated 1.54 V rail (vsw), with vhi, vbg and vlo as filtered taps of a resistor chain on it and vmid (1.0 V) on a chain of its own, filters bypassed for 0.6 to 1.0 us after en rises, under 1 uA with en low while 2 Mohm of poly holds the rail near one VBE |
 | vco_buffer | xschem | resistor-loaded CML pair on the secondary |
 | cml_latch | xschem | CML D-latch with resistor loads, the divider's first stage |
 | xfmr | spice/xfmr.spice | lumped transformer model, ports p1 p2 pct s1 s2 sct sub, winding resistance scaled by the corner's met5 sheet resistance |
