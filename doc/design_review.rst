@@ -719,10 +719,10 @@ and ``recentre`` are single runs kept under ``runs/`` with those names.
        lin (549 against 1173 CPU-s at tt, levers), final values read from
        three windows (main holds band 7 for 0.5 us), the pnoise fault on a
        tt row.
-     - ci: the whole .ci/run took 19266 CPU-s (321 CPU-minutes with
-       installs, netlists and tests), about 161 minutes on two cores. The
-       rows this step added cost more than the levers saved, so the budget
-       is missed (cpu_budget, attempt 1).
+     - ci: the bench runs took 28442 CPU-s (474 CPU-minutes), about 237
+       minutes on two cores, and an earlier CI of the same circuit 19266
+       CPU-s in all (ci/d6d5c47). The rows this step added cost more than
+       the levers saved, so the budget is missed (cpu_budget, attempt 1).
    * - D22
      - The tail's 2f0 noise entered with a fixed 0.25 and the pair's at its
        balanced bias.

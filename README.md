@@ -50,9 +50,8 @@ and centre-tap estimates in the top level, and every other block on its
 transistor schematic: `runs/recentre` (tune at the four corners, lin,
 stress and modes at ff_cold, main at tt), `runs/ci/rows` (the block and
 bias rows at their corners) and `runs/crossings/stress`. The `ci` run
-(`runs/ci`) is the whole CI on a clean clone of the same circuit. It kept
-only its verdicts and its CPU total, and the row of each figure that it
-judged is named there. The phase noise is an estimate from .noise and tank
+(`runs/ci`) is the whole CI on a clean clone of the same circuit, with its
+figure tables and the CPU of every bench run. The phase noise is an estimate from .noise and tank
 loss made by the pnoise bench. ss runs at 1.62 V and ff at 1.98 V, at -40
 and 85 C with the matching resistor and capacitor corners. Rows marked open
 stand in `signoff/pending`.
