@@ -785,3 +785,17 @@ runs made with the power-up case gave about 19 uA from vdd at tt and 40 uA
 at ff_cold (none kept under ``runs/``). The bias cell alone stays under
 1 uA. No row sets a power-down current, so the circuit is unchanged and the
 Ports table says which currents en stops.
+
+Whole-circuit run near the time-out
+-----------------------------------
+
+The CI of 19a69b5 on the landing machine failed its spec group after 5926 s.
+The part of its output that was kept ends with the notes and does not name
+the failing item; here the same commit's CI gave every miss on the pending
+list. signoff stops a run after 30 minutes unless its bench sets another
+limit. In the CI of f519042 here, with eight runs at once, modes at ff_cold
+took 1676 CPU-s (28 minutes) and tune at ff_cold 1264 CPU-s, against 1287 and
+842 CPU-s alone. The faults group took 1098 s there against 868 s here, so
+modes most likely ran past the limit there. Both decks stop at a fixed
+simulated time, so the tune and modes benches now allow 60 minutes; their
+CPU stays in the budget's pending row.
