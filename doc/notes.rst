@@ -786,7 +786,7 @@ at ff_cold (none kept under ``runs/``). The bias cell alone stays under
 1 uA. No row sets a power-down current, so the circuit is unchanged and the
 Ports table says which currents en stops.
 
-Whole-circuit run near the time-out
+Whole-circuit run past the time-out
 -----------------------------------
 
 The CI of 19a69b5 on the landing machine failed its spec group after 5926 s.
@@ -795,7 +795,15 @@ the failing item; here the same commit's CI gave every miss on the pending
 list. signoff stops a run after 30 minutes unless its bench sets another
 limit. In the CI of f519042 here, with eight runs at once, modes at ff_cold
 took 1676 CPU-s (28 minutes) and tune at ff_cold 1264 CPU-s, against 1287 and
-842 CPU-s alone. The faults group took 1098 s there against 868 s here, so
-modes most likely ran past the limit there. Both decks stop at a fixed
-simulated time, so the tune and modes benches now allow 60 minutes; their
-CPU stays in the budget's pending row.
+842 CPU-s alone (runs/recentre), and the faults group took 1098 s on the
+landing machine against 868 s here. With the limit raised to 60 minutes, the
+CI of fb393b0 here gave modes 1988 CPU-s (33 minutes), which the default
+would have stopped (runs/ci/fb393b0). Both decks stop at a fixed simulated
+time, so the tune and modes benches allow 60 minutes.
+
+That run also showed where the time goes: signoff starts the runs in the
+order of the rows, the locked file's first, so modes began 56 minutes into
+the spec group, after the mismatch samples, and ran on alone for its last
+27 minutes; the group took 5356 s. The modes rows now lead the project's
+rows, so that the run starts before the samples. Its CPU stays in the
+budget's pending row.
